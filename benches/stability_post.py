@@ -1,0 +1,18 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fraku.post import main  # noqa: E402
+from fraku.sparam import stability_figures  # noqa: E402
+from fraku.touchstone import read_s2p  # noqa: E402
+
+
+def measure(folder):
+    path = folder / "stability.s2p"
+    return stability_figures(read_s2p(path), source=str(path))
+
+
+if __name__ == "__main__":
+    sys.exit(main("stability_post", measure))

@@ -1,0 +1,44 @@
+fraku power-down, wake-up and 11.7 GHz gain in transient
+.include circuits/fraku.spice
+.param qcoil=10
+
+* TIMING
+.param tpd=5n trel=25n settle=100n
+.param ton={trel+settle} tend={trel+settle+300/11.7g}
+.param vtone=6.325m ; -40 dBm available from 50 ohm
+
+* HOST
+* The reference source follows pd with the same edges, as the host's bias generator would.
+vsup sup 0 {vdd}
+lsup sup vcc 0.5n
+vipin vcc vccip 0
+iref vcc iref pwl(0 1.1m {tpd} 1.1m {tpd+100p} 0 {trel} 0 {trel+100p} 1.1m)
+rirefp vcc iref 100k
+vpdsrc pdsrc 0 pwl(0 0 {tpd} 0 {tpd+100p} {vdd} {trel} {vdd} {trel+100p} 0)
+rpd pdsrc pd 1k
+
+* SOURCE AND LOAD
+vsrc emf 0 sin(0 {vtone} 11.7g {ton})
+rsrc emf rfin 50
+xdut rfin rfout vccip iref pd 0 fraku
+rload rfout 0 50
+
+.save v(rfout) v(emf) v(pd) v(iref) v(xdut.xcore.xbias.eref) i(vipin) v(xdut.e1) v(xdut.xcore.xamp.c1)
+.save @q.xdut.xcore.xamp.xq1a.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1b.qnpn13g2[ic]
+.save @q.xdut.xcore.xamp.xq1c.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1d.qnpn13g2[ic]
+.save @q.xdut.xcore.xamp.xq1e.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1f.qnpn13g2[ic]
+.save @q.xdut.xcore.xamp.xq1g.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1h.qnpn13g2[ic]
+
+* starts from the active operating point, so the HBTs never sit at zero current
+.tran 2p {tend} 0 2p
+
+.control
+run
+let ic1 = @q.xdut.xcore.xamp.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1d.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1e.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1f.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1g.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1h.qnpn13g2[ic]
+let ivcc = i(vipin)
+let vce_ref = v(iref) - v(xdut.xcore.xbias.eref)
+let vce1 = v(xdut.xcore.xamp.c1) - v(xdut.e1)
+wrdata tran.dat v(rfout) v(emf)
+wrdata bias.dat ic1 ivcc v(pd) vce_ref vce1
+.endc
+.end

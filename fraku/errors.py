@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A result file or record that cannot give a trustworthy figure."""

@@ -1,0 +1,108 @@
+import numpy as np
+import pytest
+import skrf
+
+from conftest import abcd_to_s, run_deck, run_post, series, shunt, write_s2p
+from fraku import match_figures, read_s2p, s_db, worst_db
+from fraku.constants import BAND_HIGH_HZ, BAND_LOW_HZ
+
+
+def network(freq, s):
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
+
+
+def tee_pad(first, leg, second):
+    return abcd_to_s(series(first) @ shunt(leg) @ series(second))
+
+
+# DECKS IN NGSPICE
+def test_through(tmp_path):
+    run_deck("sparam_through.sp", tmp_path)
+    assert len(read_s2p(tmp_path / "sparam.s2p", points=40).f) == 40
+    code, figures, stderr = run_post("sparam_post.py", tmp_path)
+    assert code == 0, stderr
+    assert figures["s21_min_db"] == pytest.approx(0.0, abs=0.005)
+    assert figures["s12_max_db"] == pytest.approx(0.0, abs=0.005)
+    assert figures["s11_max_db"] < -40
+    assert figures["s22_max_db"] < -40
+
+
+def test_series_50_ohm(tmp_path):
+    run_deck("sparam_series50.sp", tmp_path)
+    net = read_s2p(tmp_path / "sparam.s2p")
+    assert np.allclose(np.abs(net.s[:, 0, 0]), 1 / 3, atol=1e-5)
+    assert np.allclose(np.abs(net.s[:, 1, 0]), 2 / 3, atol=1e-5)
+    code, figures, stderr = run_post("sparam_post.py", tmp_path)
+    assert code == 0, stderr
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(1 / 3), abs=1e-3)
+    assert figures["s21_min_db"] == pytest.approx(20 * np.log10(2 / 3), abs=1e-3)
+
+
+def test_swapped_ports_change_s11_of_an_asymmetric_pad(tmp_path):
+    straight = tmp_path / "straight"
+    swapped = tmp_path / "swapped"
+    straight.mkdir()
+    swapped.mkdir()
+    run_deck("sparam_pad.sp", straight)
+    run_deck("sparam_pad_swapped.sp", swapped)
+    forward = read_s2p(straight / "sparam.s2p")
+    reverse = read_s2p(swapped / "sparam.s2p")
+
+    expected = tee_pad(20, 100, 60)
+    assert expected[0, 0].real == pytest.approx((20 + 100 * 110 / 210 - 50) / (20 + 100 * 110 / 210 + 50))
+    assert np.allclose(forward.s, expected, atol=1e-6)
+    assert np.allclose(reverse.s[:, 0, 0], expected[1, 1], atol=1e-6)
+    assert np.allclose(reverse.s[:, 1, 1], expected[0, 0], atol=1e-6)
+    assert abs(abs(expected[0, 0]) - abs(expected[1, 1])) > 0.1
+
+    code, figures, stderr = run_post("sparam_post.py", straight)
+    assert code == 0, stderr
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(abs(expected[0, 0])), abs=1e-3)
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(abs(expected[1, 1])), abs=1e-3)
+
+
+def test_forward_and_reverse_gain_are_not_confused(tmp_path):
+    run_deck("sparam_amp.sp", tmp_path)
+    code, figures, stderr = run_post("sparam_post.py", tmp_path)
+    assert code == 0, stderr
+    assert figures["s21_min_db"] == pytest.approx(20 * np.log10(4), abs=1e-3)
+    assert figures["s12_max_db"] < -100
+    assert figures["s11_max_db"] < -100
+
+
+# WORST VALUE OVER THE BAND
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_found_at_either_end(order, tmp_path):
+    freq = np.linspace(BAND_LOW_HZ, BAND_HIGH_HZ, 5)
+    s = np.zeros((5, 2, 2), dtype=complex)
+    s[:, 0, 0] = np.array([0.10, 0.12, 0.15, 0.20, 0.40])[::order]
+    s[:, 1, 0] = np.array([3.0, 4.0, 5.0, 6.0, 7.0])[::order]
+    s[:, 0, 1] = np.array([0.01, 0.02, 0.03, 0.04, 0.05])[::order] * 1j
+    s[:, 1, 1] = -np.array([0.30, 0.25, 0.20, 0.15, 0.10])[::order]
+    figures = match_figures(network(freq, s))
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.40))
+    assert figures["s21_min_db"] == pytest.approx(20 * np.log10(3.0))
+    assert figures["s12_max_db"] == pytest.approx(20 * np.log10(0.05))
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(0.30))
+
+    write_s2p(tmp_path / "sparam.s2p", freq, s)
+    code, printed, stderr = run_post("sparam_post.py", tmp_path)
+    assert code == 0, stderr
+    for name, value in figures.items():
+        assert printed[name] == pytest.approx(value, abs=1e-4)
+
+
+def test_points_just_outside_the_band_are_ignored():
+    freq = np.array([10.69e9, 10.7e9, 11.7e9, 12.75e9, 12.76e9])
+    s = np.zeros((5, 2, 2), dtype=complex)
+    s[:, 0, 0] = [0.9, 0.2, 0.1, 0.3, 0.8]
+    s[:, 1, 0] = [1.0, 5.0, 6.0, 4.0, 1.5]
+    net = network(freq, s)
+    assert worst_db(net, "s11") == pytest.approx(20 * np.log10(0.3))
+    assert worst_db(net, "s21") == pytest.approx(20 * np.log10(4.0))
+
+
+def test_exact_zero_reads_as_a_number():
+    freq = np.linspace(BAND_LOW_HZ, BAND_HIGH_HZ, 3)
+    values = s_db(network(freq, np.zeros((3, 2, 2))), "s11")
+    assert np.all(np.isfinite(values)) and np.all(values <= -300)

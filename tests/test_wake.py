@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+from fraku.errors import MeasurementError
+from fraku.wake import crossings, pulse_edges, settle_time, window_max, window_mean
+
+
+def exponential(tau=10e-9, start=20e-9, final=5.5e-3, points=4001):
+    time = np.linspace(0, 100e-9, points)
+    values = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, values
+
+
+def test_settle_time_of_exponential():
+    time, values = exponential()
+    assert settle_time(time, values, 20e-9, 5.5e-3) == pytest.approx(10e-9 * np.log(100), rel=2e-3)
+
+
+def test_settle_time_from_above_and_below():
+    time, rising = exponential()
+    falling = 2 * 5.5e-3 - rising
+    assert settle_time(time, falling, 20e-9, 5.5e-3) == pytest.approx(settle_time(time, rising, 20e-9, 5.5e-3))
+
+
+def test_settle_time_sees_a_late_excursion():
+    time, values = exponential()
+    values = values.copy()
+    values[(time > 80e-9) & (time < 81e-9)] *= 1.05
+    assert settle_time(time, values, 20e-9, 5.5e-3) > 60e-9
+
+
+def test_never_settled_fails():
+    time, values = exponential(tau=40e-9)
+    with pytest.raises(MeasurementError, match="never settles"):
+        settle_time(time, values, 20e-9, 5.5e-3)
+
+
+def test_pulse_edges_interpolated():
+    time = np.linspace(0, 40e-9, 401)
+    control = np.interp(time, [0, 5e-9, 5.1e-9, 25e-9, 25.1e-9, 40e-9], [0, 0, 1.8, 1.8, 0, 0])
+    asserted, released = pulse_edges(time, control, 0.9)
+    assert asserted == pytest.approx(5.05e-9, abs=1e-12)
+    assert released == pytest.approx(25.05e-9, abs=1e-12)
+
+
+def test_two_pulses_fail():
+    time = np.linspace(0, 4, 401)
+    control = (np.sin(2 * np.pi * time) > 0).astype(float)
+    assert len(crossings(time, control, 0.5)[0]) >= 2
+    with pytest.raises(MeasurementError, match="one high pulse"):
+        pulse_edges(time, control, 0.5)
+
+
+def test_window_mean_and_max_on_uneven_steps():
+    time = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    values = 3.0 * time
+    assert window_mean(time, values, 1.0, 4.0) == pytest.approx(7.5)
+    assert window_max(time, values, 0.5, 3.0) == pytest.approx(9.0)
+    assert window_max(time, values[::-1], 0.5, 3.0) == pytest.approx(21.0)
+
+
+def test_window_outside_record_fails():
+    with pytest.raises(MeasurementError, match="outside the record"):
+        window_mean([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
