@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all signoff test pending zopt-sweep mismatch clean
+.PHONY: all signoff test pending zopt-sweep mismatch area-step clean
 
 all: signoff
 
@@ -25,6 +25,11 @@ zopt-sweep:
 mismatch:
 	signoff sim signoff/fraku.toml dc --corner tt --samples 300 | tee build/mismatch_tt.txt
 	signoff sim signoff/fraku.toml dc --corner fast_hot --samples 300 | tee build/mismatch_fast_hot.txt
+
+area-step:
+	signoff sim signoff/fraku.toml dc --corner tt > /dev/null
+	mkdir -p build/area_step
+	$(PYTHON) scripts/area_step.py tt | tee build/area_step/table.md
 
 clean:
 	rm -rf build

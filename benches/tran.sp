@@ -3,7 +3,7 @@ fraku power-down, wake-up and 11.7 GHz gain in transient
 .param qcoil=10
 
 * TIMING
-.param tpd=5n trel=25n settle=100n
+.param tpd=5n trel=105n settle=100n
 .param ton={trel+settle} tend={trel+settle+300/11.7g}
 .param vtone=6.325m ; -40 dBm available from 50 ohm
 

@@ -19,7 +19,7 @@ def measure(folder):
     time, data = read_wrdata(path, 2)  # v(rfout) v(emf)
     output, emf = data.T
     figures = {"gain_db": transducer_gain_db(time, output, emf, source=str(path))}
-    tone_start = time[np.argmax(np.abs(emf) > 0.01 * np.abs(emf).max())]
+    tone_start = time[np.argmax(np.abs(emf - emf[0]) > 0.01 * np.ptp(emf))]
 
     path = folder / "bias.dat"
     time, data = read_wrdata(path, 5)  # ic1 ivcc v(pd) vce_ref vce1

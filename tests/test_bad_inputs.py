@@ -97,7 +97,7 @@ def test_noise_cut_at_a_line_end_fails(outputs, tmp_path):
 def test_short_tran_record_fails(outputs, tmp_path):
     path = copy_output(outputs, "tran.dat", tmp_path)
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    path.write_text("\n".join(lines[: len(lines) // 4]) + "\n")
     assert_fails("tran_post.py", tmp_path, "shorter than")
 
 

@@ -77,7 +77,7 @@ def test_gain_of_a_matched_load_is_0_db():
 def test_pad_in_ngspice(tmp_path):
     run_deck("tran_pad.sp", tmp_path)
     time, data = read_wrdata(tmp_path / "tran.dat", 2)
-    assert time[-1] == pytest.approx(25e-9)
+    assert time[-1] == pytest.approx(46e-9)
     assert tone_amplitude(time, data[:, 1]) == pytest.approx(AMPLITUDE, rel=1e-3)
 
     code, figures, stderr = run_post("tran_post.py", tmp_path)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from fraku.errors import MeasurementError
+from conftest import run_deck, run_post
 from fraku.wake import crossings, pulse_edges, settle_time, window_max, window_mean
 
 
@@ -62,3 +63,18 @@ def test_window_mean_and_max_on_uneven_steps():
 def test_window_outside_record_fails():
     with pytest.raises(MeasurementError, match="outside the record"):
         window_mean([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+def test_tran_post_reads_the_wake_of_a_known_record(tmp_path):
+    run_deck("tran_pad.sp", tmp_path)
+    code, figures, stderr = run_post("tran_post.py", tmp_path)
+    assert code == 0, stderr
+    assert figures["wake_ns"] == pytest.approx(np.log(100), abs=0.06)
+    assert figures["pd_current_ua"] == pytest.approx(2.0, rel=1e-3)
+    # second half of the 4 ns pulse, clear of the release: 4.05 to 5.85 ns after a 2.05 ns edge
+    expected = 5.5e3 * (np.exp(-2.0) - np.exp(-3.8)) / 1.8
+    assert figures["pd_ic1_ua"] == pytest.approx(expected, rel=0.02)
+    assert figures["vce_ref_wake_max_v"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["vce1_wake_max_v"] == pytest.approx(1.2, abs=0.01)
+    # first conducting point lies a time step past 1% of the final current
+    assert 1.19 <= figures["vce1_on_wake_max_v"] <= 1.198
