@@ -6,7 +6,7 @@ import skrf
 
 from .band import check_axis
 from .constants import Z0_OHM
-from .errors import MeasurementError
+from .errors import MeasurementError, read_text
 
 UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 COLUMNS = 9  # frequency and four complex pairs of a 2-port
@@ -46,12 +46,7 @@ def _to_complex(first, second, layout):
 def parse_s2p(path):
     """Frequencies (Hz) and S matrices, shaped (points, 2, 2), checked line by line."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    try:
-        text = path.read_text(encoding="ascii")
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read as text ({error})") from None
+    text = read_text(path)
 
     options = None
     rows = []

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import MeasurementError
+from .errors import MeasurementError, read_text
 
 
 def read_wrdata(path, vectors):
@@ -13,12 +13,7 @@ def read_wrdata(path, vectors):
     with data shaped (points, vectors).
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    try:
-        text = path.read_text(encoding="ascii")
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read as text ({error})") from None
+    text = read_text(path)
 
     repeated = 2 * vectors
     single = vectors + 1
