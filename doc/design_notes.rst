@@ -43,7 +43,7 @@ Match and load
   returns through it, so the tank does not depend on the host's supply wiring. Every RF and transient
   deck feeds vcc through 0.5 nH, the largest inductance the port table allows.
 
-At tt, make signoff gives S21 of 16.7 dB at the band edges and 17.6 dB at 11.7 GHz, S11 at -16.0 dB or better,
+At tt, make signoff gives S21 of 16.7 dB at the band edges and 17.7 dB at 11.7 GHz, S11 at -16.0 dB or better,
 and NF from 1.23 dB (11.7 GHz) to 1.30 dB. The sparam bench gives Zopt at rfin of 76 - j5 ohm and NFmin
 of 1.12 dB at 11.7 GHz, so the 50 ohm feed sits 0.1 dB above NFmin.
 
@@ -103,7 +103,7 @@ Design failures
   circuit, from 0.9 nH to 0.75 nH.
 - **Mid-band gain short.** With Lc = 0.9 nH the best tap gave 17.3 dB at 11.7 GHz. A larger Lc with a
   smaller tap lost gain at the band edges. Fix: the 0.75 nH tank with a tap of 0.19 and 0.22 pF gives
-  17.6 dB.
+  17.7 dB.
 - **Supply resonance.** With 0.5 nH of supply wiring and an undamped 3.8 pF decoupling capacitor, K fell
   to 1.00 near 4 GHz at fast_cold with Q-30 coils. A 2 ohm damping resistor fixed K but cost 1.1 dB of
   S21, because the tank current flows through it. Fix: 9.7 pF with 0.6 ohm of rsil. K is at least 1.50.

@@ -66,7 +66,7 @@ below held for the plan, and the plan or the circuit was changed. No limit was e
    * - R8 S21 at slow_hot band edge
      - The wcs capacitance and lower fT hot cost up to 4 dB at the band edge against tt mid-band.
      - minor
-     - At least 17.5 dB mid-band at tt (17.6 dB), tank tuned on the full circuit.
+     - At least 17.5 dB mid-band at tt (17.7 dB), tank tuned on the full circuit.
      - Row s21_min at slow_hot (14.0 dB). The crossing of ss with wcs passives is not run yet and is
        listed in signoff/pending.
    * - R9 bias settling and compliance

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 import skrf
 
-from conftest import abcd_to_s, run_deck, run_post, series, shunt, write_s2p
+from conftest import FIGURE, abcd_to_s, run_deck, run_post, series, shunt, write_s2p
 from fraku import match_figures, read_s2p, s_db, worst_db
 from fraku.constants import BAND_HIGH_HZ, BAND_LOW_HZ
 
@@ -106,3 +106,11 @@ def test_exact_zero_reads_as_a_number():
     freq = np.linspace(BAND_LOW_HZ, BAND_HIGH_HZ, 3)
     values = s_db(network(freq, np.zeros((3, 2, 2))), "s11")
     assert np.all(np.isfinite(values)) and np.all(values <= -300)
+
+
+def test_sp_noise_reads_a_3_db_pad(tmp_path):
+    log = run_deck("sparam_noise_pad.sp", tmp_path)
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    assert figures["nf_db"] == pytest.approx(3.00, abs=0.05)
+    assert figures["nfmin_db"] == pytest.approx(3.00, abs=0.05)
+    assert figures["zopt_re_ohm"] == pytest.approx(50.0, rel=0.02)
