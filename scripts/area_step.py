@@ -11,7 +11,6 @@ CORNER = sys.argv[1] if len(sys.argv) > 1 else "tt"
 SOURCE = Path(f"build/signoff/fraku.sim.dc/spec/dc/{CORNER}")
 RUN = Path(f"build/area_step/{CORNER}")
 DEVICES = {
-    "none": None,
     "q1a": "@q.xdut.xcore.xamp.xq1a.qnpn13g2[area]",
     "qrefa": "@q.xdut.xcore.xbias.xqra.qnpn13g2[area]",
 }
@@ -41,9 +40,8 @@ def main():
     print("|---|---|---|")
     print(f"| none | {reference:.4f} | |")
     for name, device in DEVICES.items():
-        if device:
-            value = run(name, device)
-            print(f"| {name} | {value:.4f} | {100 * (value / reference - 1):+.2f}% |")
+        value = run(name, device)
+        print(f"| {name} | {value:.4f} | {100 * (value / reference - 1):+.2f}% |")
 
 
 if __name__ == "__main__":
