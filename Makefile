@@ -1,35 +1,52 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all signoff test pending zopt-sweep mismatch area-step clean
+.PHONY: all venv signoff test pending zopt-sweep mismatch area-step crossings clean
 
 all: signoff
 
+# PYTHON PACKAGES
+# The venv is on PATH for every recipe, so the benches' post scripts that signoff starts with
+# python3 find scipy and scikit-rf too.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
 # every bench at every corner through the sign-off tool, then the open items
-signoff:
+signoff: venv
 	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
 # RECORDED SWEEPS, outside CI
-zopt-sweep:
+zopt-sweep: venv
 	mkdir -p build/zopt_sweep
 	$(PYTHON) scripts/zopt_sweep.py | tee build/zopt_sweep/table.md
 
-mismatch:
+mismatch: venv
 	signoff sim signoff/fraku.toml dc --corner tt --samples 300 | tee build/mismatch_tt.txt
 	signoff sim signoff/fraku.toml dc --corner fast_hot --samples 300 | tee build/mismatch_fast_hot.txt
 
-area-step:
-	signoff sim signoff/fraku.toml dc --corner tt > /dev/null
+area-step: venv
+	signoff sim signoff/fraku.toml dc --corner tt --schematic > /dev/null
 	mkdir -p build/area_step
 	$(PYTHON) scripts/area_step.py tt | tee build/area_step/table.md
+
+# the benches at the crossings of supply, temperature and process that CI leaves out
+crossings: venv
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

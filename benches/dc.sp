@@ -5,21 +5,18 @@ fraku DC operating point and supply power
 rsrc rfin 0 50
 rload rfout 0 50
 
-.save i(vsup) v(sup) v(vcc) v(iref) v(xdut.e1) v(xdut.col) v(xdut.xcore.xamp.c1) v(xdut.xcore.b1) v(xdut.xcore.vcb) v(xdut.xcore.xbias.eref)
-.save @q.xdut.xcore.xamp.xq1a.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1b.qnpn13g2[ic]
-.save @q.xdut.xcore.xamp.xq1c.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1d.qnpn13g2[ic]
-.save @q.xdut.xcore.xamp.xq1e.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1f.qnpn13g2[ic]
-.save @q.xdut.xcore.xamp.xq1g.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1h.qnpn13g2[ic]
+.save i(vsup) v(sup) v(vcc) v(iref) v(xdut.e1) v(xdut.col) v(xdut.xcore.c1) v(xdut.xcore.b1) v(xdut.vcb) l.xdut.xle.l1#branch v(xdut.xcore.eref)
 
 .control
 * a transient, not the operating point alone, so that self-heating has settled
 tran 0.1n 200n
 linearize
-let ic1 = @q.xdut.xcore.xamp.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1d.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1e.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1f.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1g.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1h.qnpn13g2[ic]
+* Le carries Ic1 + Ib1, about 0.13% above Ic1; Q1's eight instances lose their names once extracted
+let ic1 = i(l.xdut.xle.l1)
 let psup = -v(sup)*i(vsup)
-let vce1 = v(xdut.xcore.xamp.c1) - v(xdut.e1)
-let vce2 = v(xdut.col) - v(xdut.xcore.xamp.c1)
-let vceref = v(iref) - v(xdut.xcore.xbias.eref)
+let vce1 = v(xdut.xcore.c1) - v(xdut.e1)
+let vce2 = v(xdut.col) - v(xdut.xcore.c1)
+let vceref = v(iref) - v(xdut.xcore.eref)
 let headroom = v(vcc) - v(iref)
 
 * last 10% of a 0.1 ns grid: points 1800 to 2000

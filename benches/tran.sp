@@ -23,22 +23,20 @@ rsrc emf rfin 50
 xdut rfin rfout vccip iref pd 0 fraku
 rload rfout 0 50
 
-.save v(rfout) v(emf) v(pd) v(iref) v(xdut.xcore.xbias.eref) i(vipin) v(xdut.e1) v(xdut.xcore.xamp.c1)
-.save @q.xdut.xcore.xamp.xq1a.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1b.qnpn13g2[ic]
-.save @q.xdut.xcore.xamp.xq1c.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1d.qnpn13g2[ic]
-.save @q.xdut.xcore.xamp.xq1e.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1f.qnpn13g2[ic]
-.save @q.xdut.xcore.xamp.xq1g.qnpn13g2[ic] @q.xdut.xcore.xamp.xq1h.qnpn13g2[ic]
+.save v(rfout) v(emf) v(pd) v(iref) v(xdut.xcore.eref) i(vipin) v(xdut.e1) v(xdut.xcore.c1) v(xdut.col) v(xdut.vcb) l.xdut.xle.l1#branch
 
 * starts from the active operating point, so the HBTs never sit at zero current
 .tran 2p {tend} 0 2p
 
 .control
 run
-let ic1 = @q.xdut.xcore.xamp.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1d.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1e.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1f.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1g.qnpn13g2[ic] + @q.xdut.xcore.xamp.xq1h.qnpn13g2[ic]
+* Le carries Ic1 + Ib1, about 0.13% above Ic1; Q1's eight instances lose their names once extracted
+let ic1 = i(l.xdut.xle.l1)
 let ivcc = i(vipin)
-let vce_ref = v(iref) - v(xdut.xcore.xbias.eref)
-let vce1 = v(xdut.xcore.xamp.c1) - v(xdut.e1)
+let vce_ref = v(iref) - v(xdut.xcore.eref)
+let vce1 = v(xdut.xcore.c1) - v(xdut.e1)
+let vce2 = v(xdut.col) - v(xdut.xcore.c1)
 wrdata tran.dat v(rfout) v(emf)
-wrdata bias.dat ic1 ivcc v(pd) vce_ref vce1
+wrdata bias.dat ic1 ivcc v(pd) vce_ref vce1 vce2
 .endc
 .end

@@ -22,9 +22,9 @@ def measure(folder):
     tone_start = time[np.argmax(np.abs(emf - emf[0]) > 0.01 * np.ptp(emf))]
 
     path = folder / "bias.dat"
-    time, data = read_wrdata(path, 5)  # ic1 ivcc v(pd) vce_ref vce1
+    time, data = read_wrdata(path, 6)  # ic1 ivcc v(pd) vce_ref vce1 vce2
     source = str(path)
-    ic1, ivcc, pd, vce_ref, vce1 = data.T
+    ic1, ivcc, pd, vce_ref, vce1, vce2 = data.T
     asserted, released = pulse_edges(time, pd, 0.5 * pd.max(), source)
 
     # power-down figures from the settled second half of the pulse, clear of the release edge
@@ -39,7 +39,10 @@ def measure(folder):
     figures["wake_ns"] = 1e9 * settle_time(time[before], ic1[before], released, final, source=source)
     end = time[-1]
     figures["vce_ref_wake_max_v"] = window_max(time, vce_ref, released, end, source)
-    figures["vce1_wake_max_v"] = window_max(time, vce1, released, end, source)
+
+    # the cascode over the whole record, power-down and both edges included
+    figures["vce1_wake_max_v"] = window_max(time, vce1, time[0], end, source)
+    figures["vce2_max_v"] = window_max(time, vce2, time[0], end, source)
 
     # Q1 while it conducts; before that its base is held through Rfeed and BVCER applies
     conducting = (time >= released) & (ic1 > 0.01 * final)

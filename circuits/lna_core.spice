@@ -1,5 +1,72 @@
-* drawn core, input stage and its bias
-.subckt lna_core in e1 col iref vcc gnd
-xamp in b1 e1 col vcb gnd lna_amp
-xbias b1 iref vcb vcc gnd lna_bias
+* drawn core, cascode input stage and its bias
+.subckt lna_core in e1 col iref vcb gnd
+
+* INPUT
+* DC block, 1.84 pF, 7.4 ohm at 11.7 GHz, absorbed by Lb
+xcin in b1 cap_cmim w=35u l=35u
+
+* Q1, 8 x Nx=5: 40 emitters put Re(Zopt) at 51 ohm at 5.5 mA and 11.7 GHz
+xq1a c1 b1 e1 gnd npn13G2 Nx=5
+xq1b c1 b1 e1 gnd npn13G2 Nx=5
+xq1c c1 b1 e1 gnd npn13G2 Nx=5
+xq1d c1 b1 e1 gnd npn13G2 Nx=5
+xq1e c1 b1 e1 gnd npn13G2 Nx=5
+xq1f c1 b1 e1 gnd npn13G2 Nx=5
+xq1g c1 b1 e1 gnd npn13G2 Nx=5
+xq1h c1 b1 e1 gnd npn13G2 Nx=5
+
+* CASCODE
+* Q2, same current density as Q1
+xq2a col vcb c1 gnd npn13G2 Nx=5
+xq2b col vcb c1 gnd npn13G2 Nx=5
+xq2c col vcb c1 gnd npn13G2 Nx=5
+xq2d col vcb c1 gnd npn13G2 Nx=5
+xq2e col vcb c1 gnd npn13G2 Nx=5
+xq2f col vcb c1 gnd npn13G2 Nx=5
+xq2g col vcb c1 gnd npn13G2 Nx=5
+xq2h col vcb c1 gnd npn13G2 Nx=5
+
+* cascode base bypass, 3.9 pF (3.5 ohm at 11.7 GHz)
+* With Rcb it also sets how fast vcb rises on wake-up. No series damping resistor: 65 ohm
+* there raised NFmin from 0.7 to 1.3 dB and loaded the tank.
+xccb vcb gnd cap_cmim w=51u l=51u
+
+* QREF
+* Eight Nx=1 instances against the eight Nx=5 of Q1, at the same current per emitter,
+* so N = 5 and Iref = Ic1/5 = 1.1 mA.
+xqra iref bref eref gnd npn13G2 Nx=1
+xqrb iref bref eref gnd npn13G2 Nx=1
+xqrc iref bref eref gnd npn13G2 Nx=1
+xqrd iref bref eref gnd npn13G2 Nx=1
+xqre iref bref eref gnd npn13G2 Nx=1
+xqrf iref bref eref gnd npn13G2 Nx=1
+xqrg iref bref eref gnd npn13G2 Nx=1
+xqrh iref bref eref gnd npn13G2 Nx=1
+
+* 5.5 ohm, five times the 1.1 ohm DC resistance of the 0.15 nH Le. A wide rppd is used
+* instead of rsil because its TC is close to that of the coil model, which has none.
+xrer eref gnd gnd rppd w=100u l=1.85u b=0
+
+* RFEED
+* One 10 kohm segment. Rfeed/beta (13 ohm at tt) degenerates the mirror, and its
+* noise costs about 0.04 dB of NF.
+xrfeed iref b1 gnd rppd w=2u l=77u b=0
+
+* RREF
+* Five Rfeed segments in series. Qref carries Ib1/5 of base current, so both IR drops
+* stay equal at any beta.
+xrref1 iref bref1 gnd rppd w=2u l=77u b=0
+xrref2 bref1 bref2 gnd rppd w=2u l=77u b=0
+xrref3 bref2 bref3 gnd rppd w=2u l=77u b=0
+xrref4 bref3 bref4 gnd rppd w=2u l=77u b=0
+xrref5 bref4 bref gnd rppd w=2u l=77u b=0
+
+* Qref base speed-up, 0.29 pF
+* Without it the base lags the mirror node on wake-up and Qref sits off at 2.3 V Vce
+* while Iref charges Cx.
+xcref iref bref cap_cmim w=14u l=14u
+
+* mirror node decoupling, 1.0 pF
+* 14 ohm at 11.7 GHz holds the far end of Rfeed at RF ground. Iref slews it at 1 V/ns.
+xcx iref gnd cap_cmim w=26u l=26u
 .ends lna_core

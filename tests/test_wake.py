@@ -75,6 +75,8 @@ def test_tran_post_reads_the_wake_of_a_known_record(tmp_path):
     expected = 5.5e3 * (np.exp(-2.0) - np.exp(-3.8)) / 1.8
     assert figures["pd_ic1_ua"] == pytest.approx(expected, rel=0.02)
     assert figures["vce_ref_wake_max_v"] == pytest.approx(1.0, abs=1e-3)
-    assert figures["vce1_wake_max_v"] == pytest.approx(1.2, abs=0.01)
+    # the bump ends 1.95 ns into the wake-up RC's fall
+    assert figures["vce1_wake_max_v"] == pytest.approx(1.3 - 0.2 * np.exp(-1.95), abs=2e-3)
+    assert figures["vce2_max_v"] == pytest.approx(0.9, abs=1e-3)
     # first conducting point lies a time step past 1% of the final current
     assert 1.19 <= figures["vce1_on_wake_max_v"] <= 1.198

@@ -15,6 +15,9 @@ vwake wake 0 pwl(0 1 2n 1 2.1n 0 6n 0 6.1n 1)
 rwake wake bias 1k
 cwake bias 0 1p
 
+* CASCODE PEAK INSIDE POWER-DOWN, seen only by a maximum over the whole record
+vbump bump 0 pwl(0 0 3n 0 3.1n 0.1 4n 0.1 4.1n 0)
+
 .tran 1p 46n
 .control
 set num_threads=1
@@ -22,8 +25,9 @@ run
 let ic1 = 5.5m*v(bias)
 let ivcc = 2u + 0*v(bias)
 let vce_ref = v(bias)
-let vce1 = 1.2 - 0.2*v(bias)
+let vce1 = 1.2 - 0.2*v(bias) + v(bump)
+let vce2 = 0.6 + 3*v(bump)
 wrdata tran.dat v(rfout) v(emf)
-wrdata bias.dat ic1 ivcc v(pd) vce_ref vce1
+wrdata bias.dat ic1 ivcc v(pd) vce_ref vce1 vce2
 .endc
 .end
