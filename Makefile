@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv signoff test pending zopt-sweep mismatch area-step crossings clean
+.PHONY: all venv signoff test pending zopt-sweep mismatch area-step crossings gds layout-plot clean
 
 all: signoff
 
@@ -20,7 +20,7 @@ $(VENV)/done: requirements.txt
 venv: $(VENV)/done
 
 # every bench at every corner through the sign-off tool, then the open items
-signoff: venv
+signoff: venv gds
 	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -47,6 +47,16 @@ area-step: venv
 # the benches at the crossings of supply, temperature and process that CI leaves out
 crossings: venv
 	$(PYTHON) scripts/crossings.py
+
+# LAYOUT
+# The kit's PCells need KLayout's Python module, which $PYTHON_EXE has on this machine.
+gds: venv
+	mkdir -p build/gds
+	$(or $(PYTHON_EXE),python3) layout/lna_core.py
+
+layout-plot: gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
+	  -rd gds=build/gds/lna_core.gds -rd png=doc/lna_core.png
 
 clean:
 	rm -rf build
