@@ -142,12 +142,28 @@ def wide_space(cell):
     return smallest, violations
 
 
+def netlist_cells(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: netlist not found")
+    return {line.split()[1].lower() for line in path.read_text().splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
 def main(arguments):
+    netlist = None
+    if len(arguments) == 3 and arguments[1] == "--netlist":
+        netlist, arguments = arguments[2], arguments[:1]
     if len(arguments) not in (1, 2):
-        print("usage: rules.py GDS [TOPCELL]", file=sys.stderr)
+        print("usage: rules.py GDS [TOPCELL | --netlist SPICE]", file=sys.stderr)
         return 2
     try:
         layout, cell = load(*arguments)  # the cell is valid only while its layout is held
+
+        # with a netlist, the GDS must hold the very cell that the netlist defines
+        if netlist is not None and cell.name.lower() not in netlist_cells(netlist):
+            raise LayoutError(f"{netlist} defines no subcircuit {cell.name}, the top cell of {arguments[0]}")
+
         distance, far = latchup(cell)
         smallest, close = wide_space(cell)
     except LayoutError as error:

@@ -252,3 +252,24 @@ def test_named_top_cell_is_measured(tmp_path):
     code, figures, stderr = run_rules(path, "TOP")
     assert code == 0, stderr
     assert figures["lub_max_distance_um"] == pytest.approx(19.0, abs=0.005)
+
+
+def test_cell_of_the_netlist_is_measured(tmp_path):
+    path = draw(tmp_path / "case.gds", tie() + nplus(21.0))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt top a b gnd\nr1 a b 1k\n.ends top\n")
+    code, figures, stderr = run_rules(path, "--netlist", netlist)
+    assert code == 0, stderr
+    assert figures["lub_violations"] == 1
+
+
+def test_netlist_of_another_cell_fails(tmp_path):
+    path = draw(tmp_path / "case.gds", tie() + nplus(19.0))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b gnd\nr1 a b 1k\n.ends other\n")
+    assert_fails([path, "--netlist", netlist], "no subcircuit TOP")
+
+
+def test_missing_netlist_fails(tmp_path):
+    path = draw(tmp_path / "case.gds", tie() + nplus(19.0))
+    assert_fails([path, "--netlist", tmp_path / "absent.spice"], "absent.spice")
