@@ -53,20 +53,26 @@ def run_deck(name, folder, kit=False):
     return log
 
 
+# SCRIPTS THAT PRINT FIGURES
+def run_script(path, arguments=(), environment=None, timeout=120):
+    """(exit code, figures, stderr) of a Python script run from the project root."""
+    done = subprocess.run([sys.executable, str(path), *map(str, arguments)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=timeout)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.fullmatch(line.strip())
+        assert match, f"{Path(path).name} printed a line that is not `name = number`: {line!r}"
+        figures[match[1]] = float(match[2])
+    return done.returncode, figures, done.stderr
+
+
 # POST SCRIPTS
 def run_post(script, folder, environment=None):
     """(exit code, figures, stderr) of benches/SCRIPT run from the project root."""
     env = dict(os.environ) if environment is None else environment
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.fullmatch(line.strip())
-        assert match, f"{script} printed a line that is not `name = number`: {line!r}"
-        figures[match[1]] = float(match[2])
-    return done.returncode, figures, done.stderr
+    return run_script(BENCHES / script, environment=env)
 
 
 def assert_fails(script, folder, fragment):

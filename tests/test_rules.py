@@ -1,12 +1,10 @@
 import math
 import random
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
 
-from conftest import FIGURE, ROOT
+from conftest import ROOT, run_script
 
 SCRIPT = ROOT / "layout" / "rules.py"
 NAMES = ("lub_max_distance_um", "lub_violations", "wide_space_min_um", "wide_space_violations")
@@ -63,14 +61,7 @@ def lines(layer, width, length, space, offset=0.0):
 
 # RUNNING THE SCRIPT
 def run_rules(*arguments):
-    done = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.fullmatch(line.strip())
-        assert match, f"rules.py printed a line that is not `name = number`: {line!r}"
-        figures[match[1]] = float(match[2])
-    return done.returncode, figures, done.stderr
+    return run_script(SCRIPT, arguments, timeout=300)
 
 
 def measure(folder, boxes, children=()):
