@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Figures here say which run made them. "make signoff" is ``signoff run signoff/fraku.toml`` on the
-schematic with estimated wire loads. Nothing is drawn or extracted yet.
+Figures here say which run made them. "make signoff" is ``signoff run`` on signoff/fraku.toml and
+signoff/lna_core.toml. Since lna_core is drawn, make signoff simulates its extracted netlist
+(capacitance only) with lna_load and lna_pd as schematics, and we call such figures extracted.
+Figures marked schematic come from the same benches with ``--schematic`` or from runs made before
+the core was drawn, with estimated wire loads on the nets between blocks.
 
 Input device
 ------------
@@ -35,17 +38,20 @@ Match and load
 - Le is 0.15 nH. With it Re(Zin) at the core input is about 48 ohm, and Zin is near 48 - j66 ohm.
 - Lb is 0.8 nH. Zopt at the core input is inductive (about 55 + j53 ohm), so one series coil tunes out
   the reactance of Zin and moves Zopt close to 50 ohm as well.
-- The cascode base bypass is a plain 2 pF cap_cmim on vcb.
-- The tank is Lc = 0.75 nH with a tap of 0.19 pF series and 0.22 pF shunt. We picked it from a grid of
-  ``signoff sim ... sparam`` runs at tt, slow_hot and fast_cold, for at least 17.5 dB mid-band at tt and
-  the most S21 at the slow_hot band edge.
+- The cascode base bypass is a plain 3.9 pF cap_cmim on vcb (2 pF in the first cut, see the power-down
+  section).
+- The tank is Lc = 0.7 nH with a tap of 0.15 pF series and 0.04 pF shunt, the shunt arm in series with
+  100 ohm of rppd. It was tuned on the extracted core (see the drawn core below). The first cut had
+  0.75 nH with 0.19 and 0.22 pF, tuned on the schematic.
 - The local decoupling is 9.7 pF from vcc to gnd in series with 0.6 ohm of rsil. The tank current
   returns through it, so the tank does not depend on the host's supply wiring. Every RF and transient
   deck feeds vcc through 0.5 nH, the largest inductance the port table allows.
 
-At tt, make signoff gives S21 of 16.7 dB at the band edges and 17.7 dB at 11.7 GHz, S11 at -16.0 dB or better,
-and NF from 1.23 dB (11.7 GHz) to 1.30 dB. The sparam bench gives Zopt at rfin of 76 - j5 ohm and NFmin
-of 1.12 dB at 11.7 GHz, so the 50 ohm feed sits 0.1 dB above NFmin.
+In the first cut (make signoff on the schematic) S21 at tt was 16.7 dB at the band edges and 17.7 dB at
+11.7 GHz, S11 -16.0 dB or better, and NF 1.23 to 1.30 dB. On the extracted core (make signoff) S21 at tt
+is 16.4 dB at worst in band and 17.4 dB at 11.7 GHz (tran main_tt), S11 -14.5 dB and NF 1.33 to
+1.44 dB. The sparam bench gives Zopt at rfin of 64.5 - j8.1 ohm and NFmin of 1.25 dB at 11.7 GHz, so
+the 50 ohm feed sits 0.08 dB above NFmin.
 
 Bias
 ----
@@ -53,9 +59,13 @@ Bias
 Qref is eight Nx=1 instances at Q1's current per emitter (N = 5, Iref = 1.1 mA). Rfeed is one rppd
 segment of 10 kohm and Rref is five of the same segment in series. Qref's emitter has 5.5 ohm of rppd,
 five times the DC resistance of Le. A 0.29 pF cap_cmim across Rref keeps Qref's base with the mirror
-node on wake-up. Rcb (2 kohm) feeds the cascode base from vcc.
+node on wake-up. Rcb (5 kohm, in lna_pd) feeds the cascode base from vcc through a pmos switch.
 
-From make signoff, dc and tran benches, no mismatch:
+Ic1 is read from the current of Le, which is Ic1 + Ib1 and reads about 0.13% high, because Q1's eight
+instances lose their names in the extracted netlist. The first cut summed the eight collector
+currents.
+
+From make signoff in the first cut (schematic), dc and tran benches, no mismatch:
 
 =========== ======== ======= ======= ========== ============ ========= ============ ===========
 corner      Ic1 (mA) Vce1 V  Vce2 V  mirror (V) headroom (V) wake (ns) Qref Vce     Q1 Vce on
@@ -81,15 +91,217 @@ In power-down (tran bench, make signoff, last half of a 100 ns pulse) Ic1 is at 
 current of the IP at most 0.23 uA at every corner (both at slow_hot), with the reference switched off. A scratch .noise run
 at tt with Rfeed's noise switched off showed that Rfeed costs 0.04 dB of NF at 11.7 GHz.
 
-Q1 in power-down
+The same table from make signoff on the extracted core (wake-up and Vce columns from the tran bench,
+whose Q1 column is now the peak over the whole record):
+
+=========== ======== ======= ======= ========== ============ ========= ============ =========== ==========
+corner      Ic1 (mA) Vce1 V  Vce2 V  mirror (V) headroom (V) wake (ns) Qref Vce on  Q1 Vce,     Q2 Vce,
+                                                                       wake (V)     record (V)  record (V)
+=========== ======== ======= ======= ========== ============ ========= ============ =========== ==========
+tt          5.523    0.95    0.82    0.875      0.925        79        1.03         1.16        0.91
+slow_cold   5.523    0.73    0.89    0.946      0.704        75        1.10         1.13        0.94
+slow_hot    5.457    0.75    0.87    0.950      0.700        57        0.97         1.08        0.91
+fast_cold   5.563    1.08    0.84    0.879      1.071        71        1.11         1.24        1.04
+fast_hot    5.662    1.18    0.74    0.788      1.162        57        0.96         1.18        1.08
+=========== ======== ======= ======= ========== ============ ========= ============ =========== ==========
+
+The 30-sample mismatch run of make signoff gives Ic1 from 5.32 to 5.92 mA over all corners.
+
+Cascode in power-down
+---------------------
+
+In the first cut vcb stayed at vcc in power-down while Q2 carried no current, so Q1's collector
+floated to about vcb - 0.2 V. The tran bench showed Q1 at 1.72 V Vce at fast_hot, above the 1.4 V
+BVCEO. lna_pd now also owns the cascode base feed:
+
+- A 4 um sg13_hv_pmos with its gate on pd cuts Rcb from vcc in power-down.
+- In power-down an sg13_hv_nmos connects two diode-connected npn13G2 (Nx=1) from vcb to ground. They
+  hold vcb near 2 Vbe, so c1 sits near mid-supply and neither Q1 nor Q2 sees more than 1.1 V. A keeper
+  of rhigh from vcc sets their current at 1 to 3 uA, because leakage alone would leave vcb undefined.
+- On wake-up vcb must stay low until Q1 conducts, or Q1's collector follows vcb up while Q1 carries
+  only microamps. Rcb (5 kohm) with Ccb (3.9 pF) gives vcb a time constant of about 20 ns.
+
+lna_core gained the port vcb for this. The tran bench prints the peak Vce of Q1 and of Q2 over the
+whole record (vce1_wake_max_v, vce2_max_v), held to 1.4 V by the project rows vce1_record and
+vce2_record. The attempts, each on the schematic, tran bench at all five corners (scratch copies of
+the signoff deck):
+
+======================== ===================== ======================== ====================
+Rcb, Ccb                 peak Q1 Vce (V)       where                    slow_cold active Vce1
+======================== ===================== ======================== ====================
+2 kohm, 2 pF             1.379                 fast_hot, 15 ns after    0.745 V
+                                               release, Ic1 7 uA
+5 kohm, 2 pF             1.317                 fast_cold                0.726 V
+8 kohm, 2 pF             1.292                 fast_cold                0.705 V
+5 kohm, 3.9 pF (chosen)  1.281                 fast_cold                0.726 V
+======================== ===================== ======================== ====================
+
+8 kohm with 3.9 pF gave 1.256 V, at 20 mV less of Vce1 headroom at slow_cold. The larger Ccb also
+raised the 11.7 GHz gain at tt from 17.8 to 18.5 dB (tran bench, schematic), because 2 pF left 6.8 ohm
+at Q2's base.
+
+Before and after, schematic, figures at the worst corner:
+
+========================= ====================== ===================================
+figure                    first cut (make        power-down change (signoff sim per
+                          signoff)               corner, before the core was drawn)
+========================= ====================== ===================================
+NF max                    1.92 dB (slow_hot)     1.89 dB (slow_hot)
+NF max at tt              1.30 dB                1.28 dB
+S21 min                   14.0 dB (slow_hot)     14.8 dB (slow_hot)
+power at tt               11.9 mW                11.9 mW
+wake-up time              67 to 86 ns            62 to 84 ns
+vcc current in pd         0.23 uA at most        0.48 to 3.4 uA
+peak Q1 Vce, whole record 1.72 V (fast_hot)      1.28 V (fast_cold)
+peak Q2 Vce, whole record not printed            1.07 V (fast_hot)
+========================= ====================== ===================================
+
+The same change took the estimated wire loads out of lna_core and raised Ccb, so the NF and S21
+columns do not isolate the switch. The power-down current rose by the keeper's current.
+
+The drawn core
+--------------
+
+layout/lna_core.py places the kit's PCells and writes build/gds/lna_core.gds (``make gds``). The cell
+is 248 x 62 um, 15,377 um2 (lna_core.area_um2 from make signoff). Its floorplan:
+
+- One row holds four Qref, the eight Q1 and four more Qref, all in the same orientation. Qref's
+  halves sit symmetric about Q1's centre on Q1's thermal line, so a gradient along the row moves Q1
+  and the mean of Qref alike.
+- Q2's eight sit 7.8 um above Q1. c1 is a Metal2 link in each column, and col is a Metal2 and Metal3
+  bus over the Q2 collectors.
+- Rfeed and the five Rref segments are six copies of one 2 x 77 um rppd, side by side at 3 um pitch.
+- Cin lies under the row centre, Cx and Cref beside it, and Ccb at the right end, reached by a
+  TopMetal1 strap from the Q2 bases.
+- A ring of ptap1 keeps every HBT collector within 11 um of a contacted tie. Every port (in, e1, col,
+  iref, vcb, gnd) and the probed nets b1, c1, eref and bref are labelled on metal in the top cell.
+
+The emitters join one TopMetal2 bar, 112 um long and 7 um wide, with e1's pin at its middle. The
+script prints the partial inductance of one half (Grover's flat bar, 3.0 um thick from the kit's
+stack): 33.2 pH over 56 um. With all the current taken at the far end the two halves in parallel
+give 16.6 pH, an upper bound. Extraction is capacitance only, so the simulated Le stays 0.15 nH and
+the port table gives the external coil as 0.133 nH. A scratch sparam run (extracted core) with
+0.1666 nH in place of 0.15 nH, which is what silicon would see if the external coil were not
+reduced, moved S11 from -14.5 to -14.2 dB at tt and from -10.9 to -10.2 dB at fast_cold, and S21
+down by 0.4 to 0.5 dB.
+
+Capacitance that each net gained in extraction (``signoff extract``, build/extracted/lna_core.spice),
+against the estimated wire loads that the schematic had inside the core:
+
+====== ========== ====================== ========================
+net    to gnd fF  every capacitor on it  schematic estimate fF
+====== ========== ====================== ========================
+col    21.4       39.8                   10 (between blocks, kept)
+b1     29.9       57.0                   20
+in     3.5        8.7                    10 (between blocks, kept)
+e1     13.5       66.0                   5 (between blocks, kept)
+c1     10.4       94.2                   8
+vcb    34.2       88.0                   5
+iref   17.7       53.7                   10
+====== ========== ====================== ========================
+
+The largest couplings are c1 to vcb (36 fF), b1 to e1 (20 fF), c1 to e1 (14 fF) and c1 to col
+(11 fF).
+
+Extracted against schematic, make signoff and ``signoff sim ... --schematic`` on the same circuit:
+
+========================== ============== ============== =============== ===============
+figure                     tt schematic   tt extracted   worst schematic worst extracted
+========================== ============== ============== =============== ===============
+NF max (dB)                1.28           1.44           1.90 slow_hot   2.15 slow_hot
+S11 max (dB)               -13.9          -14.5          -8.8 fast_cold  -10.9 fast_cold
+S21 min (dB)               15.8           16.4           15.1 slow_hot   14.1 slow_hot
+S22 max (dB)               -3.9           -6.0           -2.6 fast_cold  -3.9 fast_cold
+K min, Q 30                3.02           2.79           2.28 fast_cold  2.21 fast_cold
+Ic1 (mA)                   5.523          5.523          5.564 fast_cold 5.563 fast_cold
+========================== ============== ============== =============== ===============
+
+The worst columns are the worst of tt, slow_hot and fast_cold, the corners run on the schematic. The
+tank is tuned for the extracted col, so the schematic now reads detuned. Capacitance-only
+extraction leaves Ic1 and every Vce unchanged.
+
+Tank and output on the extracted core
+-------------------------------------
+
+With the first cut's tank on the extracted core, S21 fell to 15.2 dB at tt and 12.3 dB at slow_hot
+(a grid of scratch sparam runs on the extracted netlist), as the 30 to 40 fF on col predicted. A grid
+of 588 tunes (Lc, C1 and C2) at tt, slow_hot and fast_cold brought the worst S21 back to 14.5 dB.
+The stability bench on that tune then gave K of 0.92 at tt and 0.75 at fast_hot with Q-30 coils,
+the minimum at 40 GHz, where both ports are nearly lossless.
+
+We found the cause by taking capacitors out of the extracted netlist in scratch runs at fast_hot with
+Q-30 coils. Without the 11 fF from col to c1, which bypasses Q2, K was 1.97. Without the c1 to vcb, b1 to
+e1 or c1 to e1 coupling instead, K stayed below 0.9. At half of the col to c1 capacitor K was 1.24.
+Moving the col bus 2 um further from the Q2 emitters, in a scratch copy of the layout, only took it
+to 8.6 fF, so that change was not made.
+
+The fix is 100 ohm of rppd in series with the tap's shunt capacitor. It loads the output at high
+frequency, where C2's reactance falls, and costs 0.3 dB of S21 at slow_hot's band edge. K is at
+least 2.2 (make signoff, fast_cold with Q-30 coils). In the same scratch runs a series 5 ohm in the
+output gave K of 1.7 and 1.5 kohm across Lc gave 1.4 (fast_hot, Q-30 coils), against 2.9 for the
+damped shunt arm.
+
+A second grid of 120 tunes with the damping resistor gave S21 of 14.47 dB at slow_hot for
+Lc = 0.65 nH, C1 = 10 um, C2 = 5 um, with S22 at -2.9 dB. At all five corners that tune's worst S21 is
+14.20 dB (fast_hot), against 14.15 dB for Lc = 0.7 nH with the same capacitors, whose worst S22 is
+-3.9 dB and whose lowest S21 at tt is 1.2 dB higher. We took the 0.7 nH tune: it costs 0.05 dB of the worst S21
+for 1.0 dB of the worst S22. A tune with C1 = 11 um and C2 = 6 um gives S22 of -5.4 dB, but S21 of
+13.5 dB at slow_hot, so it spends 0.65 dB of the S21 margin and was not taken.
+
+S22 from make signoff (sparam bench, worst in band): tt -6.0 dB, slow_cold -7.7, slow_hot -7.3,
+fast_cold -3.9, fast_hot -4.2 dB. The tapped tank matches 50 ohm near its centre only, and the fast
+corners, where the tank sits highest, are the worst.
+
+Corner crossings
 ----------------
 
-In power-down vcb stays at vcc and Q2 carries no current, so Q1's collector floats up to about
-vcb - 0.35 V. The tran bench shows Q1 at up to 1.72 V Vce at fast_hot before the bias wakes, with no
-current and its base held to ground through Rfeed. Once Ic1 exceeds 1% of its final value, Vce1 is at
-most 1.36 V (fast_hot). We hold the conducting case to 1.4 V in a row of our own. The off case is
-listed in signoff/pending, because the kit gives no BVCER to judge it by. Switching the cascode base
-off with pd would remove it, at the cost of a second switch in lna_bias.
+``make crossings`` runs every bench (dc, sparam, tran, noise, stability) at five crossings of the
+specification's ranges, through scripts/crossings.toml, which adds these corners to
+signoff/fraku.toml. The core is the extracted layout. slow_cold is already a CI corner.
+
+============== ======= ======== ===== ====== ======
+corner         process res, cap HBT   vdd    temp
+============== ======= ======== ===== ====== ======
+fast_hot_1v65  ff      bcs      bcs   1.65 V 85 C
+slow_bcs_cold  ss      bcs      wcs   1.65 V -40 C
+slow_bcs_hot   ss      bcs      wcs   1.65 V 85 C
+fast_wcs_cold  ff      wcs      bcs   1.95 V -40 C
+fast_wcs_hot   ff      wcs      bcs   1.95 V 85 C
+============== ======= ======== ===== ====== ======
+
+============== ====== ====== ======= ====== ====== ====== ===== ===== ======== ======== ====== =====
+corner         Ic1    power  Vce     S11    S21    NF     K min gain  Q1 Vce   Q2 Vce   pd     wake
+               (mA)   (mW)   max (V) (dB)   (dB)   (dB)         (dB)  tran (V) tran (V) (uA)   (ns)
+============== ====== ====== ======= ====== ====== ====== ===== ===== ======== ======== ====== =====
+fast_hot_1v65  5.504  10.9   0.875   -13.3  15.4   1.56   2.69  17.1  1.09     0.81     2.06   71.6
+slow_bcs_cold  5.465  10.8   0.926   -14.3  16.3   1.23   2.39  17.5  1.14     0.94     0.57   78.3
+slow_bcs_hot   5.434  10.8   0.909   -11.7  14.6   2.13   2.94  15.6  1.09     0.90     1.97   56.5
+fast_wcs_cold  5.677  13.2   1.074   -11.4  18.2   0.90   2.56  19.1  1.23     1.04     1.07   94.8
+fast_wcs_hot   5.716  13.3   1.169   -13.8  16.7   1.53   3.16  17.5  1.17     1.08     2.16   84.4
+============== ====== ====== ======= ====== ====== ====== ===== ===== ======== ======== ====== =====
+
+Every locked and project row is met at every crossing, the stretch rows too. The thinnest margins are
+delta (0.012 below 1 at fast_wcs_cold) and the wake-up at fast_wcs_cold, where Ic1 settles 94.8 ns
+after release against the bench's 100 ns before the tone. In a first record on the schematic core,
+that corner did not settle within 1% before the tone and the tran post script failed there.
+Nothing had to be mended here, so no crossing became a row.
+
+Own rule script
+---------------
+
+layout/rules.py measures LU.b and the space beside wide lines on the GDS, and runs in CI as the
+command bench rules of signoff/lna_core.toml. It takes the cell to measure from $SIGNOFF_NETLIST, so
+the GDS must hold the cell that signoff extracted. On the drawn core (make signoff) it prints
+lub_max_distance_um = 2.1, lub_violations = 0, wide_space_min_um = 1000 (no space beside a wide line
+within twice its rule) and wide_space_violations = 0. The 2.1 um counts the HBTs' own pSD rings as
+ties, as the kit's deck does. Against contacted ties alone the farthest collector is 11 um away.
+
+Two differences from the kit's deck were found while writing it, with test layouts:
+
+- The kit's LU.b passes an N+ bar that reaches from 10 to 24 um of a tie, because it flags only N+
+  polygons that no grown tie touches. Our script measures every point and flags the far part.
+- The kit's wide-space rules miss the space between two wide lines, because the wide copy of each line
+  hides its own gap. Our script turns that shielding off.
 
 Design failures
 ---------------
@@ -113,8 +325,37 @@ Design failures
 - **Qref on wake-up.** Without the cap across Rref, Qref's base lagged the mirror node on release of pd,
   and Qref's Vce reached 2.3 V at fast_cold (scratch run of the bias block). Fix: 0.29 pF across Rref.
   The tran bench now shows at most 1.04 V (slow_cold).
+- **Q1 above breakdown in power-down.** See the power-down section. Fix: the cascode base is cut from
+  vcc and clamped near 2 Vbe in power-down, and rises slowly on wake-up.
+- **Cascode base too fast on wake-up.** With the clamp but the first cut's 2 kohm and 2 pF, vcb rose
+  in 4 ns on release while Q1 still carried microamps, and Q1 reached 1.38 V at fast_hot. Fix: Rcb
+  5 kohm and Ccb 3.9 pF.
+- **Tank detuned by extraction.** The extracted core put 40 fF on col, and S21 fell to 12.3 dB at
+  slow_hot. Fix: the tank was tuned again on the extracted netlist.
+- **Output stability on the extracted core.** The 11 fF from col to c1 across Q2 took K to 0.75 at
+  40 GHz (fast_hot, Q-30 coils). Fix: 100 ohm in the tap's shunt arm.
+- **S11 at fast_cold on the bare schematic.** Taking the estimated wire loads out of the core took S11
+  at fast_cold to -9.2 dB on the schematic. The extracted core puts 57 fF back on b1, and S11 is
+  -10.9 dB there.
 - **Emitter resistor for the wrong Le.** Qref's emitter resistor was first sized for a 0.1 nH Le while Le
   became 0.15 nH, and Ic1 read 5.417 mA (-1.5%) at tt. Fix: 5.5 ohm, and Ic1 reads 5.520 mA.
+
+Layout failures
+---------------
+
+- **Via arrays.** Via1 to Via4 arrays larger than 3 x 3 need 0.29 um spacing (V1.b1 to V4.b1, up to
+  2,300 markers each). The via helper widens the spacing for such arrays.
+- **TopVia1 enclosure.** The vcb TopMetal1 strap ended 0.17 um past the first TopVia1 (TV1.d). The strap
+  was extended.
+- **cmim plate inset.** The cmim PCell insets its TopMetal1 plate by an amount that depends on size
+  (0.07 um at 14 um, 0.4 um at 26 um, 0.3 um at 51 um). A link drawn to the plate's edge fell short,
+  which gave TM1.b and an LVS mismatch with Cx's top plate off iref. Links now overlap the plate by
+  1 um or more.
+- **Gaps at the ring corners.** Abutting ptap1 tiles left 0.2 um gaps in Metal1, which our own
+  wide-space check flagged (M1.e) and the kit's deck did not. Metal1 now runs along each side of the
+  ring.
+- **Blank layout plot.** A headless LayoutView has no viewport to zoom, and the last argument of
+  save_image_with_options is monochrome. layout/plot.py passes the cell's box and asks for colour.
 
 Bench and measurement traps
 ---------------------------

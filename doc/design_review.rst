@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification, the locked
 limits and the plan. They worked concrete cases by hand on the kit's models. A second reading of the
-plan and the specification added cases S1 and S2, which we then showed by simulation. Each finding
-below held for the plan, and the plan or the circuit was changed. No limit was eased.
+plan and the specification added cases S1 and S2, which we then showed by simulation. A review of the
+remaining plan after the first circuit added L1 to L5, about the drawn core, and the first circuit
+itself showed P1 and P2. Each finding below held for the plan, and the plan or the circuit was
+changed. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +53,8 @@ below held for the plan, and the plan or the circuit was changed. No limit was e
        Iref, and the switch needs to hold the mirror node low with 1.65 V of drive.
      - minor
      - The bench switches its reference off with pd. The switch is 20 um of sg13_hv_nmos.
-     - The tran bench prints pd_current_ua and pd_ic1_ua at every corner (at most 0.23 and 0.042 uA).
+     - The tran bench prints pd_current_ua and pd_ic1_ua at every corner (make signoff, extracted
+       core: at most 3.4 uA, the keeper of the cascode base clamp, and 0.3 uA).
    * - R6 transient from power-down
      - A transient that starts at zero HBT current stalls in the self-heating model.
      - minor
@@ -66,15 +69,16 @@ below held for the plan, and the plan or the circuit was changed. No limit was e
    * - R8 S21 at slow_hot band edge
      - The wcs capacitance and lower fT hot cost up to 4 dB at the band edge against tt mid-band.
      - minor
-     - At least 17.5 dB mid-band at tt (17.7 dB), tank tuned on the full circuit.
-     - Row s21_min at slow_hot (14.0 dB). The crossing of ss with wcs passives is not run yet and is
-       listed in signoff/pending.
+     - At least 17.5 dB mid-band at tt in the first cut (17.7 dB). The tank is now tuned on the
+       extracted core, which gives 17.4 dB at 11.7 GHz at tt.
+     - Row s21_min at slow_hot (14.1 dB, extracted core). ``make crossings`` ran ss with bcs and ff
+       with wcs passives, recorded in the design notes.
    * - R9 bias settling and compliance
      - Rfeed Cin is near 20 ns, so the tone must wait for the bias, and the reference source needs
        compliance.
      - minor
      - The tone starts 100 ns after release. The mirror node stays at least 0.70 V below vcc.
-     - The tran bench prints wake_ns (at most 86 ns). The dc bench prints vmirror_v and
+     - The tran bench prints wake_ns (at most 79 ns on the extracted core). The dc bench prints vmirror_v and
        mirror_headroom_v (0.70 V at slow_hot and slow_cold).
    * - S1 Qref on wake-up
      - On release of pd, Iref charges the mirror node at about 1 V/ns while Qref's base lags through
@@ -93,6 +97,61 @@ below held for the plan, and the plan or the circuit was changed. No limit was e
        of supply wiring, and every RF and transient deck feeds vcc through 0.5 nH.
      - Rows s21_min, k_min and main on decks with the 0.5 nH feed (make signoff). A scratch copy of
        the sparam deck without the decoupling gave the 12.7 dB, recorded in the design notes.
+
+   * - L1 probes on the extracted core
+     - With lna_core drawn, the eight Q1 instances lose their names in the extracted netlist, and
+       nested nets such as xamp.c1 are renamed, so every dc and tran probe fails.
+     - serious
+     - lna_core is one flat subcircuit. Ic1 is read from Le's current (Ic1 + Ib1, 0.13% high), and
+       inner nets from labelled metal (b1, c1, eref, bref).
+     - Every dc and tran row at every corner on the extracted core (make signoff). The planted fault
+       rref_equal_rfeed fails ic_input on the extracted core.
+   * - L2 Rref fault on a drawn core
+     - A patch to the schematic alone leaves the extracted netlist unchanged, so ic_input passes and
+       the fault is not caught.
+     - serious
+     - The patch makes the slip in circuits/lna_core.spice and layout/lna_core.py, and its entry
+       rebuilds the GDS (build = "make gds").
+     - The faults check of make signoff. A copy with the patch read Ic1 of 2.90 mA at tt (signoff sim
+       dc), with LVS matching.
+   * - L3 model fit on one circle
+     - Six source points on one circle around Zopt lie on one circle of admittance too, and the
+       four-parameter fit has rank 3.
+     - serious
+     - Not built yet. The model and its bench are listed in signoff/pending.
+     - None yet.
+   * - L4 tank detuned by col's extracted capacitance
+     - The col bus adds 30 to 40 fF, and S21 at slow_hot's band edge could fall below 12 dB.
+     - serious
+     - Extracted first (col gained 40 fF, S21 fell to 12.3 dB at slow_hot), then Lc and the tap were
+       tuned on the extracted core. The extracted core also needed a damped tap for stability.
+     - Rows s21_min (14.1 dB at slow_hot) and k_min (2.2 at fast_cold, Q 30) on the extracted core
+       (make signoff). Schematic against extracted figures in the design notes.
+   * - L5 emitter strap inductance
+     - Extraction is capacitance only, so an emitter strap inside the core adds unsimulated
+       inductance to Le and raises Re(Zin).
+     - serious
+     - e1's pin is at the middle of a 7 um wide TopMetal2 bar. The layout script prints each half's
+       partial inductance (33.2 pH), 16.6 pH at most for both halves. The port table gives the
+       external coil as 0.133 nH.
+     - A scratch sparam run with 0.1666 nH: S11 at fast_cold -10.2 dB against -10.9 dB, recorded in the
+       design notes.
+   * - P1 Q1 above breakdown in power-down
+     - In power-down vcb stayed at vcc with Q2 off, and Q1's collector floated to 1.72 V Vce at
+       fast_hot. With only a switch on the feed, vcb rose in 4 ns on wake-up while Q1 carried
+       microamps, and Q1 reached 1.38 V.
+     - serious
+     - lna_pd cuts the cascode base feed in power-down and clamps vcb near 2 Vbe with two diodes.
+       Rcb is 5 kohm and Ccb 3.9 pF, so vcb rises after Q1 conducts.
+     - Own rows vce1_record and vce2_record on the whole tran record at every corner (1.24 and
+       1.08 V at worst, extracted core), and vce1_wake_on.
+   * - P2 set-up left to CI
+     - On a fresh clone with an empty HOME, make test stopped on a missing pytest and make signoff
+       voided every post script on a missing scipy, unless .ci/run ran first.
+     - minor
+     - The Makefile builds build/venv from requirements.txt and puts it on PATH for its recipes, so
+       both README commands set themselves up. .ci/run calls the same commands.
+     - make test on a fresh clone with an empty HOME, before and apart from .ci/run.
 
 The reviewers also checked and found sound the base-current cancellation with Rref = N Rfeed, the Vce
 of every HBT in active mode, the NF definition at T0 with noiseless port resistors, the lossy base-coil

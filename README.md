@@ -1,6 +1,6 @@
 # fraku
 
-fraku is a Ku-band (10.7 to 12.75 GHz) low-noise amplifier IP for the first stage of a satellite LNB receiver on IHP SG13G2. It is a cascode of two npn13G2 HBTs with inductive emitter degeneration, a 1:5 mirrored bias, a tuned collector load with a cap_cmim tap to 50 ohm, and a thick-oxide power-down switch. It drives the 50 ohm input of an image-reject mixer.
+fraku is a Ku-band (10.7 to 12.75 GHz) low-noise amplifier IP for the first stage of a satellite LNB receiver on IHP SG13G2. It is a cascode of two npn13G2 HBTs with inductive emitter degeneration, a 1:5 mirrored bias, a tuned collector load with a damped cap_cmim tap to 50 ohm, and a thick-oxide power-down switch that also cuts and clamps the cascode base. It drives the 50 ohm input of an image-reject mixer.
 
 We use power-constrained simultaneous noise and input match. The input device is 40 emitters (eight npn13G2 of Nx=5), which puts Re(Zopt) at 51 ohm at 5.5 mA and 11.7 GHz. A 0.15 nH emitter coil then sets Re(Zin) near 50 ohm, and a 0.8 nH base coil tunes out the reactance of both Zin and Zopt. A single 10-emitter device would need about 2 nH of base coil, whose Q-10 loss alone costs about 1 dB.
 
@@ -14,15 +14,18 @@ We use power-constrained simultaneous noise and input match. The input device is
                  in  | Q1, Q2,   |           | Lc C1 C2  |
                      | Qref bias |           | decoupling|
                      +-----------+           +-----------+
-                       | e1   | iref
-                  [Le 0.15n]  +------------------------- iref (host, 1.1 mA)
-                       |      |
-                      gnd  +--------+
-                           | lna_pd |<------------------- pd
-                           +--------+
+                       | e1  |iref  ^ vcb
+                  [Le 0.15n] |      |
+                       |     |   +--------+
+                      gnd    +---| lna_pd |<------------------- pd
+                             |   +--------+
+  iref (host, 1.1 mA) -------+
 ```
 
-The coils (Lb, Le, Lc) are lumped models with Q of 10 at 11.7 GHz and stay outside the drawn core. lna_core holds the input stage (lna_amp) and its bias (lna_bias).
+The coils (Lb, Le, Lc) are lumped models with Q of 10 at 11.7 GHz and stay outside the drawn core.
+lna_core holds the input stage and its bias, and is drawn (layout/lna_core.py). lna_pd holds the
+mirror switch and the cascode base feed, which it cuts and clamps near 2 Vbe in power-down so that
+no HBT sees more than 1.4 V.
 
 ## Ports
 
@@ -35,49 +38,89 @@ The coils (Lb, Le, Lc) are lumped models with Q of 10 at 11.7 GHz and stay outsi
 | iref | input | 1.1 mA (Ic1/5) from vcc, switched off with pd; the node sits at 0.79 to 0.95 V, at least 0.70 V below vcc |
 | pd | input | power-down, active high, CMOS levels 0 and vcc |
 
+The drawn core lna_core has the ports in, e1, col, iref, vcb and gnd. Its emitter strap adds at most
+16.6 pH to e1 (printed by `make gds`), so the external emitter coil is 0.133 nH for the 0.15 nH that
+the benches simulate as Le.
+
 ## Results
 
-Every figure below is from `signoff run signoff/fraku.toml` (`make signoff`) on the schematic with estimated wire loads, with transistors at every corner. The core is not drawn yet, so no figure is from an extracted layout, and the noise-parameter model is not built.
+Every figure below is from `make signoff` (`signoff run` on signoff/fraku.toml and
+signoff/lna_core.toml), with lna_core as its extracted layout (capacitance only) and lna_load and
+lna_pd as schematics, which is what "extracted" means here. signoff's table marks these rows "met on
+the schematic", because two cells of every bench have no layout, and its note names lna_load and
+lna_pd as the cells simulated from SPICE. The noise-parameter model is not built.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| NF, 10.7 to 12.75 GHz | at most 3.5 dB | 1.92 dB | slow_hot | schematic |
-| NF at tt (stretch) | at most 2.5 dB | 1.30 dB | tt | schematic |
-| S11, 10.7 to 12.75 GHz | at most -8 dB | -11.0 dB | fast_cold | schematic |
-| S11 (stretch) | at most -10 dB | -11.0 dB | fast_cold | schematic |
-| S21 into 50 ohm | at least 12 dB | 14.0 dB | slow_hot | schematic |
-| Rollett K, 0.1 to 40 GHz, Q 10 and 30 | above 1 | 1.50 | fast_cold, Q 30 | schematic |
-| abs(delta), 0.1 to 40 GHz, Q 10 and 30 | below 1 | 0.987 | fast_cold, Q 10 | schematic |
-| Supply power with the bias branch | at most 22 mW | 11.9 mW | tt | schematic |
-| Ic1 over corners and 30 mismatch samples | 4.4 to 6.6 mA | 6.01 mA | fast_hot, sample 28 | schematic |
-| Largest HBT Vce, active | at most 1.4 V | 1.20 V | fast_hot | schematic |
-| 11.7 GHz gain in transient after power-down (main_tt) | at least 12 dB | 17.7 dB | tt | schematic |
-| 11.7 GHz gain in transient after power-down (main) | at least 12 dB | 15.8 dB | slow_hot | schematic |
-| Qref Vce on wake-up (own row) | at most 1.4 V | 1.04 V | slow_cold | schematic |
-| Q1 Vce on wake-up while conducting (own row) | at most 1.4 V | 1.36 V | fast_hot | schematic |
+| NF, 10.7 to 12.75 GHz | at most 3.5 dB | 2.15 dB | slow_hot | extracted |
+| NF at tt (stretch) | at most 2.5 dB | 1.44 dB | tt | extracted |
+| NF at 11.7 GHz, lna_core bench (own row of lna_core.toml) | at most 3.5 dB | see the design notes | | extracted |
+| S11, 10.7 to 12.75 GHz | at most -8 dB | -10.9 dB | fast_cold | extracted |
+| S11 (stretch) | at most -10 dB | -10.9 dB | fast_cold | extracted |
+| S21 into 50 ohm | at least 12 dB | 14.1 dB | slow_hot | extracted |
+| Rollett K, 0.1 to 40 GHz, Q 10 and 30 | above 1 | 2.21 | fast_cold, Q 30 | extracted |
+| abs(delta), 0.1 to 40 GHz, Q 10 and 30 | below 1 | 0.988 | fast_cold, Q 10 | extracted |
+| Supply power with the bias branch | at most 22 mW | 11.9 mW | tt | extracted |
+| Ic1 over corners and 30 mismatch samples | 4.4 to 6.6 mA | 5.92 mA | fast_hot, sample 7 | extracted |
+| Largest HBT Vce, active | at most 1.4 V | 1.18 V | fast_hot | extracted |
+| 11.7 GHz gain in transient after power-down (main_tt) | at least 12 dB | 17.4 dB | tt | extracted |
+| 11.7 GHz gain in transient after power-down (main) | at least 12 dB | 15.5 dB | slow_hot | extracted |
+| Qref Vce on wake-up (own row) | at most 1.4 V | 1.11 V | fast_cold | extracted |
+| Q1 Vce on wake-up while conducting (own row) | at most 1.4 V | 1.18 V | fast_hot | extracted |
+| Q1 Vce over the whole tran record (own row) | at most 1.4 V | 1.24 V | fast_cold | extracted |
+| Q2 Vce over the whole tran record (own row) | at most 1.4 V | 1.08 V | fast_hot | extracted |
+| LU.b tie distance, own script (own row) | at most 20 um | 2.1 um, 0 violations | | drawn GDS |
+| Space beside wide lines, own script (own row) | 0 violations | 0 | | drawn GDS |
+| DRC, LVS of lna_core | 0 errors, match | 0, match | | drawn GDS |
 | NF of the model against the transistors | at most 0.3 dB | not measured | | model not built |
 
-Open items, with their reasons, are in signoff/pending, which `make signoff` prints.
+S22 is not a row. The sparam bench prints it, worst in band (make signoff, extracted):
+
+| Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| S22 (dB) | -6.0 | -7.7 | -7.3 | -3.9 | -4.2 |
+
+lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2). Open items, with their reasons, are in
+signoff/pending, which `make signoff` prints.
+
+![lna_core](doc/lna_core.png)
 
 ## Running it
 
-The sign-off tool `signoff` is needed, with ngspice and the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with the packages of requirements.txt (numpy, scipy, scikit-rf, pytest). signoff's last line is its verdict, and only SIGNOFF PASS is signed off. While open items remain it ends SIGNOFF OPEN.
+The project needs the sign-off tool `signoff`, with ngspice, KLayout (its Python module in
+$PYTHON_EXE draws the kit's PCells), Magic and netgen, the IHP SG13G2 kit under $PDK_ROOT, and
+Python 3. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. While open items
+remain it ends SIGNOFF OPEN.
 
 ```
-make signoff    # every bench at every corner through signoff, the table, then signoff/pending
-make test       # the measurement code's tests (pytest)
+make signoff    # the layout, every bench at every corner through signoff, then signoff/pending
+make test       # the measurement code's and the rule script's tests (pytest)
 ```
 
-`.ci/run` installs the packages, runs `make test`, then `make signoff`. Longer records are make targets outside CI: `make zopt-sweep` (noise parameters of the bare input device against emitter count), `make mismatch` (300 mismatch samples of the dc bench at tt and fast_hot) and `make area-step` (one instance's area moved by 10%).
+Both commands first build a Python venv in build/venv from requirements.txt (numpy, scipy,
+scikit-rf, pytest, klayout), so they work on a fresh clone with an empty HOME. `make signoff` also
+draws build/gds/lna_core.gds (`make gds`). `.ci/run` checks the tools, then runs `make test`,
+`make gds` and `make signoff`.
+
+Longer records are make targets outside CI:
+
+| Target | Record |
+|---|---|
+| `make zopt-sweep` | noise parameters of the bare input device against emitter count |
+| `make mismatch` | 300 mismatch samples of the dc bench at tt and fast_hot |
+| `make area-step` | one instance's area moved by 10%, on the schematic |
+| `make crossings` | every bench at the corner crossings (scripts/crossings.toml), table in build/crossings/table.md |
+| `make layout-plot` | doc/lna_core.png from the GDS |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| circuits/ | hand-written SPICE, one block a file: fraku (top level, coils, wire loads), lna_core, lna_amp, lna_bias, lna_load, lna_pd, coil |
-| benches/ | ngspice decks on the whole of fraku (noise, sparam, stability, dc, tran) and their post scripts |
+| circuits/ | hand-written SPICE, one block a file: fraku (top level, coils, wire loads between blocks), lna_core, lna_load, lna_pd, coil |
+| layout/ | lna_core.py (draws the core from the kit's PCells), rules.py (own LU.b and wide-line space measurement), plot.py |
+| benches/ | ngspice decks on the whole of fraku (noise, sparam, stability, dc, tran) and their post scripts; core_noise on lna_core alone |
 | fraku/ | measurement code: NF from ngspice noise output, Touchstone reading, band worst values, K and delta, tone DFT, wake-up figures |
 | tests/ | pytest tests with known answers; tests/cases holds their decks, tests/faults the planted faults |
-| signoff/ | fraku.toml, the locked fraku.limits.toml and the open items in pending |
-| scripts/ | the recorded sweeps |
-| doc/ | design notes and the design review |
+| signoff/ | fraku.toml (every locked row, lna_core extracted), lna_core.toml (DRC, LVS, own rows of the drawn core), the locked fraku.limits.toml and the open items in pending |
+| scripts/ | the recorded sweeps and the crossings configuration |
+| doc/ | design notes, the design review and the layout plot |
