@@ -54,7 +54,7 @@ lna_pd as the cells simulated from SPICE. The noise-parameter model is not built
 |---|---|---|---|---|
 | NF, 10.7 to 12.75 GHz | at most 3.5 dB | 2.15 dB | slow_hot | extracted |
 | NF at tt (stretch) | at most 2.5 dB | 1.44 dB | tt | extracted |
-| NF at 11.7 GHz, lna_core bench (own row of lna_core.toml) | at most 3.5 dB | see the design notes | | extracted |
+| NF at 11.7 GHz, lna_core alone with coils and tank (own row of lna_core.toml) | at most 3.5 dB | 1.90 dB | slow_hot | extracted |
 | S11, 10.7 to 12.75 GHz | at most -8 dB | -10.9 dB | fast_cold | extracted |
 | S11 (stretch) | at most -10 dB | -10.9 dB | fast_cold | extracted |
 | S21 into 50 ohm | at least 12 dB | 14.1 dB | slow_hot | extracted |
@@ -71,7 +71,7 @@ lna_pd as the cells simulated from SPICE. The noise-parameter model is not built
 | Q2 Vce over the whole tran record (own row) | at most 1.4 V | 1.08 V | fast_hot | extracted |
 | LU.b tie distance, own script (own row) | at most 20 um | 2.1 um, 0 violations | | drawn GDS |
 | Space beside wide lines, own script (own row) | 0 violations | 0 | | drawn GDS |
-| DRC, LVS of lna_core | 0 errors, match | 0, match | | drawn GDS |
+| DRC, LVS of lna_core (signoff/lna_core.toml, SIGNOFF PASS) | 0 errors, match | 0, match | | drawn GDS |
 | NF of the model against the transistors | at most 0.3 dB | not measured | | model not built |
 
 S22 is not a row. The sparam bench prints it, worst in band (make signoff, extracted):
