@@ -220,6 +220,10 @@ The worst columns are the worst of tt, slow_hot and fast_cold, the corners run o
 tank is tuned for the extracted col, so the schematic now reads detuned. Capacitance-only
 extraction leaves Ic1 and every Vce unchanged.
 
+signoff/lna_core.toml judges the drawn core alone: zero DRC errors, an LVS match, and the bench
+core_noise, which holds lna_core with the coils, the lna_load tank and an ideal supply. Its NF at
+11.7 GHz (make signoff, extracted) is 1.30 dB at tt and 1.90 dB at worst (slow_hot).
+
 Tank and output on the extracted core
 -------------------------------------
 
