@@ -18,7 +18,7 @@ xrcb cbf vcb gnd rppd w=2u l=37u b=0
 
 * CASCODE BASE CLAMP
 * In power-down two diodes hold vcb near 2 Vbe, so Q1's collector sits near mid-supply and
-* neither Q1 nor Q2 sees more than 1.1 V. The keeper sets the diode current (1 to 3 uA),
+* neither Q1 nor Q2 sees more than 1.1 V. The keeper sets the diode current (0.5 to 3.4 uA),
 * without it vcb would drift on leakage alone.
 xmcl dn pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xqd1 vcb vcb dm gnd npn13G2 Nx=1

@@ -117,7 +117,7 @@ BVCEO. lna_pd now also owns the cascode base feed:
 - A 4 um sg13_hv_pmos with its gate on pd cuts Rcb from vcc in power-down.
 - In power-down an sg13_hv_nmos connects two diode-connected npn13G2 (Nx=1) from vcb to ground. They
   hold vcb near 2 Vbe, so c1 sits near mid-supply and neither Q1 nor Q2 sees more than 1.1 V. A keeper
-  of rhigh from vcc sets their current at 1 to 3 uA, because leakage alone would leave vcb undefined.
+  of rhigh from vcc sets their current at 0.5 to 3.4 uA, because leakage alone would leave vcb undefined.
 - On wake-up vcb must stay low until Q1 conducts, or Q1's collector follows vcb up while Q1 carries
   only microamps. Rcb (5 kohm) with Ccb (3.9 pF) gives vcb a time constant of about 20 ns.
 
