@@ -99,8 +99,8 @@ make test       # the measurement code's and the rule script's tests (pytest)
 
 Both commands first build a Python venv in build/venv from requirements.txt (numpy, scipy,
 scikit-rf, pytest, klayout), so they work on a fresh clone with an empty HOME. `make signoff` also
-draws build/gds/lna_core.gds (`make gds`). `.ci/run` checks the tools, then runs `make test`,
-`make gds` and `make signoff`.
+draws build/gds/lna_core.gds (`make gds`). `.ci/run` checks the tools, then runs `make test` and
+`make signoff`.
 
 Longer records are make targets outside CI:
 
