@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from fraku.constants import CENTER_HZ, Z0_OHM  # noqa: E402
+from fraku.errors import MeasurementError, read_text  # noqa: E402
+from fraku.noise_model import NoiseParameters, coil_impedance, fit, fit_sources  # noqa: E402
+from fraku.post import main  # noqa: E402
+from fraku.source_pull import source_pull, without_base_coil  # noqa: E402
+
+QCOIL = 10.0  # the benches' coil Q
+FIRST_GUESS_OHM = complex(50, 60)  # Zopt at the core's input, before the first pass
+FAR_SOURCE_OHM = complex(Z0_OHM, 0)  # straight at the core's input, no base coil
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def body(header, netlist, top):
+    return "\n".join([f".include {header}", f".include {netlist}", top.rstrip(),
+                      f".include {ROOT / 'benches' / 'active.spice'}",
+                      f".param qcoil={QCOIL:g}",
+                      "rload rfout 0 50 noisy=0"])
+
+
+def summary(parameters):
+    zopt = parameters.zopt
+    return {"rn_ohm": parameters.rn, "gu_s": parameters.gu, "gc_s": parameters.gc, "bc_s": parameters.bc,
+            "fmin_db": parameters.fmin_db, "zopt_ohm": [zopt.real, zopt.imag]}
+
+
+def measure(folder):
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    corner = environment("SIGNOFF_CORNER")
+    try:
+        temperature_c = float(environment("SIGNOFF_TEMP"))
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+    temperature_k = temperature_c + 273.15
+
+    # THE TWO CIRCUITS
+    product = read_text(ROOT / "circuits" / "fraku.spice")
+    stripped, base_inductance = without_base_coil(product)
+    at_core = body(header, netlist, stripped)
+    whole = body(header, netlist, product)
+
+    # TRANSISTORS AT THE BENCH'S FEED, 50 OHM THROUGH THE Q-10 BASE COIL
+    title = "fraku noise at 11.7 GHz, 50 ohm feed"
+    feed = source_pull(title, whole, [FAR_SOURCE_OHM], folder, "feed.sp")[0]
+
+    # FIRST PASS AROUND A GUESS, PLUS THE FAR POINT
+    title = "fraku noise at 11.7 GHz, sources at the core input"
+    sources = np.append(fit_sources(FIRST_GUESS_OHM), FAR_SOURCE_OHM)
+    factors = source_pull(title, at_core, sources, folder, "first.sp")
+    guess, _ = fit(sources[:-1], factors[:-1])
+    far = factors[-1]
+
+    # SECOND PASS AROUND ZOPT
+    sources = fit_sources(guess.zopt)
+    factors = source_pull(title, at_core, sources, folder, "fit.sp")
+    parameters, ratio = fit(sources, factors)
+    residual = np.max(np.abs(parameters.figure_db(sources) - 10 * np.log10(factors)))
+
+    # MODEL AGAINST TRANSISTORS
+    coil = coil_impedance(base_inductance, QCOIL, CENTER_HZ)
+    at_rfin = parameters.behind_series(coil, temperature_k)
+    nf_model = float(at_rfin.figure_db(Z0_OHM))
+    nf_transistor = 10 * np.log10(feed)
+    far_model = float(parameters.figure_db(FAR_SOURCE_OHM))
+    far_transistor = 10 * np.log10(far)
+
+    record = {
+        "corner": corner, "temperature_c": temperature_c, "frequency_hz": CENTER_HZ,
+        "core_input": summary(parameters), "rfin": summary(at_rfin),
+        "base_coil": {"inductance_h": base_inductance, "q": QCOIL},
+        "fit_points": [{"z_ohm": [z.real, z.imag], "nf_db": 10 * np.log10(f)} for z, f in zip(sources, factors)],
+        "checks": {"nf_transistor_db": nf_transistor, "nf_model_db": nf_model,
+                   "far_transistor_db": far_transistor, "far_model_db": far_model},
+    }
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    zopt, zopt_rfin = parameters.zopt, at_rfin.zopt
+    return {
+        "nf_error_db": abs(nf_model - nf_transistor),
+        "nf_model_db": nf_model,
+        "nf_transistor_db": nf_transistor,
+        "far_error_db": abs(far_model - far_transistor),
+        "far_model_db": far_model,
+        "far_transistor_db": far_transistor,
+        "rn_ohm": parameters.rn,
+        "gu_ms": parameters.gu * 1e3,
+        "gc_ms": parameters.gc * 1e3,
+        "bc_ms": parameters.bc * 1e3,
+        "fmin_db": parameters.fmin_db,
+        "zopt_re_ohm": zopt.real,
+        "zopt_im_ohm": zopt.imag,
+        "rfin_fmin_db": at_rfin.fmin_db,
+        "rfin_zopt_re_ohm": zopt_rfin.real,
+        "rfin_zopt_im_ohm": zopt_rfin.imag,
+        "rfin_rn_ohm": at_rfin.rn,
+        "fit_residual_db": float(residual),
+        "singular_ratio": ratio,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main("model", measure))
