@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv signoff test pending zopt-sweep mismatch area-step crossings gds layout-plot clean
+.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch area-step crossings views plots gds layout-plot clean
 
 all: signoff
 
@@ -30,6 +30,10 @@ test: venv
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
+# doc/datasheet.rst from the last whole make signoff, the views and the plots
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py
+
 # RECORDED SWEEPS, outside CI
 zopt-sweep: venv
 	mkdir -p build/zopt_sweep
@@ -47,6 +51,14 @@ area-step: venv
 # the benches at the crossings of supply, temperature and process that CI leaves out
 crossings: venv
 	$(PYTHON) scripts/crossings.py
+
+# VIEWS AND PLOTS
+# Both read the run folders that make signoff leaves, or those under SPEC=DIR.
+views: venv
+	$(PYTHON) scripts/views.py $(SPEC)
+
+plots: venv
+	$(PYTHON) scripts/plots.py $(SPEC)
 
 # LAYOUT
 # The kit's PCells need KLayout's Python module, which $PYTHON_EXE has on this machine.

@@ -14,19 +14,23 @@ The emitter count of Q1 sets Re(Zopt) at a given current. We swept the bare npn1
 Vce 1.0 V and 11.7 GHz with ``make zopt-sweep`` (scripts/zopt_sweep.py, kit model, ideal bias feed,
 .sp with noise):
 
-======== ========= ============ ================ ========== ========
-corner   emitters  array        Zopt (ohm)       NFmin (dB) Rn (ohm)
-======== ========= ============ ================ ========== ========
-tt       10        1 x Nx=10    213.2 + j130.8   0.57       19.5
-tt       20        2 x Nx=10    114.2 + j102.1   0.47       11.4
-tt       30        6 x Nx=5     72.1 + j79.6     0.45       8.4
-tt       40        4 x Nx=10    51.6 + j65.4     0.44       7.0
-tt       40        8 x Nx=5     50.9 + j64.7     0.44       6.9
-tt       40        10 x Nx=4    50.7 + j64.5     0.44       6.9
-tt       50        10 x Nx=5    38.3 + j54.2     0.45       6.1
-slow_hot 40        8 x Nx=5     47.0 + j54.8     0.65       8.5
-fast_cold 40       8 x Nx=5     55.6 + j77.8     0.28       5.4
-======== ========= ============ ================ ========== ========
+========= ========= ============ ================ ========== ========
+corner    emitters  array        Zopt (ohm)       NFmin (dB) Rn (ohm)
+========= ========= ============ ================ ========== ========
+tt        10        1 x Nx=10    213.2 + j130.8   0.57       19.5
+tt        20        2 x Nx=10    114.2 + j102.1   0.47       11.4
+tt        30        6 x Nx=5     72.1 + j79.6     0.45       8.4
+tt        40        4 x Nx=10    51.6 + j65.4     0.44       7.0
+tt        40        8 x Nx=5     50.9 + j64.7     0.44       6.9
+tt        40        10 x Nx=4    50.7 + j64.5     0.44       6.9
+tt        50        10 x Nx=5    38.3 + j54.2     0.45       6.1
+slow_hot  40        8 x Nx=5     47.0 + j54.8     0.65       8.5
+fast_cold 40        8 x Nx=5     55.6 + j77.8     0.28       5.4
+========= ========= ============ ================ ========== ========
+
+NFmin in this table is as ngspice's .sp noise analysis gives it, referred to the circuit's
+own temperature rather than to 290 K (see the noise-parameter model below), so the slow_hot row reads
+low against the IEEE figure.
 
 We chose 40 emitters as eight instances of Nx=5. Re(Zopt) is 51 ohm at tt and stays within 47 to 56 ohm
 over the corners. Eight instances rather than four average the kit's per-instance area mismatch, and the
@@ -50,8 +54,8 @@ Match and load
 In the first cut (make signoff on the schematic) S21 at tt was 16.7 dB at the band edges and 17.7 dB at
 11.7 GHz, S11 -16.0 dB or better, and NF 1.23 to 1.30 dB. On the extracted core (make signoff) S21 at tt
 is 16.4 dB at worst in band and 17.4 dB at 11.7 GHz (tran main_tt), S11 -14.5 dB and NF 1.33 to
-1.44 dB. The sparam bench gives Zopt at rfin of 64.5 - j8.1 ohm and NFmin of 1.25 dB at 11.7 GHz, so
-the 50 ohm feed sits 0.08 dB above NFmin.
+1.44 dB. The noise-parameter model (model bench, make signoff) gives Zopt at rfin of 64.5 - j8.1 ohm and NFmin
+of 1.29 dB at 11.7 GHz and tt, so the 50 ohm feed sits 0.04 dB above NFmin.
 
 Bias
 ----
@@ -307,6 +311,57 @@ Two differences from the kit's deck were found while writing it, with test layou
 - The kit's wide-space rules miss the space between two wide lines, because the wide copy of each line
   hides its own gap. Our script turns that shielding off.
 
+Noise-parameter model
+---------------------
+
+fraku/noise_model.py holds the model of a linear noisy two-port, F = 1 + (Gu + Rn abs(Ys + Yc)^2) / Gs
+with Yc = Gc + jBc. The command bench model (benches/model.py) fits it at 11.7 GHz at each corner on
+the netlists that signoff gives it, so lna_core is the extracted layout:
+
+- The two-port is fraku with its base coil taken out (the xlb line of circuits/fraku.spice is removed
+  when the deck is written), so the source is presented at the core's input (in).
+- Each source is a noiseless resistor in series with an ideal inductor, one .noise run per source.
+  A first pass around 50 + j60 ohm finds Zopt, and the second pass fits around it.
+- The six fit points lie on two radii, three at 0.2 and three at 0.6 of abs(Zopt), interleaved in
+  angle. The columns are scaled to unit norm, and the fit fails when the least singular value is
+  under 1e-3 of the greatest.
+- The model then puts the 0.8 nH base coil in front, with R = 2 pi f L / Q from its own equation and
+  its noise at the corner's temperature, and is compared with a .noise run of the whole fraku from a
+  50 ohm source (row model_nf_error). Row model_far_error compares it at 50 ohm straight at the core
+  input, far from Zopt, where neither the fit nor the feed point lies.
+
+Results of the model bench (make signoff, extracted core, 11.7 GHz):
+
+=================== ============ ============ ============ ============ ============
+figure              tt           slow_cold    slow_hot     fast_cold    fast_hot
+=================== ============ ============ ============ ============ ============
+Rn (ohm)            8.98         7.37         12.73        5.72         10.46
+Gu (mS)             0.775        0.717        1.468        0.375        0.725
+Gc (mS)             1.405        1.362        2.096        0.925        1.290
+Bc (mS)             12.83        12.78        13.83        11.81        12.55
+Fmin at in (dB)     0.770        0.670        1.245        0.429        0.804
+Zopt at in (ohm)    37.2 + j50.7 37.9 + j48.7 35.2 + j44.5 39.6 + j57.4 36.9 + j54.9
+Fmin at rfin (dB)   1.287        1.095        1.894        0.798        1.386
+Zopt at rfin (ohm)  64.5 - j8.1  63.1 - j10.1 56.5 - j14.3 75.3 - j1.4  67.1 - j3.9
+NF model (dB)       1.3270       1.1305       1.9487       0.8528       1.4316
+NF transistors (dB) 1.3270       1.1305       1.9487       0.8528       1.4316
+error (dB)          1.0e-06      8.5e-07      1.2e-06      8.1e-07      1.2e-06
+far error (dB)      7.3e-10      1.3e-09      1.8e-09      1.4e-10      3.6e-10
+=================== ============ ============ ============ ============ ============
+
+The error is 1e-6 dB or less at every corner, and the fit reproduces its own six points to 3e-9 dB,
+as it must for a linear two-port. The singular value ratio is 0.031 to 0.033.
+
+Zopt at rfin from the model equals the one that ngspice's .sp noise analysis gives for the whole
+LNA to four digits at every corner. Its NFmin does not: ngspice refers NFmin and Rn of .sp to the
+circuit's own temperature rather than to 290 K, so at slow_cold it printed 1.32 dB of NFmin against
+an NF of 1.13 dB at 50 ohm. Referred to T0 (F - 1 scaled by T/T0) the two agree to 1e-4 dB. The
+sparam bench now prints nfmin_db against T0, and the Touchstone views carry the T0 figures.
+
+The planted fault coil_loss writes the coil's loss as 2 pi f L q. It is caught by model_nf_error
+at every corner (make signoff, signoff's faults check): the transistors read 24.4 dB at tt through
+a 588 ohm base coil, against 6.9 dB from the model, which keeps its own equation for Lb.
+
 Design failures
 ---------------
 
@@ -341,6 +396,11 @@ Design failures
 - **S11 at fast_cold on the bare schematic.** Taking the estimated wire loads out of the core took S11
   at fast_cold to -9.2 dB on the schematic. The extracted core puts 57 fF back on b1, and S11 is
   -10.9 dB there.
+- **Fit points at negative resistance.** Under the coil_loss fault the emitter coil has 110 ohm of
+  loss and Zopt at the core input moved to 23.6 + j93.4 ohm. The outer fit points at 0.6 abs(Zopt)
+  then reached negative resistance, and the model bench stopped with an error at every corner, which
+  signoff's faults check does not count as a catch. Fix: both radii shrink together when needed, so
+  that every point keeps a quarter of Re(Zopt). The design's own points are unchanged.
 - **Emitter resistor for the wrong Le.** Qref's emitter resistor was first sized for a 0.1 nH Le while Le
   became 0.15 nH, and Ic1 read 5.417 mA (-1.5%) at tt. Fix: 5.5 ohm, and Ic1 reads 5.520 mA.
 

@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification, the locked
 limits and the plan. They worked concrete cases by hand on the kit's models. A second reading of the
-plan and the specification added cases S1 and S2, which we then showed by simulation. A review of the
-remaining plan after the first circuit added L1 to L5, about the drawn core, and the first circuit
-itself showed P1 and P2. Each finding below held for the plan, and the plan or the circuit was
-changed. No limit was eased.
+plan and the specification added cases S1 and S2, which we then showed by simulation. A review of
+the remaining plan after the first circuit added L1 to L5, about the drawn core, and the first
+circuit itself showed P1 and P2. M1 and M2 came up while the noise-parameter model was built. Each
+finding below held, and the plan, the circuit or the bench was changed. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +118,13 @@ changed. No limit was eased.
      - Six source points on one circle around Zopt lie on one circle of admittance too, and the
        four-parameter fit has rank 3.
      - serious
-     - Not built yet. The model and its bench are listed in signoff/pending.
-     - None yet.
+     - The fit points sit on two radii (three at 0.2 and three at 0.6 of abs(Zopt), interleaved in
+       angle), the columns are scaled to unit norm, and the fit fails when the least singular value is
+       under 1e-3 of the greatest (it is 0.031 to 0.033 at every corner). Row model_far_error
+       compares the model with the transistors at 50 ohm straight at the core input, far from Zopt.
+     - tests/test_noise_model.py (synthetic parameters recovered from six points in any order, a
+       ring of points refused, a series resistor and a resistive L-section simulated in ngspice).
+       Rows model_nf_error and model_far_error at every corner (make signoff).
    * - L4 tank detuned by col's extracted capacitance
      - The col bus adds 30 to 40 fF, and S21 at slow_hot's band edge could fall below 12 dB.
      - serious
@@ -152,6 +157,23 @@ changed. No limit was eased.
      - The Makefile builds build/venv from requirements.txt and puts it on PATH for its recipes, so
        both README commands set themselves up. .ci/run calls the same commands.
      - make test on a fresh clone with an empty HOME, before and apart from .ci/run.
+   * - M1 fit points under a lossy emitter coil
+     - Under the planted coil-loss fault Zopt at the core input moved to 23.6 + j93.4 ohm, and the
+       outer fit points at 0.6 abs(Zopt) reached negative resistance. The model bench stopped with an
+       error at every corner, so the fault gave no figure and was not caught.
+     - serious
+     - Both radii shrink together where needed, so every fit point keeps a quarter of Re(Zopt).
+     - The planted fault coil_loss, caught by model_nf_error at every corner (make signoff, faults).
+   * - M2 NFmin of ngspice's .sp against the circuit temperature
+     - ngspice refers NFmin and Rn of its .sp noise analysis to the circuit's temperature, not to
+       290 K. The sparam bench printed 1.32 dB of NFmin at slow_cold against an NF of 1.13 dB at
+       50 ohm, and a Touchstone view built from it would be wrong by up to 0.3 dB at 85 C.
+     - minor
+     - The sparam bench refers NFmin to T0 before it prints it, and writes the temperature beside
+       the noise parameters so the views refer them to T0 too. Zopt was not affected.
+     - tests/test_views.py::test_bench_lines_give_pad_noise_parameters (the bench's own lines on a
+       resistor pad at 400 K). The model bench's Fmin at rfin against the sparam bench's nfmin_db at
+       every corner (make signoff), recorded in the design notes.
 
 The reviewers also checked and found sound the base-current cancellation with Rref = N Rfeed, the Vce
 of every HBT in active mode, the NF definition at T0 with noiseless port resistors, the lossy base-coil

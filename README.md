@@ -48,7 +48,9 @@ Every figure below is from `make signoff` (`signoff run` on signoff/fraku.toml a
 signoff/lna_core.toml), with lna_core as its extracted layout (capacitance only) and lna_load and
 lna_pd as schematics, which is what "extracted" means here. signoff's table marks these rows "met on
 the schematic", because two cells of every bench have no layout, and its note names lna_load and
-lna_pd as the cells simulated from SPICE. The noise-parameter model is not built.
+lna_pd as the cells simulated from SPICE. The model rows compare the noise-parameter model with
+.noise runs of the same netlists. doc/datasheet.rst gives every figure at every corner, with the
+noise parameters, NF circles and the Touchstone views.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
@@ -72,7 +74,8 @@ lna_pd as the cells simulated from SPICE. The noise-parameter model is not built
 | LU.b tie distance, own script (own row) | at most 20 um | 2.1 um, 0 violations | | drawn GDS |
 | Space beside wide lines, own script (own row) | 0 violations | 0 | | drawn GDS |
 | DRC, LVS of lna_core (signoff/lna_core.toml, SIGNOFF PASS) | 0 errors, match | 0, match | | drawn GDS |
-| NF of the model against the transistors | at most 0.3 dB | not measured | | model not built |
+| NF of the model against the transistors, 50 ohm through the Q-10 base coil | at most 0.3 dB | 1.2e-6 dB | slow_hot | model against extracted |
+| The same, 50 ohm straight at the core input, far from Zopt (own row) | at most 0.3 dB | 1.8e-9 dB | slow_hot | model against extracted |
 
 S22 is not a row. The sparam bench prints it, worst in band (make signoff, extracted):
 
@@ -80,8 +83,17 @@ S22 is not a row. The sparam bench prints it, worst in band (make signoff, extra
 |---|---|---|---|---|---|
 | S22 (dB) | -6.0 | -7.7 | -7.3 | -3.9 | -4.2 |
 
-lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2). Open items, with their reasons, are in
-signoff/pending, which `make signoff` prints.
+lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2). Open items, with their reasons, are kept in
+signoff/pending, which `make signoff` prints. The list is empty: every row is met, and both planted
+circuit faults (rref_equal_rfeed, coil_loss) and the layout fault (qref_strap) are caught.
+
+## Release
+
+`signoff run --release` was run on signoff/fraku.toml and on signoff/lna_core.toml, with
+signoff/pending empty. Both ended SIGNOFF PASS (signoff 1.6c). For fraku the lock, spec (16 of 16
+items) and faults (2 of 2) checks passed. For lna_core the lock, pex, lvs, spec (5 of 5), drc and
+faults (1 of 1) checks passed. The checks that do not apply to a design with no Liberty view or
+logic (logic, liberty, arcs, reference, rebuilt, goals, lef) were reported N/A with their reasons.
 
 ![lna_core](doc/lna_core.png)
 
@@ -89,8 +101,8 @@ signoff/pending, which `make signoff` prints.
 
 The project needs the sign-off tool `signoff`, with ngspice, KLayout (its Python module in
 $PYTHON_EXE draws the kit's PCells), Magic and netgen, the IHP SG13G2 kit under $PDK_ROOT, and
-Python 3. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. While open items
-remain it ends SIGNOFF OPEN.
+Python 3. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. A run with open
+items on signoff/pending ends SIGNOFF OPEN.
 
 ```
 make signoff    # the layout, every bench at every corner through signoff, then signoff/pending
@@ -98,7 +110,7 @@ make test       # the measurement code's and the rule script's tests (pytest)
 ```
 
 Both commands first build a Python venv in build/venv from requirements.txt (numpy, scipy,
-scikit-rf, pytest, klayout), so they work on a fresh clone with an empty HOME. `make signoff` also
+scikit-rf, matplotlib, pytest, klayout), so they work on a fresh clone with an empty HOME. `make signoff` also
 draws build/gds/lna_core.gds (`make gds`). `.ci/run` checks the tools, then runs `make test` and
 `make signoff`.
 
@@ -111,6 +123,9 @@ Longer records are make targets outside CI:
 | `make area-step` | one instance's area moved by 10%, on the schematic |
 | `make crossings` | every bench at the corner crossings (scripts/crossings.toml), table in build/crossings/table.md |
 | `make layout-plot` | doc/lna_core.png from the GDS |
+| `make views` | views/fraku_CORNER.s2p, S-parameters with the noise-parameter block, from the last whole sign-off run in build/signoff |
+| `make plots` | doc/plots/*.png (NF, S-parameters, NF circles, NF against base-coil Q), from the same run |
+| `make datasheet` | doc/datasheet.rst from the same run, the views and the plots |
 
 ## Files
 
@@ -118,9 +133,10 @@ Longer records are make targets outside CI:
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: fraku (top level, coils, wire loads between blocks), lna_core, lna_load, lna_pd, coil |
 | layout/ | lna_core.py (draws the core from the kit's PCells), rules.py (own LU.b and wide-line space measurement), plot.py |
-| benches/ | ngspice decks on the whole of fraku (noise, sparam, stability, dc, tran) and their post scripts; core_noise on lna_core alone |
-| fraku/ | measurement code: NF from ngspice noise output, Touchstone reading, band worst values, K and delta, tone DFT, wake-up figures |
+| benches/ | ngspice decks on the whole of fraku (noise, sparam, stability, dc, tran) and their post scripts; model.py, the command bench of the noise-parameter model; core_noise on lna_core alone |
+| fraku/ | measurement code: NF from ngspice noise output, Touchstone reading and writing, band worst values, K and delta, tone DFT, wake-up figures; the noise-parameter model (noise_model.py) and its source-pull decks (source_pull.py) |
 | tests/ | pytest tests with known answers; tests/cases holds their decks, tests/faults the planted faults |
 | signoff/ | fraku.toml (every locked row, lna_core extracted), lna_core.toml (DRC, LVS, own rows of the drawn core), the locked fraku.limits.toml and the open items in pending |
-| scripts/ | the recorded sweeps and the crossings configuration |
-| doc/ | design notes, the design review and the layout plot |
+| scripts/ | the recorded sweeps, the crossings configuration, and the generators of the views, plots and datasheet |
+| views/ | Touchstone files per corner with noise parameters (generated by scripts/views.py) |
+| doc/ | datasheet (generated by scripts/datasheet.py from doc/datasheet.rst.in), design notes, design review, the layout plot and doc/plots (generated by scripts/plots.py) |
