@@ -93,7 +93,9 @@ circuit faults (rref_equal_rfeed, coil_loss) and the layout fault (qref_strap) a
 signoff/pending empty. Both ended SIGNOFF PASS (signoff 1.6c). For fraku the lock, spec (16 of 16
 items) and faults (2 of 2) checks passed. For lna_core the lock, pex, lvs, spec (5 of 5), drc and
 faults (1 of 1) checks passed. The checks that do not apply to a design with no Liberty view or
-logic (logic, liberty, arcs, reference, rebuilt, goals, lef) were reported N/A with their reasons.
+logic (logic, liberty, arcs, reference, rebuilt, goals, lef) were reported N/A with their reasons. The
+committed views, plots and datasheet were made from that release run (make views, make plots, make
+datasheet), whose figures equal those of make signoff above.
 
 ![lna_core](doc/lna_core.png)
 
@@ -110,8 +112,8 @@ make test       # the measurement code's and the rule script's tests (pytest)
 ```
 
 Both commands first build a Python venv in build/venv from requirements.txt (numpy, scipy,
-scikit-rf, matplotlib, pytest, klayout), so they work on a fresh clone with an empty HOME. `make signoff` also
-draws build/gds/lna_core.gds (`make gds`). `.ci/run` checks the tools, then runs `make test` and
+scikit-rf, matplotlib, pillow, pytest, klayout), so they work on a fresh clone with an empty HOME.
+`make signoff` also draws build/gds/lna_core.gds (`make gds`). `.ci/run` checks the tools, then runs `make test` and
 `make signoff`.
 
 Longer records are make targets outside CI:
