@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from fraku.constants import CENTER_HZ, Z0_OHM  # noqa: E402
+from fraku.constants import CENTER_HZ, Z0_OHM, ZERO_CELSIUS_K  # noqa: E402
 from fraku.errors import MeasurementError, read_text  # noqa: E402
 from fraku.noise_model import NoiseParameters, coil_impedance, fit, fit_sources  # noqa: E402
 from fraku.post import main  # noqa: E402
@@ -48,7 +48,7 @@ def measure(folder):
         temperature_c = float(environment("SIGNOFF_TEMP"))
     except ValueError:
         raise MeasurementError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
-    temperature_k = temperature_c + 273.15
+    temperature_k = temperature_c + ZERO_CELSIUS_K
 
     # THE TWO CIRCUITS
     product = read_text(ROOT / "circuits" / "fraku.spice")

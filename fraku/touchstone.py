@@ -95,6 +95,19 @@ def parse_s2p(path):
     return freq, s
 
 
+def read_network(path):
+    """A 2-port Network as scikit-rf reads the file, with no checks of the project's own."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            network = skrf.Network(str(path))
+    except Exception as error:  # scikit-rf raises many kinds on a bad file
+        raise MeasurementError(f"{path}: scikit-rf cannot read it ({type(error).__name__}: {error})") from None
+    if network.nports != 2:
+        raise MeasurementError(f"{path}: scikit-rf reads {network.nports} ports")
+    return network
+
+
 def read_s2p(path, points=None):
     """A 2-port Touchstone file as a scikit-rf Network, after checks of its own.
 
@@ -109,15 +122,7 @@ def read_s2p(path, points=None):
     if path.suffix.lower() != ".s2p":
         raise MeasurementError(f"{path}: a 2-port file must end in .s2p")
 
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore")
-            network = skrf.Network(str(path))
-    except Exception as error:  # scikit-rf raises many kinds on a bad file
-        raise MeasurementError(f"{path}: scikit-rf cannot read it ({type(error).__name__}: {error})") from None
-
-    if network.nports != 2:
-        raise MeasurementError(f"{path}: scikit-rf reads {network.nports} ports")
+    network = read_network(path)
     if len(network.f) != len(freq) or not np.allclose(network.f, freq, rtol=1e-9, atol=0):
         raise MeasurementError(f"{path}: scikit-rf reads {len(network.f)} frequencies, the file holds {len(freq)}")
     if not np.allclose(network.s, s, rtol=1e-6, atol=1e-12):

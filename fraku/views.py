@@ -1,6 +1,5 @@
 import json
 import re
-import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,11 +7,11 @@ import numpy as np
 import skrf
 
 from .band import check_axis
-from .constants import T0_K, Z0_OHM
+from .constants import T0_K, Z0_OHM, ZERO_CELSIUS_K
 from .errors import MeasurementError, read_text
+from .touchstone import read_network
 from .wrdata import read_wrdata
 
-ZERO_CELSIUS_K = 273.15
 NOISE_COLUMNS = 5  # NFmin, Re and Im of SOpt, Rn, temperature, as benches/sparam.sp writes them
 CELLS = ("lna_core", "lna_load", "lna_pd")
 
@@ -102,14 +101,7 @@ def read_touchstone(path):
     """A 2-port Touchstone file with its noise block, read by scikit-rf."""
     path = Path(path)
     read_text(path)
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore")
-            network = skrf.Network(str(path))
-    except Exception as error:  # scikit-rf raises many kinds on a bad file
-        raise MeasurementError(f"{path}: scikit-rf cannot read it ({type(error).__name__}: {error})") from None
-    if network.nports != 2:
-        raise MeasurementError(f"{path}: scikit-rf reads {network.nports} ports")
+    network = read_network(path)
     if not network.noisy:
         raise MeasurementError(f"{path}: no noise-parameter block")
     return network

@@ -19,9 +19,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fraku.constants import CENTER_HZ, Z0_OHM  # noqa: E402
-from fraku.errors import MeasurementError  # noqa: E402
+from fraku.constants import CENTER_HZ, Z0_OHM, ZERO_CELSIUS_K  # noqa: E402
+from fraku.errors import MeasurementError, read_text  # noqa: E402
 from fraku.noise_model import NoiseParameters, figure_through_coil  # noqa: E402
+from fraku.source_pull import without_base_coil  # noqa: E402
 from fraku.touchstone import read_s2p  # noqa: E402
 from fraku.views import read_touchstone  # noqa: E402
 
@@ -33,7 +34,6 @@ VIEWS = "views"
 COIL_QS = (5, 10, 20, 30, 50)
 LOGS = ("run.log", "post.log", "command.log")
 VERDICTS = ("PASS", "OPEN", "FAIL")
-ZERO_CELSIUS_K = 273.15
 
 # agreement between figures that two files of one run both give
 SAME_RELATIVE = 1e-5
@@ -49,8 +49,6 @@ PLOTS = "plots/"  # images that show run figures, and so must name their run
 PLOT_RUN = re.compile(r"run folder (\S+)")
 PLOT_REPORT = re.compile(r"SIGNOFF (\w+), signoff ([^\s,]+)")
 PNG = b"\x89PNG\r\n\x1a\n"
-COIL = re.compile(r"^x(\w+)\s+\S+\s+\S+\s+coil\s+l=(\S+)", re.M | re.I)
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 WIDTH = 100
 UNMEASURED = "not measured"
 
@@ -582,15 +580,10 @@ def read_model(run, corner, base_coil_h):
 def base_coil(root):
     """Lb of the top level, in henry."""
     path = root / "circuits" / "fraku.spice"
-    if not path.is_file():
-        raise DatasheetError(f"{shown(path)}: file not found")
-    coils = {name.lower(): value for name, value in COIL.findall(path.read_text())}
-    if "lb" not in coils:
-        raise DatasheetError(f"{shown(path)}: no base coil xlb")
-    match = re.fullmatch(r"([\d.]+(?:e[-+]?\d+)?)([fpnum]?)h?", coils["lb"].lower())
-    if not match:
-        raise DatasheetError(f"{shown(path)}: base coil l={coils['lb']} is not a value")
-    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+    try:
+        return without_base_coil(read_text(path))[1]
+    except MeasurementError as error:
+        raise DatasheetError(f"{shown(path)}: {error}") from None
 
 
 def read_models(run, base_coil_h):

@@ -20,13 +20,13 @@ from PIL import Image, PngImagePlugin  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fraku.constants import CENTER_HZ, Z0_OHM  # noqa: E402
+from fraku.constants import CENTER_HZ, Z0_OHM, ZERO_CELSIUS_K  # noqa: E402
 from fraku.errors import MeasurementError, read_text  # noqa: E402
 from fraku.noise import noise_figure_db, read_noise  # noqa: E402
 from fraku.noise_model import NoiseParameters, figure_through_coil  # noqa: E402
 from fraku.sparam import s_db  # noqa: E402
 from fraku.touchstone import read_s2p  # noqa: E402
-from fraku.views import (ZERO_CELSIUS_K, cell_sources, describe_sources, read_noise_parameters,  # noqa: E402
+from fraku.views import (cell_sources, describe_sources, read_noise_parameters,  # noqa: E402
                          run_record)
 
 SPEC = ROOT / "build/signoff/fraku/spec"
