@@ -65,10 +65,13 @@ plots: venv
 gds: venv
 	mkdir -p build/gds
 	$(or $(PYTHON_EXE),python3) layout/lna_core.py
+	$(or $(PYTHON_EXE),python3) layout/lna_load.py
 
 layout-plot: gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
-	  -rd gds=build/gds/lna_core.gds -rd png=doc/lna_core.png
+	for cell in lna_core lna_load; do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
+	    -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -12,6 +12,8 @@ xrcb vcc vcb 0 rppd w=2u l=37u b=0 ; Rcb of lna_pd, 5 kohm
 * CORE, COILS AND TANK
 xlb rfin in coil l=0.8n q={qcoil}
 xle e1 0 coil l=0.15n q={qcoil}
+xlc col vcc coil l=1.03n q={qcoil}
+xlo rfout 0 coil l=0.34n q={qcoil}
 xdut in e1 col iref vcb 0 lna_core
 xload col rfout vcc 0 lna_load
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -34,6 +35,13 @@ def body(header, netlist, top):
                       "rload rfout 0 50 noisy=0"])
 
 
+def absolute_includes(text, folder):
+    """Relative includes of a circuit file made absolute, because the decks written here live in the run folder."""
+    def absolute(match):
+        return f"{match[1]}{(folder / match[2]).resolve()}"
+    return re.sub(r"^(\s*\.include\s+)(?![/$])(\S+)", absolute, text, flags=re.M | re.I)
+
+
 def summary(parameters):
     zopt = parameters.zopt
     return {"rn_ohm": parameters.rn, "gu_s": parameters.gu, "gc_s": parameters.gc, "bc_s": parameters.bc,
@@ -51,7 +59,7 @@ def measure(folder):
     temperature_k = temperature_c + ZERO_CELSIUS_K
 
     # THE TWO CIRCUITS
-    product = read_text(ROOT / "circuits" / "fraku.spice")
+    product = absolute_includes(read_text(ROOT / "circuits" / "fraku.spice"), ROOT / "circuits")
     stripped, base_inductance = without_base_coil(product)
     at_core = body(header, netlist, stripped)
     whole = body(header, netlist, product)

@@ -1,9 +1,13 @@
 * Ku-band LNA, top level
+.include coil.spice
+
 .subckt fraku rfin rfout vcc iref pd gnd
 
 * COILS
 xlb rfin in coil l=0.8n q={qcoil} ; tunes out the core's input reactance, Zin near 48 - j66 ohm
 xle e1 gnd coil l=0.15n q={qcoil} ; sets Re(Zin) near 50 ohm
+xlc col vcc coil l=1.03n q={qcoil} ; collector tank, with col and the tap near 11.7 GHz
+xlo rfout gnd coil l=0.34n q={qcoil} ; output resonator with C2, also rfout's DC return
 
 * BLOCKS
 xcore in e1 col iref vcb gnd lna_core

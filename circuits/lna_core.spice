@@ -16,15 +16,13 @@ xq1g c1 b1 e1 gnd npn13G2 Nx=5
 xq1h c1 b1 e1 gnd npn13G2 Nx=5
 
 * CASCODE
-* Q2, same current density as Q1
+* Q2, 4 x Nx=5, over the middle of the Q1 row: half of Q1's emitters at twice its current
+* density (0.28 mA an emitter, within the model's 3 mA) halves the capacitance on col, so
+* the tank takes a larger Lc and more gain.
 xq2a col vcb c1 gnd npn13G2 Nx=5
 xq2b col vcb c1 gnd npn13G2 Nx=5
 xq2c col vcb c1 gnd npn13G2 Nx=5
 xq2d col vcb c1 gnd npn13G2 Nx=5
-xq2e col vcb c1 gnd npn13G2 Nx=5
-xq2f col vcb c1 gnd npn13G2 Nx=5
-xq2g col vcb c1 gnd npn13G2 Nx=5
-xq2h col vcb c1 gnd npn13G2 Nx=5
 
 * cascode base bypass, 3.9 pF (3.5 ohm at 11.7 GHz)
 * With Rcb it also sets how fast vcb rises on wake-up. No series damping resistor: 65 ohm

@@ -1,25 +1,19 @@
-* tuned collector load with capacitive tap to 50 ohm
+* output network: capacitive tap of the collector tank into a shunt resonator at rfout
 .subckt lna_load col rfout vcc gnd
 
-* tank coil, 0.7 nH: with the extracted core's col and the tap it centres the tank near 12 GHz at tt
-xlc col vcc coil l=0.7n q={qcoil}
-
 * TAP
-* 0.15 pF series and 0.04 pF shunt, picked on a grid of extracted-core runs at tt, slow_hot and
-* fast_cold for the most S21 at slow_hot's band edge, with S22 taken where S21 stays above 14 dB.
-xc1 col rfout cap_cmim w=10u l=10u
-xc2 rfout tap cap_cmim w=5u l=5u
+* C1 couples the collector tank (Lc, outside) to the output resonator of C2 with Lo (outside).
+* Tuned on the extracted core and load at every corner for the most S21 at the worst corner
+* with S22 at most -10 dB across the band. C1's bottom plate is on rfout, away from col.
+xc1 col rfout cap_cmim w=8.35u l=8.35u
+xc2 rfout gnd cap_cmim w=17.65u l=17.65u
 
-* output damping, 100 ohm in the shunt arm of the tap
-* The extracted core couples col to c1 by 11 fF across Q2, and above 30 GHz the output is then
-* nearly lossless: K fell to 0.75 at fast_hot with Q-30 coils. The resistor loads the output
-* there, where C2's reactance is low, and costs 0.3 dB of S21 at slow_hot's band edge.
-xrtap tap gnd gnd rppd w=2u l=0.5u b=0
-
-* local supply decoupling, 9.7 pF
-* The tank current returns through this capacitor, not through the host's supply wiring, so the
-* tank stays tuned with up to 0.5 nH in the vcc feed. The rsil damps the resonance of that
-* inductance with the capacitor near 2 GHz; more than about 1 ohm costs tank Q.
-xcdec vcc dec cap_cmim w=80u l=80u
+* LOCAL SUPPLY DECOUPLING
+* 9.7 pF as two 80 x 40 um halves, because one MIM may not exceed 5625 um2. The tank current
+* returns through them, not through the host's supply wiring, so the tank stays tuned with up to
+* 0.5 nH in the vcc feed. The rsil damps the resonance of that inductance with the capacitor
+* near 2 GHz. More than about 1 ohm costs tank Q.
+xcdeca vcc dec cap_cmim w=80u l=40u
+xcdecb vcc dec cap_cmim w=80u l=40u
 xrdec dec gnd gnd rsil w=20u l=0.5u b=0
 .ends lna_load

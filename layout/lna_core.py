@@ -1,92 +1,17 @@
 import math
-import os
 import re
-import sys
 from pathlib import Path
 
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech"
-sys.path += [str(KIT / "klayout/python"), str(KIT / "klayout/python/pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+from draw import KIT, box, cuts, label, place, stack, start, write
 
 OUTPUT = Path("build/gds/lna_core.gds")
-
-# LAYERS
-LAYERS = {
-    "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50,
-    "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS = {  # cut above each metal: name, size, space, enclosure
-    "Metal1": ("Via1", 0.19, 0.22, 0.05),
-    "Metal2": ("Via2", 0.19, 0.22, 0.05),
-    "Metal3": ("Via3", 0.19, 0.22, 0.05),
-    "Metal4": ("Via4", 0.19, 0.22, 0.05),
-    "Metal5": ("TopVia1", 0.42, 0.42, 0.1),
-    "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5),
-}
-ARRAY_SPACE = 0.29  # Via1 to Via4 in arrays of more than 3 x 3 (Vn.b1)
 
 # NPN13G2 PINS
 # x extent of the emitter and collector metal of an Nx=5 from its origin, and of an Nx=1
 FINGERS, SINGLE = (-0.925, 8.325), (-0.925, 0.925)
 COLLECTOR, BASE, EMITTER = (1.02, 1.46), (-1.26, -1.02), (-0.785, 0.77)  # y extent of the pins
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("lna_core")
-pcells = {}
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(LAYERS[name], 0)).insert(db.DBox(x1, y1, x2, y2))
-
-
-def label(name, text, x, y):
-    top.shapes(layout.layer(LAYERS[name], 25)).insert(db.DText(text, x, y))
-
-
-def cuts(metal, x1, y1, x2, y2):
-    """An array of the cuts above metal, centred in the box that they may fill."""
-    name, size, space, _ = CUTS[metal]
-
-    def count(length, space):
-        return int((length + space) / (size + space) + 1e-6)
-
-    columns, rows = count(x2 - x1, space), count(y2 - y1, space)
-    if name.startswith("Via") and columns > 3 and rows > 3:
-        space = ARRAY_SPACE
-        columns, rows = count(x2 - x1, space), count(y2 - y1, space)
-    assert columns > 0 and rows > 0, f"no room for {name} at {x1:.3f}, {y1:.3f}"
-    pitch = size + space
-    left = (x1 + x2 - columns * pitch + space) / 2
-    bottom = (y1 + y2 - rows * pitch + space) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * pitch, bottom + row * pitch
-            box(name, x, y, x + size, y + size)
-
-
-def stack(lowest, highest, x1, y1, x2, y2):
-    """The same box on every metal from lowest to highest, with the cuts between them."""
-    levels = METALS[METALS.index(lowest):METALS.index(highest) + 1]
-    for metal in levels:
-        box(metal, x1, y1, x2, y2)
-    for metal in levels[:-1]:
-        inset = CUTS[metal][3]
-        cuts(metal, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
-
-
-def place(name, x, y, rotation=0, **params):
-    """Each PCell variant is drawn once, one after the other, and then reused."""
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-        assert pcells[key] is not None, f"the kit has no PCell {name}"
-    top.insert(db.DCellInstArray(pcells[key].cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
-
+start("lna_core")
 
 # ROW OF Q1 AND QREF
 # Qref is split into two groups of four at the ends of the Q1 row, all eight in Q1's orientation.
@@ -102,9 +27,11 @@ qref = qref_left + qref_right
 row_left, row_right = q1[0] + FINGERS[0], q1[-1] + FINGERS[1]
 centre = (row_left + row_right) / 2
 gaps = [origin + 11.05 for origin in q1[:-1]]  # middles of the spaces between Q1 columns
+q2 = q1[2:6]  # over the middle four Q1 columns
 
 for origin in q1:
     place("npn13G2", origin, 0, Nx=5)
+for origin in q2:
     place("npn13G2", origin, Y2, Nx=5)
 for origin in qref:
     place("npn13G2", origin, 0, Nx=1)
@@ -140,30 +67,33 @@ cuts("Metal1", row_left + 0.05, -3.15, row_right - 0.1, -1.55)
 label("Metal2", "b1", q1[1] + 3.7, -2.35)
 
 # C1
+# The bar joins all eight Q1 collectors, and only the columns under a Q2 climb to its emitter.
 for origin in q1:
     left, right = origin + FINGERS[0], origin + FINGERS[1]
     box("Metal1", left, COLLECTOR[0], right, 2.6)
-    box("Metal2", left, 1.55, right, Y2 - 0.7)
     cuts("Metal1", left + 0.05, 1.6, right - 0.05, 2.55)
+for origin in q2:
+    box("Metal2", origin + FINGERS[0], 1.55, origin + FINGERS[1], Y2 - 0.7)
 box("Metal2", row_left, 1.55, row_right, 2.55)
 label("Metal2", "c1", q1[2] + 3.7, 2.05)
 
 # VCB
-# The Q2 bases share one Metal1 bar, which climbs in every space between columns to a TopMetal1
-# strap that runs to Ccb.
+# The Q2 bases share one Metal1 bar, which climbs in every space between Q2 columns to a
+# TopMetal1 strap that runs to Ccb.
 VCB = (5.42, 10.0)
-box("Metal1", q1[0] - 0.975, 3.2, q1[-1] + 8.375, Y2 + BASE[1])
-for middle in gaps:
+box("Metal1", q2[0] - 0.975, 3.2, q2[-1] + 8.375, Y2 + BASE[1])
+for middle in gaps[2:5]:
     stack("Metal1", "Metal5", middle - 1.0, 5.4, middle + 1.0, 6.7)
     cuts("Metal5", middle - 0.9, 5.84, middle + 0.9, 6.6)
 
 # COL
-for origin in q1:
+for origin in q2:
     left, right = origin + FINGERS[0], origin + FINGERS[1]
     box("Metal1", left, Y2 + COLLECTOR[0], right, Y2 + 2.6)
     cuts("Metal1", left + 0.05, Y2 + 1.7, right - 0.05, Y2 + 2.55)
-stack("Metal2", "Metal3", row_left, Y2 + 1.65, row_right, Y2 + 3.65)
-label("Metal3", "col", centre, Y2 + 2.65)
+col_left, col_right = q2[0] + FINGERS[0], q2[-1] + FINGERS[1]
+stack("Metal2", "Metal3", col_left, Y2 + 1.65, col_right, Y2 + 3.65)
+label("Metal3", "col", (col_left + col_right) / 2, Y2 + 2.65)
 
 # QREF NETS
 # Three lines run along the row above Q1: eref on Metal4, iref and bref on Metal3.
@@ -266,7 +196,7 @@ stack("Metal3", "Metal5", bref_link, BREF[0], bref_link + 1.0, BREF[1])
 # CCB
 ccb = (qref[-1] + 4.95, -34.5)
 place("cmim", *ccb, w="51u", l="51u")
-box("TopMetal1", gaps[0] - 1.5, VCB[0], ccb[0] + 3.0, VCB[1])
+box("TopMetal1", gaps[2] - 1.5, VCB[0], ccb[0] + 3.0, VCB[1])
 label("TopMetal1", "vcb", q1[6] + 3.7, sum(VCB) / 2)
 
 # SUBSTRATE TIES
@@ -297,5 +227,4 @@ riser = q1[3] + 3.2
 stack("Metal1", "Metal4", riser, rer[1] + 1.98, riser + 1.0, rer[1] + 2.28)
 box("Metal4", riser, EREF[0], riser + 1.0, rer[1] + 2.28)
 
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUTPUT))
+write(OUTPUT)
