@@ -24,13 +24,14 @@ from fraku.errors import MeasurementError, read_text  # noqa: E402
 from fraku.noise_model import NoiseParameters, figure_through_coil  # noqa: E402
 from fraku.source_pull import without_base_coil  # noqa: E402
 from fraku.touchstone import read_s2p  # noqa: E402
-from fraku.views import read_touchstone  # noqa: E402
+from fraku.views import noise_block, read_touchstone, span_text  # noqa: E402
 
 FRAKU_CONFIG = "signoff/fraku.toml"
 CORE_CONFIG = "signoff/lna_core.toml"
 TEMPLATE = "doc/datasheet.rst.in"
 OUTPUT = "doc/datasheet.rst"
 VIEWS = "views"
+VIEW_COIL_Q = 10  # the stability run that the views hold
 COIL_QS = (5, 10, 20, 30, 50)
 LOGS = ("run.log", "post.log", "command.log")
 VERDICTS = ("PASS", "OPEN", "FAIL")
@@ -702,28 +703,39 @@ def view_row(run, root, corner):
         raise DatasheetError(f"{shown(path)}: file not found")
     try:
         view = read_touchstone(path)
+        noise = noise_block(view)
     except MeasurementError as error:
         raise DatasheetError(str(error)) from None
     if not np.allclose(view.z0, Z0_OHM):
         raise DatasheetError(f"{shown(path)}: not referred to {Z0_OHM:g} ohm")
 
-    # the view must hold this run's S-parameters wherever the two share a frequency
-    source = run.folder / "spec" / "sparam" / corner / "sparam.s2p"
+    # the view must hold this run's stability sweep at coil Q 10 point for point, and its sparam
+    # sweep wherever the two share a frequency
+    wide_source = run.folder / "spec" / "stability" / f"{corner}_qcoil_{VIEW_COIL_Q}" / "stability.s2p"
+    band_source = run.folder / "spec" / "sparam" / corner / "sparam.s2p"
     try:
-        bench = read_s2p(source)
+        wide, band = read_s2p(wide_source), read_s2p(band_source)
     except MeasurementError as error:
         raise DatasheetError(str(error)) from None
-    common = [(i, j) for i, f in enumerate(view.f) for j in np.flatnonzero(np.abs(bench.f - f) < 1e3)]
-    if not common:
-        raise DatasheetError(f"{shown(path)}: shares no frequency with {shown(source)}, "
-                             f"so it cannot be tied to the run")
-    worst = max(np.max(np.abs(view.s[i] - bench.s[j])) for i, j in common)
+    if len(view.f) != len(wide.f) or not np.allclose(view.f, wide.f, rtol=1e-9, atol=0):
+        raise DatasheetError(f"{shown(path)}: holds {span_text(view.f)} in {len(view.f)} points, "
+                             f"{shown(wide_source)} {span_text(wide.f)} in {len(wide.f)} points, "
+                             f"so it is not from this run")
+    worst = np.max(np.abs(view.s - wide.s))
     if worst > VIEW_S:
-        raise DatasheetError(f"{shown(path)}: differs from {shown(source)} by {worst:.2g} in S, "
+        raise DatasheetError(f"{shown(path)}: differs from {shown(wide_source)} by {worst:.2g} in S, "
+                             f"so it is not from this run")
+    common = [(i, j) for i, f in enumerate(view.f) for j in np.flatnonzero(np.abs(band.f - f) < 1e3)]
+    if not common:
+        raise DatasheetError(f"{shown(path)}: shares no frequency with {shown(band_source)}, "
+                             f"so it cannot be tied to the run")
+    worst = max(np.max(np.abs(view.s[i] - band.s[j])) for i, j in common)
+    if worst > VIEW_S:
+        raise DatasheetError(f"{shown(path)}: differs from {shown(band_source)} by {worst:.2g} in S, "
                              f"so it is not from this run")
 
-    return [corner, f"``{VIEWS}/{path.name}``", f"{view.f[0] / 1e9:g} to {view.f[-1] / 1e9:g}", str(len(view.f)),
-            "yes"]
+    return [corner, f"``{VIEWS}/{path.name}``", f"{span_text(view.f)}, {len(view.f)} points",
+            f"{span_text(noise.freq)}, {len(noise.freq)} points"]
 
 
 def view_table(run, root):
@@ -735,7 +747,7 @@ def view_table(run, root):
             problems.append(str(error))
     if problems:
         raise DatasheetError("\n".join(problems))
-    return simple_table(["Corner", "File", "Frequency (GHz)", "Points", "Noise parameters"], rows)
+    return simple_table(["Corner", "File", "S-parameters", "Noise parameters"], rows)
 
 
 def check_images(text, folder):

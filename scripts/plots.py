@@ -20,14 +20,15 @@ from PIL import Image, PngImagePlugin  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fraku.constants import CENTER_HZ, Z0_OHM, ZERO_CELSIUS_K  # noqa: E402
+from fraku.constants import (BAND_HIGH_HZ, BAND_LOW_HZ, CENTER_HZ, STABILITY_HIGH_HZ, STABILITY_LOW_HZ,  # noqa: E402
+                             Z0_OHM, ZERO_CELSIUS_K)
 from fraku.errors import MeasurementError, read_text  # noqa: E402
 from fraku.noise import noise_figure_db, read_noise  # noqa: E402
 from fraku.noise_model import NoiseParameters, figure_through_coil  # noqa: E402
 from fraku.sparam import s_db  # noqa: E402
 from fraku.touchstone import read_s2p  # noqa: E402
-from fraku.views import (cell_sources, describe_sources, read_noise_parameters,  # noqa: E402
-                         run_record)
+from fraku.views import (cell_sources, check_agreement, describe_sources, read_noise_parameters,  # noqa: E402
+                         run_record, shown)
 
 SPEC = ROOT / "build/signoff/fraku/spec"
 LIMITS = ROOT / "signoff/fraku.limits.toml"
@@ -39,6 +40,7 @@ FOOTER_CHARACTERS = 150
 COIL_Q = np.linspace(5.0, 50.0, 91)
 CIRCLE_STEPS_DB = (0.1, 0.25, 0.5, 1.0, 2.0)  # above NFmin
 AGREEMENT_DB = 0.02  # NF of the noise bench against the sparam bench's noise parameters
+WIDE_COIL_Q = 10  # the stability run that the views hold
 
 
 def corners():
@@ -92,7 +94,7 @@ def read_model(path, corner):
     return model
 
 
-def check_agreement(corner, noise, table):
+def check_noise_agreement(corner, noise, table):
     """NF at 50 ohm from the sparam bench's noise parameters against the noise bench."""
     freq, nf = noise
     fmin = 10.0 ** (table.nfmin_db / 10.0)
@@ -108,17 +110,21 @@ def load(spec):
     data = {}
     for corner in corners():
         sparam = spec / "sparam" / corner
+        stability = spec / "stability" / f"{corner}_qcoil_{WIDE_COIL_Q}"
         noise = spec / "noise" / corner
         model = spec / "model" / corner
         freq, inoise = read_noise(noise / "noise.dat")
         data[corner] = {
             "noise": (freq, noise_figure_db(inoise)),
             "network": read_s2p(sparam / "sparam.s2p"),
+            "wide": read_s2p(stability / "stability.s2p"),
             "table": read_noise_parameters(sparam / "noise_parameters.dat"),
             "model": read_model(model / "model.json", corner),
-            "folders": {"noise": noise, "sparam": sparam, "model": model},
+            "folders": {"noise": noise, "sparam": sparam, "stability": stability, "model": model},
         }
-        check_agreement(corner, data[corner]["noise"], data[corner]["table"])
+        check_noise_agreement(corner, data[corner]["noise"], data[corner]["table"])
+        check_agreement(data[corner]["wide"], data[corner]["network"], str(stability / "stability.s2p"),
+                        str(sparam / "sparam.s2p"))
     return data
 
 
@@ -173,7 +179,8 @@ def plot_nf(data, record):
 
 
 def plot_sparam(data, record):
-    fig, ax = figure("S11, S21 and S22 into 50 ohm, every corner")
+    fig, ax = figure(f"S11, S21 and S22 into 50 ohm, {BAND_LOW_HZ / 1e9:g} to {BAND_HIGH_HZ / 1e9:g} GHz, "
+                     f"every corner")
     palette = colors(data)
     styles = {"s21": "-", "s11": "--", "s22": ":"}
     for corner, entry in data.items():
@@ -189,6 +196,31 @@ def plot_sparam(data, record):
     ax.legend(fontsize=8, ncol=2)
     footer = record + [f"Sparam bench, where {sources(entry['folders']['sparam'] for entry in data.values())}."]
     return save(fig, "sparam.png", footer)
+
+
+def plot_wide(data, record):
+    fig, ax = figure(f"S11, S21 and S22 into 50 ohm, {STABILITY_LOW_HZ / 1e9:g} to {STABILITY_HIGH_HZ / 1e9:g} GHz, "
+                     f"coil Q {WIDE_COIL_Q}, every corner")
+    ax.axvspan(BAND_LOW_HZ / 1e9, BAND_HIGH_HZ / 1e9, color="0.88", linewidth=0,
+               label=f"{BAND_LOW_HZ / 1e9:g} to {BAND_HIGH_HZ / 1e9:g} GHz")
+    palette = colors(data)
+    styles = {"s21": "-", "s11": "--", "s22": ":"}
+    for corner, entry in data.items():
+        network = entry["wide"]
+        for name, style in styles.items():
+            ax.plot(network.f / 1e9, s_db(network, name), color=palette[corner], linestyle=style,
+                    label=corner if name == "s21" else None)
+    for name, style in styles.items():
+        ax.plot([], [], color="k", linestyle=style, label=name.upper())
+    ax.set_xlim(0.0, STABILITY_HIGH_HZ / 1e9)
+    ax.set_xlabel("Frequency (GHz)")
+    ax.set_ylabel("Magnitude (dB)")
+    ax.grid(True, alpha=0.4)
+    ax.legend(fontsize=8, ncol=3)
+    folders = [entry["folders"]["stability"] for entry in data.values()]
+    footer = record + [f"Stability bench at coil Q {WIDE_COIL_Q}, the S-parameters of the views, where "
+                       f"{sources(folders)}. The band is shaded."]
+    return save(fig, "sparam_wide.png", footer)
 
 
 def circle_points(centre, radius, count=361):
@@ -258,18 +290,22 @@ def plot_coil_q(data, record):
 
 
 def main():
+    global OUTPUT
     parser = argparse.ArgumentParser(description="NF and S-parameter plots of fraku from a sign-off run")
     parser.add_argument("spec", nargs="?", type=Path, default=SPEC,
                         help="run folders <spec>/<bench>/<corner> (default build/signoff/fraku/spec)")
-    spec = parser.parse_args().spec
+    parser.add_argument("--output", type=Path, default=OUTPUT, help="folder for the plots (default doc/plots)")
+    arguments = parser.parse_args()
+    spec = arguments.spec
+    OUTPUT = arguments.output.resolve()
 
     try:
         record = [f"scripts/plots.py (make plots), {line}" if index == 0 else line
                   for index, line in enumerate(run_record(spec, ROOT))]
         data = load(spec)
         OUTPUT.mkdir(parents=True, exist_ok=True)
-        for plot in (plot_nf, plot_sparam, plot_circles, plot_coil_q):
-            print(plot(data, record).relative_to(ROOT))
+        for plot in (plot_nf, plot_sparam, plot_wide, plot_circles, plot_coil_q):
+            print(shown(plot(data, record), ROOT))
     except MeasurementError as error:
         sys.exit(f"plots: {error}")
 

@@ -332,27 +332,38 @@ def test_plot_must_name_this_run(run, tmp_path):
         datasheet.check_plots(text, tmp_path / "doc", loaded)
 
 
-def write_view(path, freq, s):
+def write_view(path, freq, s, noise_freq):
     """A view as make views writes it, with a noise-parameter block."""
     network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
-    table = NoiseTable(freq=freq, nfmin_db=np.full(len(freq), 1.3), gamma_opt=np.full(len(freq), 0.15 - 0.07j),
-                       rn=np.full(len(freq), 9.6), temperature_k=300.15)
+    count = len(noise_freq)
+    table = NoiseTable(freq=noise_freq, nfmin_db=np.full(count, 1.3), gamma_opt=np.full(count, 0.15 - 0.07j),
+                       rn=np.full(count, 9.6), temperature_k=300.15)
     path.parent.mkdir(parents=True, exist_ok=True)
     write_touchstone(with_noise(network, table), path)
 
 
 def test_view_must_hold_this_run(run):
     root, folder = run
-    freq = np.linspace(10.7e9, 12.75e9, 5)
-    s = np.tile(np.array([[0.2 + 0.1j, 0.01], [5.0 - 2.0j, 0.4j]]), (5, 1, 1))
+    freq = np.linspace(0.1e9, 40e9, 400)
+    band = np.linspace(10.7e9, 12.75e9, 83)
+    s = np.tile(np.array([[0.2 + 0.1j, 0.01], [5.0 - 2.0j, 0.4j]]), (400, 1, 1))
     for corner in LOG:
-        write_s2p(write(folder / "spec" / "sparam" / corner / "sparam.s2p", ""), freq, s)
-        write_view(root / "views" / f"fraku_{corner}.s2p", freq, s)
-    assert "``views/fraku_tt.s2p``" in datasheet.view_table(load(run), root)
+        write_s2p(write(folder / "spec" / "sparam" / corner / "sparam.s2p", ""), band, s[:83])
+        write_s2p(write(folder / "spec" / "stability" / f"{corner}_qcoil_10" / "stability.s2p", ""), freq, s)
+        write_view(root / "views" / f"fraku_{corner}.s2p", freq, s, band)
+    table = datasheet.view_table(load(run), root)
+    assert "``views/fraku_tt.s2p``" in table
+    assert "0.1 to 40 GHz, 400 points" in table and "10.7 to 12.75 GHz, 83 points" in table
+
+    wide = write(folder / "spec" / "stability" / "tt_qcoil_10" / "stability.s2p", "")
+    write_s2p(wide, band, s[:83])
+    with pytest.raises(datasheet.DatasheetError, match="fraku_tt.s2p: holds 0.1 to 40 GHz in 400 points"):
+        datasheet.view_table(load(run), root)
+    write_s2p(wide, freq, s)
 
     changed = s.copy()
     changed[2, 1, 0] += 0.01
-    write_view(root / "views" / "fraku_tt.s2p", freq, changed)
+    write_view(root / "views" / "fraku_tt.s2p", freq, changed, band)
     (root / "views" / "fraku_slow_hot.s2p").unlink()
     with pytest.raises(datasheet.DatasheetError) as error:
         datasheet.view_table(load(run), root)

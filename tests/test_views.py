@@ -1,17 +1,24 @@
+import importlib.util
 import math
+import shutil
 import subprocess
 
 import numpy as np
 import pytest
 import skrf
 
-from conftest import BENCHES, FIGURE, abcd_to_s, ngspice_path, series, shunt
+from conftest import BENCHES, FIGURE, ROOT, abcd_to_s, ngspice_path, series, shunt, write_s2p
 from fraku import MeasurementError
 from fraku.noise_model import NoiseParameters
 from fraku.views import (NoiseTable, cell_sources, describe_sources, read_noise_parameters, read_touchstone,
                          refer_to_t0, run_record, with_noise, write_touchstone)
 
+_spec = importlib.util.spec_from_file_location("views_script", ROOT / "scripts" / "views.py")
+views = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(views)
+
 FREQ = np.linspace(10.7e9, 12.75e9, 83)
+WIDE = np.linspace(0.1e9, 40e9, 400)
 SERIES_OHM = 20.0
 SHUNT_OHM = 100.0
 
@@ -137,6 +144,8 @@ def test_cell_sources(tmp_path):
                                           "* lna_load\n* lna_pd\n")
     sources = cell_sources(tmp_path)
     assert describe_sources(sources) == "lna_core is the extracted layout, while lna_load and lna_pd are schematics"
+    (tmp_path / "cells.spice").write_text("* lna_core\n* lna_load\n* lna_pd\n")
+    assert describe_sources(cell_sources(tmp_path)) == "lna_core, lna_load and lna_pd are schematics"
     (tmp_path / "cells.spice").write_text("* lna_core\n* lna_load\n")
     with pytest.raises(MeasurementError, match="lna_pd"):
         cell_sources(tmp_path)
@@ -151,3 +160,195 @@ def test_run_record_names_the_report(tmp_path):
     (tmp_path / "report.json").write_text('{"verdict": "OPEN"')
     with pytest.raises(MeasurementError, match="not a signoff report"):
         run_record(spec, tmp_path)
+
+
+# VIEWS FROM TWO BENCHES
+TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
+SLOW_HOT = {"name": "slow_hot", "process": "ss", "vdd": 1.65, "temp": 85, "res": "wcs", "cap": "wcs", "hbt": "wcs"}
+NFMIN_DB = np.linspace(1.1, 1.5, len(FREQ))  # at the circuit temperature, as ngspice gives it
+GAMMA_OPT = 0.2 * np.exp(1j * np.linspace(0.3, -0.9, len(FREQ)))
+RN_OHM = np.linspace(9.0, 10.5, len(FREQ))
+CELLS = """* The cells of bench {bench}
+* lna_core, extracted by Magic
+.subckt lna_core in e1 col iref vcb gnd
+.ends lna_core
+
+* lna_load
+.subckt lna_load col rfout vcc gnd
+xlc col vcc coil l=0.7n q={{qcoil}}
+.ends lna_load
+
+* lna_pd
+.subckt lna_pd pd iref vcb vcc gnd
+.ends lna_pd
+"""
+
+
+def amplifier(freq):
+    """A two-port with four unlike S-parameters that turn with frequency, so an order or scale slip shows."""
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.3 * np.exp(-1j * freq / 7e9)
+    s[:, 1, 0] = 4.0 * np.exp(-1j * freq / 3e9)
+    s[:, 0, 1] = 0.02 * np.exp(1j * freq / 5e9)
+    s[:, 1, 1] = 0.5 * np.exp(-1j * freq / 11e9)
+    return s
+
+
+def conditions(corner):
+    passives = "".join(f", {key} {corner[key]}" for key in ("res", "cap", "hbt") if key in corner)
+    return f"run at {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C{passives}"
+
+
+def run_deck_text(corner, bench, q=10):
+    """run.sp as signoff writes it: its corner line, the deck's netlist and the parameters."""
+    sweep = {"sparam": ["sp lin 83 10.7g 12.75g 1", "wrs2p sparam.s2p"],
+             "stability": ["sp lin 400 0.1g 40g", "wrs2p stability.s2p"]}
+    lines = [f"* {conditions(corner)}", ".lib /kit/cornerHBT.lib hbt_typ", f".temp {corner['temp']:g}",
+             f".param vdd={corner['vdd']:g}"]
+    if bench == "stability":
+        lines.append(f".param qcoil={q:g}")
+    lines += [".include cells.spice", ".subckt fraku rfin rfout vcc iref pd gnd", "xlb rfin in coil l=0.8n q={qcoil}",
+              "xle e1 gnd coil l=0.15n q={qcoil}", "xcore in e1 col iref vcb gnd lna_core",
+              "xload col rfout vcc gnd lna_load", ".ends fraku", "xdut rfin rfout vcc iref pd 0 fraku"]
+    if bench == "sparam":
+        lines.append(f".param qcoil={q:g}")
+    lines += ["vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
+              ".control", *sweep[bench], ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def write_run(spec, corner, name=None, deck_corner=None, q=10, wide=WIDE, scale=1.0):
+    """Run folders of the sparam bench and of the stability bench at coil Q q for one corner."""
+    name = name or corner["name"]
+    deck_corner = deck_corner or corner
+    band = spec / "sparam" / name
+    band.mkdir(parents=True, exist_ok=True)
+    write_s2p(band / "sparam.s2p", FREQ, amplifier(FREQ))
+    rows = zip(NFMIN_DB, GAMMA_OPT.real, GAMMA_OPT.imag, RN_OHM, np.full(len(FREQ), float(corner["temp"])))
+    write_noise_file(band / "noise_parameters.dat", rows)
+    (band / "run.sp").write_text(run_deck_text(corner, "sparam"))
+    (band / "cells.spice").write_text(CELLS.format(bench="sparam"))
+
+    folder = spec / "stability" / f"{name}_qcoil_{q:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_s2p(folder / "stability.s2p", wide, amplifier(wide) * scale)
+    (folder / "run.sp").write_text(run_deck_text(deck_corner, "stability", q))
+    (folder / "cells.spice").write_text(CELLS.format(bench="stability"))
+    return folder
+
+
+@pytest.fixture
+def spec(tmp_path):
+    """Run folders of tt with both coil Qs of the stability bench."""
+    folder = tmp_path / "spec"
+    write_run(folder, TT)
+    write_run(folder, TT, q=30, scale=1.1)
+    return folder
+
+
+def test_view_holds_the_wide_sweep_and_the_band_noise(spec, tmp_path):
+    path, = views.make_views(spec, tmp_path / "views", [TT])
+    assert path.name == "fraku_tt.s2p"
+
+    back = skrf.Network(str(path))
+    assert back.f[0] == pytest.approx(0.1e9, rel=1e-9)
+    assert back.f[-1] == pytest.approx(40e9, rel=1e-9)
+    assert len(back.f) == len(WIDE) == 400
+    assert np.allclose(back.s, amplifier(WIDE), rtol=1e-5, atol=1e-7)
+
+    noise = back.interpolate(back.f_noise)
+    assert len(noise.f) == len(FREQ)
+    assert noise.f[0] >= 10.7e9 * (1 - 1e-9) and noise.f[-1] <= 12.75e9 * (1 + 1e-9)
+    nfmin_db, rn = refer_to_t0(NFMIN_DB, RN_OHM, 300.15)
+    assert np.allclose(noise.nfmin_db, nfmin_db, atol=1e-5)
+    assert np.allclose(noise.g_opt, GAMMA_OPT, atol=1e-6)
+    assert np.allclose(noise.rn, rn, rtol=1e-6)
+
+    text = path.read_text()
+    assert "S-parameters 0.1 to 40 GHz, 400 points, from the stability bench at coil Q 10" in text
+    assert "noise parameters 10.7 to 12.75 GHz, 83 points, from the sparam bench at coil Q 10" in text
+    assert "coils Lb, Le and Lc are lumped models with Q 10" in text
+    assert "at the 21 frequencies they share" in text
+
+
+def test_stability_run_of_another_corner_fails(spec, tmp_path):
+    write_run(spec, TT, deck_corner=SLOW_HOT)
+    with pytest.raises(MeasurementError, match=r"tt_qcoil_10/run\.sp: 'run at ss, 1\.65 V, 85 C, .*' is not corner tt"):
+        views.make_views(spec, tmp_path / "views", [TT])
+
+
+def test_runs_of_one_corner_must_have_one_corner_line(spec, tmp_path):
+    deck = spec / "stability" / "tt_qcoil_10" / "run.sp"
+    deck.write_text(deck.read_text().replace("* run at tt, 1.8 V, 27 C", "* run at tt, 1.80 V, 27 C"))
+    with pytest.raises(MeasurementError, match="different corners"):
+        views.make_views(spec, tmp_path / "views", [TT])
+
+
+@pytest.mark.parametrize("name, old, new, fragment", [
+    ("cells.spice", "xlc col vcc coil l=0.7n", "xlc col vcc coil l=0.8n", r"cells\.spice differs"),
+    ("run.sp", "xle e1 gnd coil l=0.15n", "xle e1 gnd coil l=0.2n", "netlists .* differ"),
+    ("run.sp", ".param vdd=1.8", ".param vdd=1.9", r"differ in \.param \(vdd"),
+])
+def test_runs_of_two_circuits_fail(spec, tmp_path, name, old, new, fragment):
+    path = spec / "stability" / "tt_qcoil_10" / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(MeasurementError, match=fragment):
+        views.make_views(spec, tmp_path / "views", [TT])
+
+
+@pytest.mark.parametrize("scale", [1.0 + 1e-5, 2.0])
+def test_benches_that_disagree_in_band_fail(spec, tmp_path, scale):
+    write_run(spec, TT, scale=scale)
+    with pytest.raises(MeasurementError, match="not of one circuit"):
+        views.make_views(spec, tmp_path / "views", [TT])
+
+
+def test_sweeps_without_a_shared_frequency_fail(spec, tmp_path):
+    write_run(spec, TT, wide=np.linspace(0.1e9, 40e9, 401))
+    with pytest.raises(MeasurementError, match="share no frequency"):
+        views.make_views(spec, tmp_path / "views", [TT])
+
+
+def test_missing_qcoil_10_folder_fails(spec, tmp_path):
+    shutil.rmtree(spec / "stability" / "tt_qcoil_10")
+    with pytest.raises(MeasurementError, match="tt_qcoil_10: run folder not found"):
+        views.make_views(spec, tmp_path / "views", [TT])
+    assert not (tmp_path / "views").exists()
+
+
+def test_missing_sparam_folder_fails(spec, tmp_path):
+    shutil.rmtree(spec / "sparam" / "tt")
+    with pytest.raises(MeasurementError, match="sparam/tt: run folder not found"):
+        views.make_views(spec, tmp_path / "views", [TT])
+
+
+@pytest.mark.parametrize("folder, name", [("stability/tt_qcoil_10", "stability.s2p"),
+                                          ("stability/tt_qcoil_10", "run.sp"),
+                                          ("stability/tt_qcoil_10", "cells.spice"),
+                                          ("sparam/tt", "sparam.s2p"),
+                                          ("sparam/tt", "noise_parameters.dat")])
+def test_missing_file_fails(spec, tmp_path, folder, name):
+    (spec / folder / name).unlink()
+    with pytest.raises(MeasurementError, match=f"{name}: file not found"):
+        views.make_views(spec, tmp_path / "views", [TT])
+
+
+def test_qcoil_10_folder_at_another_coil_q_fails(spec, tmp_path):
+    deck = spec / "stability" / "tt_qcoil_10" / "run.sp"
+    deck.write_text(deck.read_text().replace(".param qcoil=10", ".param qcoil=30"))
+    with pytest.raises(MeasurementError, match="coil Q is 30, expected 10"):
+        views.make_views(spec, tmp_path / "views", [TT])
+
+
+def test_stability_sweep_short_of_40_ghz_fails(spec, tmp_path):
+    write_run(spec, TT, wide=np.linspace(0.1e9, 20e9, 200))
+    with pytest.raises(MeasurementError, match="span 0.1 to 20 GHz, expected 0.1 to 40 GHz"):
+        views.make_views(spec, tmp_path / "views", [TT])
+
+
+def test_noise_block_beyond_the_s_parameters_fails():
+    wide = skrf.Network(frequency=skrf.Frequency.from_f(WIDE[:100], unit="hz"), s=amplifier(WIDE[:100]), z0=50)
+    table = NoiseTable(freq=FREQ, nfmin_db=NFMIN_DB, gamma_opt=GAMMA_OPT, rn=RN_OHM, temperature_k=300.15)
+    with pytest.raises(MeasurementError, match="frequencies differ"):
+        with_noise(wide, table)
