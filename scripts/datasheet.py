@@ -28,6 +28,7 @@ from fraku.views import noise_block, read_touchstone, span_text  # noqa: E402
 
 FRAKU_CONFIG = "signoff/fraku.toml"
 CORE_CONFIG = "signoff/lna_core.toml"
+LOAD_CONFIG = "signoff/lna_load.toml"
 TEMPLATE = "doc/datasheet.rst.in"
 OUTPUT = "doc/datasheet.rst"
 VIEWS = "views"
@@ -409,6 +410,7 @@ POWER_DOWN = [
     Line("Ic1 in power-down (uA)", "tran", "pd_ic1_ua", 2),
 ]
 CORE_NOISE = [Line("NF at 11.7 GHz (dB)", "core_noise", "nf_db", 2, ("nf_core",))]
+LOAD_S22 = [Line("S22 at 11.7 GHz (dB)", "load_s22", "s22_11g7_db", 2, ("s22_load",))]
 VCE = [
     Line("Largest HBT Vce, active (V)", "dc", "vce_max_v", 2, ("vce_max",)),
     Line("Q1, whole tran record (V)", "tran", "vce1_wake_max_v", 2, ("vce1_record",)),
@@ -657,13 +659,13 @@ def coil_table(models):
 
 
 # AREA
-def core_area(run):
+def cell_area(run, cell):
     figures = run.report.get("figures", {})
-    area = finite(figures.get("lna_core.area_um2"), f"{shown(run.folder)}: report figure lna_core.area_um2")
-    wiring = finite(figures.get("lna_core.wiring_fF"), f"{shown(run.folder)}: report figure lna_core.wiring_fF")
+    area = finite(figures.get(f"{cell}.area_um2"), f"{shown(run.folder)}: report figure {cell}.area_um2")
+    wiring = finite(figures.get(f"{cell}.wiring_fF"), f"{shown(run.folder)}: report figure {cell}.wiring_fF")
 
     # the run's own copy of the GDS, since make gds rewrites build/gds with new time stamps
-    path = run.folder / "cells" / "lna_core" / "flat.gds"
+    path = run.folder / "cells" / cell / "flat.gds"
     if not path.is_file():
         raise DatasheetError(f"{shown(path)}: file not found")
     try:
@@ -693,7 +695,7 @@ def core_area(run):
             ["Wiring capacitance, extracted", f"{wiring:.0f} fF"],
             ["DRC", words[0]],
             ["LVS", words[1]]]
-    return simple_table(["lna_core", "Value"], rows)
+    return simple_table([cell, "Value"], rows)
 
 
 # VIEWS AND PLOTS
@@ -828,19 +830,21 @@ def cells_text(cells):
     return " and ".join([", ".join(cells[:-1]), cells[-1]] if len(cells) > 2 else cells)
 
 
-def signoff_text(fraku, core, changed):
+def signoff_text(fraku, core, load, changed):
     kinds = fraku.netlists()
     extracted = sorted(cell for cell, kind in kinds.items() if kind == "extracted")
     schematic = sorted(cell for cell, kind in kinds.items() if kind == "schematic")
     texts = [
-        f"Every table below is filled from one whole sign-off run of both configurations. The fraku tables "
-        f"come from {fraku.label} on signoff/fraku.toml, and the lna_core tables from {core.label} on "
-        f"signoff/lna_core.toml.",
+        f"Every table below is filled from one whole sign-off run of the three configurations. The fraku tables "
+        f"come from {fraku.label} on signoff/fraku.toml, the lna_core tables from {core.label} on "
+        f"signoff/lna_core.toml, and the lna_load tables from {load.label} on signoff/lna_load.toml.",
     ]
     if extracted:
         many = len(schematic) > 1
         texts.append(
-            f"In the fraku run {cells_text(extracted)} is simulated from its extracted layout (capacitance only)"
+            f"In the fraku run {cells_text(extracted)} "
+            + ("are simulated from their extracted layouts" if len(extracted) > 1 else "is simulated from its extracted layout")
+            + " (capacitance only)"
             + (f" and {cells_text(schematic)} from {'their schematics' if many else 'its schematic'}"
                if schematic else "")
             + ". We call such figures extracted."
@@ -903,8 +907,10 @@ def build(arguments):
 
     default_fraku = root / "build/signoff/fraku"
     default_core = root / "build/signoff/lna_core"
+    default_load = root / "build/signoff/lna_load"
     fraku_folder = Path(arguments.fraku) if arguments.fraku else default_fraku
     core_folder = Path(arguments.lna_core) if arguments.lna_core else default_core
+    load_folder = Path(arguments.lna_load) if arguments.lna_load else default_load
 
     def made_by(folder, default):
         if folder.resolve() == default.resolve():
@@ -913,10 +919,13 @@ def build(arguments):
 
     fraku = attempt(Run, fraku_folder, FRAKU_CONFIG, root, made_by(fraku_folder, default_fraku))
     core = attempt(Run, core_folder, CORE_CONFIG, root, made_by(core_folder, default_core))
-    if fraku is None or core is None:
+    load = attempt(Run, load_folder, LOAD_CONFIG, root, made_by(load_folder, default_load))
+    if fraku is None or core is None or load is None:
         raise DatasheetError("\n".join(problems))
 
-    changed = fraku.changed_inputs() + [name for name in core.changed_inputs() if name not in fraku.changed_inputs()]
+    changed = []
+    for run in (fraku, core, load):
+        changed += [name for name in run.changed_inputs() if name not in changed]
     if changed and not arguments.allow_changed_inputs:
         problems.append("inputs changed since the sign-off run: " + ", ".join(changed) +
                         "; run make signoff again (or pass --allow-changed-inputs to print them as a caveat)")
@@ -938,17 +947,20 @@ def build(arguments):
                                f"{TEMPLATE} and the sign-off run. Edit those, not this file.", "   ")[3:],
         "run_fraku": fraku.label,
         "run_core": core.label,
+        "run_load": load.label,
         "corners": attempt(corner_table, fraku),
-        "signoff": attempt(signoff_text, fraku, core, changed),
-        "rows": attempt(summary_table, [fraku, core], sources),
-        "open_rows": attempt(open_rows, [fraku, core]),
+        "signoff": attempt(signoff_text, fraku, core, load, changed),
+        "rows": attempt(summary_table, [fraku, core, load], sources),
+        "open_rows": attempt(open_rows, [fraku, core, load]),
         "noise_match": attempt(figure_table, fraku, NOISE_MATCH),
         "stability": attempt(figure_table, fraku, STABILITY),
         "bias": attempt(figure_table, fraku, BIAS),
         "power_down": attempt(figure_table, fraku, POWER_DOWN),
         "vce": attempt(figure_table, fraku, VCE),
         "core_noise": attempt(figure_table, core, CORE_NOISE),
-        "area": attempt(core_area, core),
+        "area": attempt(cell_area, core, "lna_core"),
+        "load_area": attempt(cell_area, load, "lna_load"),
+        "load_s22": attempt(figure_table, load, LOAD_S22),
         "views": attempt(view_table, fraku, root),
     }
     if models is not None:
@@ -972,6 +984,7 @@ def main():
     parser = argparse.ArgumentParser(description="Write the datasheet from the last whole sign-off run.")
     parser.add_argument("fraku", nargs="?", help="run folder of signoff/fraku.toml (build/signoff/fraku)")
     parser.add_argument("lna_core", nargs="?", help="run folder of signoff/lna_core.toml (build/signoff/lna_core)")
+    parser.add_argument("lna_load", nargs="?", help="run folder of signoff/lna_load.toml (build/signoff/lna_load)")
     parser.add_argument("--root", default=str(ROOT), help="project root, for configurations, views, plots and template")
     parser.add_argument("--output", help=f"document to write ({OUTPUT} under the root)")
     parser.add_argument("--allow-changed-inputs", action="store_true",
