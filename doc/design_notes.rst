@@ -1,11 +1,13 @@
 Design notes
 ============
 
-Figures here say which run made them. "make signoff" is ``signoff run`` on signoff/fraku.toml and
-signoff/lna_core.toml. Since lna_core is drawn, make signoff simulates its extracted netlist
-(capacitance only) with lna_load and lna_pd as schematics, and we call such figures extracted.
-Figures marked schematic come from the same benches with ``--schematic`` or from runs made before
-the core was drawn, with estimated wire loads on the nets between blocks.
+Figures here say which run made them. "make signoff" is ``signoff run`` on signoff/fraku.toml,
+signoff/lna_core.toml and signoff/lna_load.toml. lna_core and lna_load are drawn, so make signoff
+simulates their extracted netlists (capacitance only) with lna_pd as a schematic, and we call such
+figures extracted. Sections written before lna_load was drawn say so, and their extracted figures
+had lna_load as a schematic. Figures marked schematic come from the same benches with
+``--schematic`` or from runs made before the core was drawn, with estimated wire loads on the nets
+between blocks.
 
 Input device
 ------------
@@ -44,9 +46,10 @@ Match and load
   the reactance of Zin and moves Zopt close to 50 ohm as well.
 - The cascode base bypass is a plain 3.9 pF cap_cmim on vcb (2 pF in the first cut, see the power-down
   section).
-- The tank is Lc = 0.7 nH with a tap of 0.15 pF series and 0.04 pF shunt, the shunt arm in series with
-  100 ohm of rppd. It was tuned on the extracted core (see the drawn core below). The first cut had
-  0.75 nH with 0.19 and 0.22 pF, tuned on the schematic.
+- The output is double-tuned (see the output network below): the 1.03 nH tank Lc on col, coupled by
+  C1 (8.35 um cap_cmim) to a resonator at rfout of Lo (0.34 nH) and C2 (17.65 um cap_cmim). The
+  first cut had a single tank of 0.75 nH with a tap of 0.19 and 0.22 pF, tuned on the schematic, and
+  the signed-off specification a 0.7 nH tank with a damped tap.
 - The local decoupling is 9.7 pF from vcc to gnd in series with 0.6 ohm of rsil. The tank current
   returns through it, so the tank does not depend on the host's supply wiring. Every RF and transient
   deck feeds vcc through 0.5 nH, the largest inductance the port table allows.
@@ -172,7 +175,8 @@ is 248 x 62 um, 15,377 um2 (lna_core.area_um2 from make signoff). Its floorplan:
 - One row holds four Qref, the eight Q1 and four more Qref, all in the same orientation. Qref's
   halves sit symmetric about Q1's centre on Q1's thermal line, so a gradient along the row moves Q1
   and the mean of Qref alike.
-- Q2's eight sit 7.8 um above Q1. c1 is a Metal2 link in each column, and col is a Metal2 and Metal3
+- Q2 sits 7.8 um above Q1, eight instances when signed off and four over the middle of the row
+  since the output network change. c1 is a Metal2 link under each Q2, and col is a Metal2 and Metal3
   bus over the Q2 collectors.
 - Rfeed and the five Rref segments are six copies of one 2 x 77 um rppd, side by side at 3 um pitch.
 - Cin lies under the row centre, Cx and Cref beside it, and Ccb at the right end, reached by a
@@ -231,6 +235,9 @@ core_noise, which holds lna_core with the coils, the lna_load tank and an ideal 
 Tank and output on the extracted core
 -------------------------------------
 
+This section is the single-tuned output of the signed-off specification, with lna_load as a
+schematic and Q2 as eight instances. The output network below replaced it.
+
 With the first cut's tank on the extracted core, S21 fell to 15.2 dB at tt and 12.3 dB at slow_hot
 (a grid of scratch sparam runs on the extracted netlist), as the 30 to 40 fF on col predicted. A grid
 of 588 tunes (Lc, C1 and C2) at tt, slow_hot and fast_cold brought the worst S21 back to 14.5 dB.
@@ -259,6 +266,136 @@ for 1.0 dB of the worst S22. A tune with C1 = 11 um and C2 = 6 um gives S22 of -
 S22 from make signoff (sparam bench, worst in band): tt -6.0 dB, slow_cold -7.7, slow_hot -7.3,
 fast_cold -3.9, fast_hot -4.2 dB. The tapped tank matches 50 ohm near its centre only, and the fast
 corners, where the tank sits highest, are the worst.
+
+Output network
+--------------
+
+The single tapped tank matches 50 ohm near its centre only. Its conductance is set by the Q-10 coil,
+so abs(Gamma_out) = Q d / sqrt(1 + (Q d)^2) at a fractional offset d, and S22 was -3.9 dB at
+fast_cold. We gave the output a second resonator and recovered available gain first, so that the
+match costs no S21 below 13.5 dB.
+
+Topology. C1 couples the collector tank (Lc from vcc to col) to a shunt resonator at rfout, Lo to
+gnd with C2. Both coils are lumped Q-10 models in fraku.spice, outside every drawn cell, and rfout
+sits at DC ground through Lo. lna_load holds C1, C2 and the decoupling. A tee with C1 and C2 in
+series and Lo to gnd between them keeps rfout DC-blocked, but in the same search it gave 11.8 dB of
+worst S21 with S22 no better than -7.0 dB, so it was dropped.
+
+Gain recovery. The tank's parallel resistance is Q omega Lc, so less capacitance on col buys a
+larger Lc. Q2 needs fewer emitters than Q1 because it only passes the current on. We tried Q2 sizes
+in scratch runs of the sparam, noise and operating-point decks on the extracted netlist of the
+previous core, with its eight Q2 instances replaced and the col bus as it was. For each size the
+double-tuned output was retuned (Nelder-Mead on Lc, C1, C2 and Lo, five corners) for the most worst
+S21 with S22 at most -8.5 dB. The col figures are the core's output at tt and 11.7 GHz.
+
+=========== ========= ========= ======= ======= ======== =============== ==============
+Q2          col C     col G     S21 min NF max  NF tt    Vce1 range (V)  Vce2 range (V)
+            (fF)      (mS)      (dB)    (dB)    (dB)
+=========== ========= ========= ======= ======= ======== =============== ==============
+8 x Nx=5    134       0.65      14.20   2.17    1.45     0.73 to 1.18    0.74 to 0.89
+8 x Nx=3    97        0.31      15.33   2.22    1.48     0.71 to 1.16    0.75 to 0.90
+4 x Nx=5    84        0.27      15.69   2.27    1.51     0.71 to 1.15    0.76 to 0.90
+2 x Nx=10   79        0.36      15.68   2.27    1.51     0.71 to 1.15    0.76 to 0.90
+8 x Nx=2    77        0.15      15.93   2.32    1.54     0.70 to 1.14    0.76 to 0.91
+2 x Nx=5    58        0.07      16.32   2.53    1.66     0.67 to 1.12    0.78 to 0.93
+=========== ========= ========= ======= ======= ======== =============== ==============
+
+Fewer emitters also lower the output conductance that Q2 adds to the tank. NF rises as Q2 shrinks,
+and 2 x Nx=5 took S11 to -9.4 dB at slow_hot, past the stretch row. We
+chose four Nx=5 (0.28 mA an emitter), placed over the middle four Q1 columns, which also halves the
+col bus. The drawn core then has on col 10.4 fF to gnd and 19.5 fF in all, against 21.4 and
+39.8 fF, and col to c1 is 5.6 fF against 11.2 fF (``signoff extract``). The core's output at tt and
+11.7 GHz is 3.26 kohm parallel 67.9 fF. The cell keeps its 15,377 um2.
+
+Retune on the extracted cells. lna_load was drawn first with the tune of the search, then extracted,
+and Lc, C1, C2 and Lo were tuned again on the extracted core and load at all five corners (the same
+Nelder-Mead search on copies of the sparam deck that signoff wrote). We took S22 at most -10 dB as
+the target, 2 dB inside the row, because a -8.5 dB tune keeps only 0.5 dB for the error of the
+lumped coils and of the extraction.
+The result is Lc = 1.03 nH, C1 = 8.35 um, C2 = 17.65 um and Lo = 0.34 nH.
+
+Trade of worst S22 against worst S21, over the five corners:
+
+============================================ ========= ========= ====== ==============================
+output                                       S22 max   S21 min   K min  run
+                                             (dB)      (dB)
+============================================ ========= ========= ====== ==============================
+single-tuned, Q2 8 x Nx=5 (as signed off)    -3.9      14.15     2.21   scratch, old core extracted
+single-tuned, Q2 4 x Nx=5, tuned for S21     -2.4      16.20     0.49   scratch, old core extracted
+double-tuned, Q2 8 x Nx=5                    -8.5      14.20     2.22   scratch, old core extracted
+double-tuned, Q2 4 x Nx=5                    -8.5      15.68     2.05   scratch, old core extracted
+double-tuned, drawn core, S22 target -8.5    -8.5      16.01     2.30   scratch, both cells extracted
+double-tuned, drawn core, S22 target -10     -10.0     15.60     2.28   scratch, both cells extracted
+double-tuned, chosen tune                    -9.99     15.59     2.28   make signoff, extracted
+============================================ ========= ========= ====== ==============================
+
+"Old core extracted" is the extracted netlist of the signed-off core with its Q2 instances
+replaced, and lna_load as a schematic. The single-tuned rows keep the 100 ohm shunt arm. With Q2
+shrunk, the search for S21 shrank C2 to 1.8 um, where the arm no longer damps, and K fell to 0.49.
+
+Damping. The plan moved the stability damping to a branch on col, because the resonator's C2 shorts
+rfout above 30 GHz. The output is indeed nearly lossless at 40 GHz (S22 -0.02 dB), but the second
+resonator also cuts S21 there to -23 dB (fast_hot, Q 30, make signoff), so K stays above 2 without
+damping. A col damper costs in band because an R with a series C admits at 11.7 GHz at least
+(11.7/40)^2 of its 40 GHz conductance, and the tank's own is only about 1.4 mS. In the scratch
+search on the old core (Q2 4 x Nx=5), 100 ohm of rppd in series with a 4 um cap_cmim (about 3 mS at
+40 GHz) cost 1.2 dB of worst S21 after a retune (14.47 against 15.68 dB), with K of 3.02 against
+2.05. Holding the 13 mS of the old design would take about 2 mS in band, near half the tank's
+power. No damper was built, and rows k_min and delta_max hold K and delta at every corner with Q 10
+and 30.
+
+Extracted against schematic lna_load, both with the extracted core and the chosen tune (copies of
+make signoff's sparam and stability decks with lna_load's subcircuit swapped for the schematic):
+
+========== ============= ============= ============= ============= ============ ============
+corner     S21 min sch.  S21 min ext.  S22 max sch.  S22 max ext.  K Q 30 sch.  K Q 30 ext.
+========== ============= ============= ============= ============= ============ ============
+tt         18.05         18.08         -10.42        -10.40        2.71         2.73
+slow_hot   15.69         15.59         -10.25        -10.13        3.12         3.14
+fast_cold  18.14         18.36         -9.68         -10.12        2.27         2.28
+========== ============= ============= ============= ============= ============ ============
+
+The drawn load adds little, because C1's col side is its top plate and nothing else is on col.
+Capacitance each net gained in lna_load's extraction (build/extracted/lna_load.spice):
+
+====== ========== ======================
+net    to gnd fF  every capacitor on it
+====== ========== ======================
+col    0.58       2.13 (1.14 to rfout)
+rfout  5.67       8.93
+vcc    13.44      23.25
+dec    69.43      79.15
+====== ========== ======================
+
+Results of make signoff, extracted core and load:
+
+========== ======= ======= ======= ======== ========= ========= =========
+corner     S21 min S22 max S11 max NF max   Ic1 (mA)  Vce1 (V)  Vce2 (V)
+           (dB)    (dB)    (dB)    (dB)
+========== ======= ======= ======= ======== ========= ========= =========
+tt         18.08   -10.40  -14.74  1.49     5.521     0.92      0.83
+slow_cold  17.65   -9.99   -14.42  1.32     5.523     0.71      0.90
+slow_hot   15.59   -10.13  -10.85  2.24     5.456     0.72      0.89
+fast_cold  18.36   -10.12  -11.24  0.93     5.555     1.06      0.84
+fast_hot   16.99   -10.57  -13.22  1.56     5.628     1.15      0.75
+========== ======= ======= ======= ======== ========= ========= =========
+
+K is at least 2.28 and abs(delta) at most 0.971 (fast_cold, Q 30). The 11.7 GHz gain in transient is
+16.9 dB at worst (slow_hot). Against the signed-off single-tuned design, worst S21 rose from 14.1 to
+15.6 dB and worst S22 from -3.9 to -10.0 dB, while NF at slow_hot rose from 2.15 to 2.24 dB. Every
+Vce row and the wake-up rows still hold (make signoff). The gain peaks at 18.8 dB near 11.6 GHz at tt, and
+at 20.5 dB near 12.2 GHz at fast_cold (stability bench, Q 10). The corner crossings of the next section were recorded before this change
+and were not run again.
+
+signoff/lna_load.toml judges the drawn load alone: zero DRC errors, an LVS match, the own rule
+script and the row s22_load. Its bench (benches/load_s22.sp) holds lna_load with Lc, Lo, an ideal
+supply and the core's output typed in as 3.26 kohm parallel 67.9 fF, read from the extracted core at
+tt. It reads -9.48 dB at 11.7 GHz at tt and -9.43 dB at worst (make signoff). The whole LNA reads
+-10.40 dB there at tt, and the 0.5 nH supply wiring of the fraku benches makes the difference: a
+scratch run of the whole core with an ideal supply gave -9.52 dB.
+
+The cell is 186.3 x 41.2 um (7,682 um2, lna_load.area_um2). Cdec, 80 x 80 um in the first schematic,
+is two 80 x 40 um halves, because the kit allows at most 5,625 um2 in one MIM (MIM.g).
 
 Corner crossings
 ----------------
@@ -401,6 +538,11 @@ Design failures
   then reached negative resistance, and the model bench stopped with an error at every corner, which
   signoff's faults check does not count as a catch. Fix: both radii shrink together when needed, so
   that every point keeps a quarter of Re(Zopt). The design's own points are unchanged.
+- **S22 of the single tapped tank.** S22 was -3.9 dB at fast_cold, because a tank whose conductance
+  the Q-10 coil sets matches only near its centre. Fix: Q2 in fewer emitters for gain, then the
+  double-tuned output (see the output network).
+- **Tee output.** C1 and C2 in series with Lo between them gave at best 11.8 dB of worst S21 with S22
+  at -7.0 dB in the tuning search. Fix: the shunt resonator at rfout.
 - **Emitter resistor for the wrong Le.** Qref's emitter resistor was first sized for a 0.1 nH Le while Le
   became 0.15 nH, and Ic1 read 5.417 mA (-1.5%) at tt. Fix: 5.5 ohm, and Ic1 reads 5.520 mA.
 
@@ -418,6 +560,10 @@ Layout failures
 - **Gaps at the ring corners.** Abutting ptap1 tiles left 0.2 um gaps in Metal1, which our own
   wide-space check flagged (M1.e) and the kit's deck did not. Metal1 now runs along each side of the
   ring.
+- **Largest MIM.** The 80 x 80 um decoupling capacitor of lna_load's schematic failed MIM.g (at most
+  5,625 um2). Fix: two 80 x 40 um halves, in the schematic and the layout alike.
+- **Slit rule on TopMetal1.** A vcc TopMetal1 sheet wider than 30 um that left the MIMs failed
+  Slt.c.TM1. Fix: the sheet stays over the two halves, with only their 1.2 um gap bare.
 - **Blank layout plot.** A headless LayoutView has no viewport to zoom, and the last argument of
   save_image_with_options is monochrome. layout/plot.py passes the cell's box and asks for colour.
 
@@ -427,6 +573,11 @@ Bench and measurement traps
 - ngspice's wrs2p writes nothing unless a vector Rbase exists in the current plot, so the decks set
   ``let Rbase = 50`` after the .sp analysis.
 - The transient tone modulates Ic1 by more than 1%, so the wake time is read before the tone starts.
+- ngspice's .sp needs two ports ("Only one RF Port is found"), so the one-port S22 bench of
+  lna_load drives rfout from 1 V behind 50 ohm in an ac analysis and takes 2 v(rfout) - 1.
+- In the tuning search the operating point of one tune at slow_hot (Lc 0.67392717 nH) failed after
+  gmin and source stepping, and the same tune rounded to 0.674 nH solved. signoff voids a run on any
+  such error, so CI would show it.
 - The power-down current is read clear of the release edge, where the gate drive couples into vcc.
 - A 20 ns power-down pulse left Cin still discharging through Rfeed, and Ic1 read 1.2 uA at slow_hot.
   The pulse is now 100 ns, and Ic1 reads 0.04 uA.

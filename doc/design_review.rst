@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had only the specifica
 limits and the plan. They worked concrete cases by hand on the kit's models. A second reading of the
 plan and the specification added cases S1 and S2, which we then showed by simulation. A review of
 the remaining plan after the first circuit added L1 to L5, about the drawn core, and the first
-circuit itself showed P1 and P2. M1 and M2 came up while the noise-parameter model was built. Each
-finding below held, and the plan, the circuit or the bench was changed. No limit was eased.
+circuit itself showed P1 and P2. M1 and M2 came up while the noise-parameter model was built. A
+review of the plan for the drawn and matched output network added B1, B2, B5 and B8. Each finding
+below held, except B2, whose failing case the simulations did not show, and the plan, the circuit
+or the bench was changed. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +176,47 @@ finding below held, and the plan, the circuit or the bench was changed. No limit
      - tests/test_views.py::test_bench_lines_give_pad_noise_parameters (the bench's own lines on a
        resistor pad at 400 K). The model bench's Fmin at rfin against the sparam bench's nfmin_db at
        every corner (make signoff), recorded in the design notes.
+   * - B1 cost of the output coil Lo
+     - The plan costed the shunt output coil at 0.3 dB. A Q-10 coil at a 50 ohm node costs
+       10 log10(1 + Qe/Q), and a resonator strong enough to match fast_cold's output would leave S21
+       at 13.1 dB at slow_hot on the core as it stood. A lossless network with S22 of -8 dB could give
+       at most 14.3 dB there.
+     - serious
+     - Available gain first: Q2 went from eight to four Nx=5 instances over the middle of the Q1 row,
+       with a col bus half as long, so col carries 19.5 fF of wiring instead of 39.8 fF and the core's
+       output conductance fell from 0.65 to 0.31 mS. Lc rose from 0.7 to 1.03 nH. Then the
+       double-tuned output (C1, C2 and Lo 0.34 nH), tuned for the most S21 with S22 at most -10 dB.
+       Worst S21 15.59 dB (slow_hot) with S22 -9.99 dB at worst (slow_cold).
+     - Rows s22_max (project) and s21_min at every corner on the extracted core and load (make
+       signoff). The trade table and the options table in the design notes, each row with its run.
+   * - B2 damping of col above 30 GHz
+     - With a resonator at rfout, the 100 ohm arm no longer damps col above 30 GHz, and the plan
+       expected K to fall back toward the 0.75 of the undamped single-tuned output (fast_hot, Q 30).
+     - serious (not shown)
+     - None needed. The output is nearly lossless at 40 GHz (S22 -0.02 dB), as the finding says, but
+       the second resonator also cuts S21 there to -23 dB (fast_hot, Q 30), so abs(S12 S21) is small
+       and K stays above 2 at every corner. A col
+       damper of 100 ohm with a 4 um cap_cmim (about 3 mS at 40 GHz) cost 1.2 dB of worst S21 after
+       a retune, and the 13 mS of the old design would cost about half the tank's power in band, so
+       no damper was built.
+     - Rows k_min and delta_max at every corner with coil Q 10 and 30 on the extracted core and load
+       (make signoff: K 2.28 at least, abs(delta) 0.971 at most, both at fast_cold with Q 30). The
+       damper runs, recorded in the design notes.
+   * - B5 coils after lna_load is drawn
+     - coil reached the decks only through lna_load's schematic list. Once lna_load is extracted,
+       Lb, Le, Lc and Lo name an undefined subcircuit, and core_noise loses col's DC path with Lc.
+     - serious
+     - fraku.spice includes coil.spice itself and holds Lc and Lo beside Lb and Le. core_noise holds
+       all four. The model bench makes that include absolute, since its decks live in the run folder.
+     - Every fraku bench and nf_core at every corner with lna_load extracted (make signoff), and the
+       coil_loss fault, caught by model_nf_error through the same include.
+   * - B8 lna_load's own row
+     - The bench of lna_load alone cannot read the core's output at run time, because its netlist
+       holds lna_load only and benches share no results.
+     - minor
+     - benches/load_s22.sp types in the extracted core's output at tt (3.26 kohm parallel 67.9 fF),
+       with a comment that says so.
+     - Row s22_load of signoff/lna_load.toml at every corner (make signoff, -9.43 dB at worst).
 
 The reviewers also checked and found sound the base-current cancellation with Rref = N Rfeed, the Vce
 of every HBT in active mode, the NF definition at T0 with noiseless port resistors, the lossy base-coil

@@ -297,7 +297,7 @@ def describe_sources(sources):
     schematic = [cell for cell in CELLS if sources[cell] == "schematic"]
     parts = []
     if extracted:
-        parts.append(f"{listed(extracted)} {'is' if len(extracted) == 1 else 'are'} the extracted layout")
+        parts.append(f"{listed(extracted)} {'is the extracted layout' if len(extracted) == 1 else 'are extracted layouts'}")
     if schematic:
         noun = "a schematic" if len(schematic) == 1 else "schematics"
         parts.append(f"{listed(schematic)} {'is' if len(schematic) == 1 else 'are'} {noun}")

@@ -144,6 +144,10 @@ def test_cell_sources(tmp_path):
                                           "* lna_load\n* lna_pd\n")
     sources = cell_sources(tmp_path)
     assert describe_sources(sources) == "lna_core is the extracted layout, while lna_load and lna_pd are schematics"
+    (tmp_path / "cells.spice").write_text("* lna_core, extracted by Magic\n* lna_load, extracted by Magic\n"
+                                          "* lna_pd\n")
+    assert describe_sources(cell_sources(tmp_path)) == ("lna_core and lna_load are extracted layouts, "
+                                                        "while lna_pd is a schematic")
     (tmp_path / "cells.spice").write_text("* lna_core\n* lna_load\n* lna_pd\n")
     assert describe_sources(cell_sources(tmp_path)) == "lna_core, lna_load and lna_pd are schematics"
     (tmp_path / "cells.spice").write_text("* lna_core\n* lna_load\n")
