@@ -178,18 +178,23 @@ def plot_nf(data, record):
     return save(fig, "nf.png", footer)
 
 
-def plot_sparam(data, record):
-    fig, ax = figure(f"S11, S21 and S22 into 50 ohm, {BAND_LOW_HZ / 1e9:g} to {BAND_HIGH_HZ / 1e9:g} GHz, "
-                     f"every corner")
+def s_curves(ax, data, key):
+    """S11, S21 and S22 of every corner's network under key, a colour a corner and a style a parameter."""
     palette = colors(data)
     styles = {"s21": "-", "s11": "--", "s22": ":"}
     for corner, entry in data.items():
-        network = entry["network"]
+        network = entry[key]
         for name, style in styles.items():
             ax.plot(network.f / 1e9, s_db(network, name), color=palette[corner], linestyle=style,
                     label=corner if name == "s21" else None)
     for name, style in styles.items():
         ax.plot([], [], color="k", linestyle=style, label=name.upper())
+
+
+def plot_sparam(data, record):
+    fig, ax = figure(f"S11, S21 and S22 into 50 ohm, {BAND_LOW_HZ / 1e9:g} to {BAND_HIGH_HZ / 1e9:g} GHz, "
+                     f"every corner")
+    s_curves(ax, data, "network")
     ax.set_xlabel("Frequency (GHz)")
     ax.set_ylabel("Magnitude (dB)")
     ax.grid(True, alpha=0.4)
@@ -203,15 +208,7 @@ def plot_wide(data, record):
                      f"coil Q {WIDE_COIL_Q}, every corner")
     ax.axvspan(BAND_LOW_HZ / 1e9, BAND_HIGH_HZ / 1e9, color="0.88", linewidth=0,
                label=f"{BAND_LOW_HZ / 1e9:g} to {BAND_HIGH_HZ / 1e9:g} GHz")
-    palette = colors(data)
-    styles = {"s21": "-", "s11": "--", "s22": ":"}
-    for corner, entry in data.items():
-        network = entry["wide"]
-        for name, style in styles.items():
-            ax.plot(network.f / 1e9, s_db(network, name), color=palette[corner], linestyle=style,
-                    label=corner if name == "s21" else None)
-    for name, style in styles.items():
-        ax.plot([], [], color="k", linestyle=style, label=name.upper())
+    s_curves(ax, data, "wide")
     ax.set_xlim(0.0, STABILITY_HIGH_HZ / 1e9)
     ax.set_xlabel("Frequency (GHz)")
     ax.set_ylabel("Magnitude (dB)")
