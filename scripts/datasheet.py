@@ -24,7 +24,7 @@ from fraku.errors import MeasurementError, read_text  # noqa: E402
 from fraku.noise_model import NoiseParameters, figure_through_coil  # noqa: E402
 from fraku.source_pull import without_base_coil  # noqa: E402
 from fraku.touchstone import read_s2p  # noqa: E402
-from fraku.views import noise_block, read_touchstone, span_text  # noqa: E402
+from fraku.views import listed, noise_block, read_touchstone, span_text  # noqa: E402
 
 FRAKU_CONFIG = "signoff/fraku.toml"
 CORE_CONFIG = "signoff/lna_core.toml"
@@ -826,10 +826,6 @@ def sources(run, bench):
     return "extracted" if "extracted" in kinds.values() else "schematic"
 
 
-def cells_text(cells):
-    return " and ".join([", ".join(cells[:-1]), cells[-1]] if len(cells) > 2 else cells)
-
-
 def signoff_text(fraku, core, load, changed):
     kinds = fraku.netlists()
     extracted = sorted(cell for cell, kind in kinds.items() if kind == "extracted")
@@ -842,13 +838,13 @@ def signoff_text(fraku, core, load, changed):
     if extracted:
         many = len(schematic) > 1
         texts.append(
-            f"In the fraku run {cells_text(extracted)} "
+            f"In the fraku run {listed(extracted)} "
             + ("are simulated from their extracted layouts" if len(extracted) > 1 else "is simulated from its extracted layout")
             + " (capacitance only)"
-            + (f" and {cells_text(schematic)} from {'their schematics' if many else 'its schematic'}"
+            + (f" and {listed(schematic)} from {'their schematics' if many else 'its schematic'}"
                if schematic else "")
             + ". We call such figures extracted."
-            + (f" Because {cells_text(schematic)} {'have' if many else 'has'} no layout, signoff's table writes "
+            + (f" Because {listed(schematic)} {'have' if many else 'has'} no layout, signoff's table writes "
                f"\"met on the schematic\" for every fraku row, and its note names the cells simulated from SPICE."
                if schematic else "")
             + " The noise-parameter figures are from the model, fitted to the transistors of the same "
