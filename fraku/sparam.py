@@ -31,6 +31,11 @@ def match_figures(network, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, source="network")
     }
 
 
+def isolation_figures(network, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, source="network"):
+    """Greatest |S| in dB of every parameter over a band, for a unit in power-down."""
+    return {f"{name}_off_max_db": band_max(network.f, s_db(network, name), low, high, source) for name in PORTS}
+
+
 def determinant(network):
     s = network.s
     return s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]

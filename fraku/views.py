@@ -89,22 +89,26 @@ def with_noise(network, table, source="network"):
     return noisy
 
 
-def write_touchstone(network, path, comments=()):
+def write_touchstone(network, path, comments=(), noise=True):
     """Touchstone 1 file, S-parameters in magnitude and angle, then the noise-parameter block.
 
     scikit-rf 2.3 writes the noise block itself (frequency, NFmin in dB, magnitude and angle of
-    Gamma_opt, Rn/50), so no text is added after it.
+    Gamma_opt, Rn/50), so no text is added after it. With noise=False the file holds the
+    S-parameters alone (the power-down view), and a network that carries noise is refused, so
+    that neither kind is written as the other.
     """
-    if not network.noisy:
-        raise MeasurementError(f"{path}: network has no noise parameters to write")
+    if network.noisy != noise:
+        wanted = "noise parameters" if noise else "S-parameters alone"
+        raise MeasurementError(f"{path}: network is not the {wanted} to write")
     network = network.copy()
     network.frequency.unit = "ghz"
-    network.noise_freq.unit = "ghz"
+    formats = dict(format_spec_freq="{:.6f}", format_spec_A="{:.8g}", format_spec_B="{:.6f}")
+    if noise:
+        network.noise_freq.unit = "ghz"
+        formats.update(format_spec_nf_freq="{:.6f}", format_spec_nf_min="{:.6f}", format_spec_g_opt_mag="{:.8g}",
+                       format_spec_g_opt_phase="{:.6f}", format_spec_rn="{:.8g}")
     network.comments = "\n".join(f" {line}" for line in comments)
-    network.write_touchstone(str(path), form="ma", skrf_comment=True, format_spec_freq="{:.6f}",
-                             format_spec_A="{:.8g}", format_spec_B="{:.6f}", format_spec_nf_freq="{:.6f}",
-                             format_spec_nf_min="{:.6f}", format_spec_g_opt_mag="{:.8g}",
-                             format_spec_g_opt_phase="{:.6f}", format_spec_rn="{:.8g}")
+    network.write_touchstone(str(path), form="ma", skrf_comment=True, **formats)
 
 
 def read_touchstone(path):

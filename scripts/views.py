@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from fraku.constants import (BAND_HIGH_HZ, BAND_LOW_HZ, EDGE_TOLERANCE, STABILITY_HIGH_HZ,  # noqa: E402
                              STABILITY_LOW_HZ)
 from fraku.errors import MeasurementError  # noqa: E402
-from fraku.touchstone import read_s2p  # noqa: E402
+from fraku.touchstone import read_network, read_s2p  # noqa: E402
 from fraku.views import (SAME_S, cell_sources, check_agreement, check_same_circuit, describe_sources,  # noqa: E402
                          listed, noise_block, read_deck, read_noise_parameters, read_touchstone, run_record, shown,
                          span_text, with_noise, write_touchstone)
@@ -102,20 +102,54 @@ def prepare(spec, corner, record):
     return noisy, table, comments
 
 
+def prepare_off(spec, corner, record):
+    """The power-down view: S-parameters alone, from the sparam_off bench's two sweeps."""
+    folder = spec / "sparam_off" / corner["name"]
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: run folder not found")
+    deck = read_deck(folder)
+    check_corner(deck, corner)
+    if deck.coil_q != COIL_Q:
+        raise MeasurementError(f"{folder / 'run.sp'}: coil Q is {deck.coil_q:g}, expected {COIL_Q}")
+
+    band_path, wide_path = folder / "sparam_off.s2p", folder / "sparam_off_wide.s2p"
+    band, wide = read_s2p(band_path), read_s2p(wide_path)
+    check_span(wide.f, STABILITY_LOW_HZ, STABILITY_HIGH_HZ, "S-parameters", wide_path)
+    shared, _ = check_agreement(wide, band, str(wide_path), str(band_path))
+    comments = [
+        "fraku, Ku-band LNA on IHP SG13G2: S-parameters in power-down",
+        "written by scripts/views.py (make views)",
+        *record,
+        f"corner {corner['name']}, {deck.conditions}",
+        describe_sources(cell_sources(folder)),
+        f"coils {listed(deck.coils)} are lumped models with Q {COIL_Q} at 11.7 GHz, inside the two-port",
+        "pd high and the host's reference off; port 1 is rfin, port 2 is rfout, both 50 ohm",
+        "the output is not an open in power-down: its tank and tap stay in place",
+        f"S-parameters {span_text(wide.f)}, {len(wide.f)} points, from the sparam_off bench "
+        f"({shown(folder, ROOT)}), which gives the same S within {SAME_S:g} at the {shared} band frequencies "
+        f"it also sweeps",
+    ]
+    return wide, None, comments
+
+
 def make_views(spec, output, corner_list):
-    """Write a view of every corner, read each back, and return their paths."""
+    """Write the active and power-down views of every corner, read each back, and return their paths."""
     record = run_record(spec, ROOT)
     views = [(output / f"fraku_{corner['name']}.s2p", *prepare(spec, corner, record)) for corner in corner_list]
+    views += [(output / f"fraku_off_{corner['name']}.s2p", *prepare_off(spec, corner, record))
+              for corner in corner_list]
 
     output.mkdir(parents=True, exist_ok=True)
-    for path, network, _, comments in views:
-        write_touchstone(network, path, comments)
+    for path, network, table, comments in views:
+        write_touchstone(network, path, comments, noise=table is not None)
 
     # read back as a simulator would
     for path, network, table, _ in views:
-        back = read_touchstone(path)
+        back = read_network(path) if table is None else read_touchstone(path)
         if len(back.f) != len(network.f) or not np.allclose(back.s, network.s, rtol=1e-6, atol=1e-9):
             raise MeasurementError(f"{path}: S-parameters read back differ from the bench")
+        if table is None:
+            continue
         written = noise_block(back)
         if len(written.freq) != len(table.freq) or not np.allclose(written.freq, table.freq, rtol=1e-9, atol=0):
             raise MeasurementError(f"{path}: noise frequencies read back differ from the bench")

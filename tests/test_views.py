@@ -206,7 +206,9 @@ def conditions(corner):
 def run_deck_text(corner, bench, q=10):
     """run.sp as signoff writes it: its corner line, the deck's netlist and the parameters."""
     sweep = {"sparam": ["sp lin 83 10.7g 12.75g 1", "wrs2p sparam.s2p"],
-             "stability": ["sp lin 400 0.1g 40g", "wrs2p stability.s2p"]}
+             "stability": ["sp lin 400 0.1g 40g", "wrs2p stability.s2p"],
+             "sparam_off": ["sp lin 83 10.7g 12.75g 1", "wrs2p sparam_off.s2p", "sp lin 400 0.1g 40g",
+                            "wrs2p sparam_off_wide.s2p"]}
     lines = [f"* {conditions(corner)}", ".lib /kit/cornerHBT.lib hbt_typ", f".temp {corner['temp']:g}",
              f".param vdd={corner['vdd']:g}"]
     if bench == "stability":
@@ -214,15 +216,22 @@ def run_deck_text(corner, bench, q=10):
     lines += [".include cells.spice", ".subckt fraku rfin rfout vcc iref pd gnd", "xlb rfin in coil l=0.8n q={qcoil}",
               "xle e1 gnd coil l=0.15n q={qcoil}", "xcore in e1 col iref vcb gnd lna_core",
               "xload col rfout vcc gnd lna_load", ".ends fraku", "xdut rfin rfout vcc iref pd 0 fraku"]
-    if bench == "sparam":
+    if bench in ("sparam", "sparam_off"):
         lines.append(f".param qcoil={q:g}")
     lines += ["vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
               ".control", *sweep[bench], ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def write_run(spec, corner, name=None, deck_corner=None, q=10, wide=WIDE, scale=1.0):
-    """Run folders of the sparam bench and of the stability bench at coil Q q for one corner."""
+def isolated(freq):
+    """The amplifier with its gain 40 dB down, as a unit in power-down."""
+    s = amplifier(freq)
+    s[:, 1, 0] *= 0.01
+    return s
+
+
+def write_run(spec, corner, name=None, deck_corner=None, q=10, wide=WIDE, scale=1.0, off_scale=1.0):
+    """Run folders of the sparam and sparam_off benches and of the stability bench at coil Q q for one corner."""
     name = name or corner["name"]
     deck_corner = deck_corner or corner
     band = spec / "sparam" / name
@@ -238,6 +247,13 @@ def write_run(spec, corner, name=None, deck_corner=None, q=10, wide=WIDE, scale=
     write_s2p(folder / "stability.s2p", wide, amplifier(wide) * scale)
     (folder / "run.sp").write_text(run_deck_text(deck_corner, "stability", q))
     (folder / "cells.spice").write_text(CELLS.format(bench="stability"))
+
+    off = spec / "sparam_off" / name
+    off.mkdir(parents=True, exist_ok=True)
+    write_s2p(off / "sparam_off.s2p", FREQ, isolated(FREQ))
+    write_s2p(off / "sparam_off_wide.s2p", wide, isolated(wide) * off_scale)
+    (off / "run.sp").write_text(run_deck_text(deck_corner, "sparam_off"))
+    (off / "cells.spice").write_text(CELLS.format(bench="sparam_off"))
     return folder
 
 
@@ -251,7 +267,7 @@ def spec(tmp_path):
 
 
 def test_view_holds_the_wide_sweep_and_the_band_noise(spec, tmp_path):
-    path, = views.make_views(spec, tmp_path / "views", [TT])
+    path, _ = views.make_views(spec, tmp_path / "views", [TT])
     assert path.name == "fraku_tt.s2p"
 
     back = skrf.Network(str(path))
@@ -273,6 +289,32 @@ def test_view_holds_the_wide_sweep_and_the_band_noise(spec, tmp_path):
     assert "noise parameters 10.7 to 12.75 GHz, 83 points, from the sparam bench at coil Q 10" in text
     assert "coils Lb, Le and Lc are lumped models with Q 10" in text
     assert "at the 21 frequencies they share" in text
+
+
+def test_power_down_view_holds_the_wide_sweep_alone(spec, tmp_path):
+    _, path = views.make_views(spec, tmp_path / "views", [TT])
+    assert path.name == "fraku_off_tt.s2p"
+    back = skrf.Network(str(path))
+    assert not back.noisy
+    assert len(back.f) == 400
+    assert np.allclose(back.s, isolated(WIDE), rtol=1e-5, atol=1e-7)
+    text = path.read_text()
+    assert "pd high and the host's reference off" in text
+    assert "the output is not an open in power-down" in text
+    assert "from the sparam_off bench" in text and "at the 21 band frequencies" in text
+
+
+def test_power_down_sweeps_that_disagree_fail(spec, tmp_path):
+    write_run(spec, TT, off_scale=1.0 + 1e-5)
+    with pytest.raises(MeasurementError, match="sparam_off_wide.s2p: S differs"):
+        views.make_views(spec, tmp_path / "views", [TT])
+
+
+def test_missing_power_down_folder_fails(spec, tmp_path):
+    shutil.rmtree(spec / "sparam_off" / "tt")
+    with pytest.raises(MeasurementError, match="sparam_off/tt: run folder not found"):
+        views.make_views(spec, tmp_path / "views", [TT])
+    assert not (tmp_path / "views").exists()
 
 
 def test_stability_run_of_another_corner_fails(spec, tmp_path):
@@ -331,7 +373,8 @@ def test_missing_sparam_folder_fails(spec, tmp_path):
                                           ("stability/tt_qcoil_10", "run.sp"),
                                           ("stability/tt_qcoil_10", "cells.spice"),
                                           ("sparam/tt", "sparam.s2p"),
-                                          ("sparam/tt", "noise_parameters.dat")])
+                                          ("sparam/tt", "noise_parameters.dat"),
+                                          ("sparam_off/tt", "sparam_off_wide.s2p")])
 def test_missing_file_fails(spec, tmp_path, folder, name):
     (spec / folder / name).unlink()
     with pytest.raises(MeasurementError, match=f"{name}: file not found"):

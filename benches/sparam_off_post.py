@@ -1,0 +1,18 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fraku.post import main  # noqa: E402
+from fraku.sparam import isolation_figures  # noqa: E402
+from fraku.touchstone import read_s2p  # noqa: E402
+
+
+def measure(folder):
+    path = folder / "sparam_off.s2p"
+    return isolation_figures(read_s2p(path), source=str(path))
+
+
+if __name__ == "__main__":
+    sys.exit(main("sparam_off_post", measure))
