@@ -66,9 +66,10 @@ gds: venv
 	mkdir -p build/gds
 	$(or $(PYTHON_EXE),python3) layout/lna_core.py
 	$(or $(PYTHON_EXE),python3) layout/lna_load.py
+	$(or $(PYTHON_EXE),python3) layout/lna_pd.py
 
 layout-plot: gds
-	for cell in lna_core lna_load; do \
+	for cell in lna_core lna_load lna_pd; do \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
 	    -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done

@@ -566,6 +566,14 @@ Layout failures
   Slt.c.TM1. Fix: the sheet stays over the two halves, with only their 1.2 um gap bare.
 - **Blank layout plot.** A headless LayoutView has no viewport to zoom, and the last argument of
   save_image_with_options is monochrome. layout/plot.py passes the cell's box and asks for colour.
+- **Thick oxide of neighbouring nmos.** In lna_pd the ThickGateOx areas of xmcl and xmpd, as each
+  PCell draws them, were 0.66 um apart and failed TGO.e (0.86 um). One ThickGateOx box now covers
+  both devices.
+- **HBT diffusion read as a tie.** The pSD-covered Activ of an npn13G2 holds no contact, yet both
+  rules.py and the kit's LU.b take it for a substrate tie. With a single ptap beside xmpd, rules.py
+  read 4.1 um in lna_pd while the collector contact of qd1 was 19.5 um from the nearest contacted
+  tie. A second ptap now stands between qd1 and qd2, and every N+ area is within 7.0 um of a
+  contacted tie. By the same measure lna_core's N+ is within 11.0 um of its ring.
 
 Bench and measurement traps
 ---------------------------

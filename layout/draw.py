@@ -10,6 +10,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 # LAYERS
 LAYERS = {
+    "GatPoly": 5, "Cont": 6, "NWell": 31, "ThickGateOx": 44,
     "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50,
     "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
 }

@@ -18,6 +18,7 @@ NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 IND = (27, 0)
 NWELL = (31, 0)
+THICK_GATE_OX = (44, 0)
 PWELL_BLOCK = (46, 21)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
@@ -114,6 +115,12 @@ def test_covered_nplus_is_not_counted(tmp_path, cover):
     figures = measure(tmp_path, tie() + nplus(21.0) + [(cover, 20, -1, 24, 2)])
     assert figures["lub_max_distance_um"] == 0
     assert figures["lub_violations"] == 0
+
+
+def test_thick_oxide_nplus_is_counted(tmp_path):
+    figures = measure(tmp_path, tie() + nplus(21.0) + [(THICK_GATE_OX, 19, -1, 24, 2)])
+    assert figures["lub_max_distance_um"] == pytest.approx(21.0, abs=0.005)
+    assert figures["lub_violations"] == 1
 
 
 @pytest.mark.parametrize("layer", [PSD, NSD, ACTIV_MASK])
