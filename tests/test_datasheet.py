@@ -109,6 +109,11 @@ def nf_line():
     return datasheet.Line("NF (dB)", "noise", "nf_max_db", 2, ("nf_max", "nf_tt_stretch"))
 
 
+def log_line():
+    """The same figure with no row named, so it is read from the bench's own lines."""
+    return datasheet.Line("NF (dB)", "noise", "nf_max_db", 2)
+
+
 # FIGURE LOGS
 def test_good_run_gives_every_figure(run):
     loaded = load(run)
@@ -122,19 +127,19 @@ def test_good_run_gives_every_figure(run):
 def test_garbled_figure_fails(run, text):
     write(run[1] / "spec" / "noise" / "tt" / "post.log", text)
     with pytest.raises(datasheet.DatasheetError, match=r"post\.log:1: `nf_max_db ="):
-        datasheet.figure_table(load(run), [nf_line()])
+        datasheet.figure_table(load(run), [log_line()])
 
 
 def test_missing_figure_fails(run):
     write(run[1] / "spec" / "noise" / "tt" / "post.log", "nf_11g7_db = 1.3\n")
     with pytest.raises(datasheet.DatasheetError, match="no line `nf_max_db = number`"):
-        datasheet.figure_table(load(run), [nf_line()])
+        datasheet.figure_table(load(run), [log_line()])
 
 
 def test_missing_log_fails(run):
     (run[1] / "spec" / "noise" / "tt" / "post.log").unlink()
     with pytest.raises(datasheet.DatasheetError, match="holds none of"):
-        datasheet.figure_table(load(run), [nf_line()])
+        datasheet.figure_table(load(run), [log_line()])
 
 
 def test_missing_corner_folder_fails(run):
@@ -142,7 +147,7 @@ def test_missing_corner_folder_fails(run):
         path.unlink()
     (run[1] / "spec" / "noise" / "slow_hot").rmdir()
     with pytest.raises(datasheet.DatasheetError, match="slow_hot: run folder not found"):
-        datasheet.figure_table(load(run), [nf_line()])
+        datasheet.figure_table(load(run), [log_line()])
 
 
 def test_figure_that_signoff_did_not_measure_is_printed_as_such(run):
@@ -158,7 +163,7 @@ def test_figure_that_signoff_did_not_measure_is_printed_as_such(run):
 def test_figure_printed_twice_differently_fails(run):
     write(run[1] / "spec" / "noise" / "tt" / "post.log", "nf_max_db = 1.4\nnf_max_db = 1.5\n")
     with pytest.raises(datasheet.DatasheetError, match="2 different values"):
-        datasheet.figure_table(load(run), [nf_line()])
+        datasheet.figure_table(load(run), [log_line()])
 
 
 # RUN FILES
@@ -220,7 +225,7 @@ def write_model(folder, corner="tt", temperature_c=27.0, change=None):
         change(data)
     write(folder / "spec" / "model" / corner / "model.json", json.dumps(data))
     figures = {"nf_error_db": 0.05, "nf_model_db": nf_model, "nf_transistor_db": nf_model + 0.05,
-               "far_error_db": 0.02}
+               "far_error_db": 0.02, "far_model_db": far_model, "far_transistor_db": far_model - 0.02}
     write(folder / "spec" / "model" / corner / "command.log",
           f"# SIGNOFF_CORNER {corner}\n" + "".join(f"{name} = {value:.7g}\n" for name, value in figures.items()))
     return nf_model
@@ -389,3 +394,27 @@ def test_base_coil_is_read_from_the_top_level(tmp_path):
     write(tmp_path / "circuits" / "fraku.spice", ".subckt fraku rfin rfout vcc iref pd gnd\n"
           "xlb rfin in coil l=0.8n q={qcoil}\nxle e1 gnd coil l=0.15n\n.ends fraku\n")
     assert math.isclose(datasheet.base_coil(tmp_path), 0.8e-9)
+
+
+def test_row_values_come_before_the_log(run):
+    write(run[1] / "spec" / "noise" / "tt" / "post.log", "nf_max_db = 9.99\n")
+    table = datasheet.figure_table(load(run), [nf_line()])
+    assert "1.44" in table and "9.99" not in table
+
+
+def test_line_naming_a_row_of_another_figure_fails(run):
+    line = datasheet.Line("NF (dB)", "noise", "nf_11g7_db", 2, ("nf_max",))
+    with pytest.raises(datasheet.DatasheetError, match="row nf_max holds noise.nf_max_db, not noise.nf_11g7_db"):
+        datasheet.figure_table(load(run), [line])
+
+
+def test_netlists_must_be_as_the_datasheet_says(run):
+    netlists = run[1] / "netlists"
+    write(netlists / "lna_core.spice", "")
+    write(netlists / "lna_load.spice", "")
+    write(netlists / "lna_pd.schematic.spice", "")
+    load(run).check_netlists()
+
+    (netlists / "lna_load.spice").rename(netlists / "lna_load.schematic.spice")
+    with pytest.raises(datasheet.DatasheetError, match="holds lna_core.spice, lna_load.schematic.spice"):
+        load(run).check_netlists()
