@@ -18,6 +18,10 @@ ZERO_CELSIUS_K = 273.15
 TONE_CYCLES = 200
 SAMPLES_PER_CYCLE = 64
 
+# TWO TONES, IM3 at 11.55 and 11.85 GHz
+TWO_TONE_LOWER_HZ = 11.65e9
+TWO_TONE_UPPER_HZ = 11.75e9
+
 # Frequencies within this relative distance of a band edge count as on it, so
 # a sweep that ends on 12.75 GHz printed to nine digits still covers the band.
 EDGE_TOLERANCE = 1e-9

@@ -8,14 +8,14 @@ from conftest import assert_fails, run_deck, run_post, write_s2p
 from fraku import MeasurementError, read_noise, read_s2p, read_wrdata
 
 SCRIPTS = {"noise_post.py": "noise.dat", "sparam_post.py": "sparam.s2p",
-           "stability_post.py": "stability.s2p", "tran_post.py": "tran.dat"}
+           "stability_post.py": "stability.s2p", "tran_post.py": "tran.dat", "linearity_post.py": "tone-40.dat"}
 
 
 @pytest.fixture(scope="module")
 def outputs(tmp_path_factory):
     """Good result files of every bench, from the case decks."""
     folder = tmp_path_factory.mktemp("good")
-    for deck in ("noise_pad_290k.sp", "sparam_pad.sp", "stability_pad.sp", "tran_pad.sp"):
+    for deck in ("noise_pad_290k.sp", "sparam_pad.sp", "stability_pad.sp", "tran_pad.sp", "linearity_cubic.sp"):
         run_deck(deck, folder)
     return folder
 
