@@ -3,9 +3,9 @@
 
 * MIRROR SWITCH
 * 20 um thick-oxide switch, about 120 ohm at slow_cold and 225 ohm at slow_hot
-* It holds the mirror node at 0.25 V or less against the full Iref (pd_mirror bench). The
-* junction areas are those of the drawn diffusion, given because some modes of the model
-* default them to zero.
+* It holds the mirror node at 0.26 V or less against the full Iref (pd_mirror bench, 0.251 V
+* at slow_hot). The junction areas are those of the drawn diffusion, given because some modes
+* of the model default them to zero.
 xmpd iref pd gnd gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * CASCODE BASE FEED
