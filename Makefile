@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch area-step crossings views plots gds layout-plot clean
+.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch area-step bias-range crossings views plots gds layout-plot clean
 
 all: signoff
 
@@ -47,6 +47,11 @@ area-step: venv
 	signoff sim signoff/fraku.toml dc --corner tt --schematic > /dev/null
 	mkdir -p build/area_step
 	$(PYTHON) scripts/area_step.py tt | tee build/area_step/table.md
+
+# NF, S-parameters, linearity and power at tt for five reference currents, into doc/bias_range.md
+bias-range: venv gds
+	$(PYTHON) scripts/bias_range.py
+	cp build/bias_range/table.md doc/bias_range.md
 
 # the benches at the crossings of supply, temperature and process that CI leaves out
 crossings: venv

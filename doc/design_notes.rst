@@ -499,6 +499,142 @@ The planted fault coil_loss writes the coil's loss as 2 pi f L q. It is caught b
 at every corner (make signoff, signoff's faults check): the transistors read 24.4 dB at tt through
 a 588 ohm base coil, against 6.9 dB from the model, which keeps its own equation for Lb.
 
+The drawn switch
+----------------
+
+lna_pd is drawn by layout/lna_pd.py with the shared helpers of layout/draw.py, in one row about
+102 x 9 um (926 um2, lna_pd.area_um2): the 20 um mirror switch xmpd, the clamp switch xmcl and the
+4 um feed pmos xmcb under one ThickGateOx box, the two clamp npn13G2, Rcb (rppd) and the rhigh keeper,
+with two ptap substrate ties and a label on every port. Its MOS junction areas and perimeters are those
+of the schematic, which layout/lna_pd.py prints on each ``make gds``. make signoff on
+signoff/lna_pd.toml: DRC 0, LVS match (12 devices, 8 nets), 50.6 fF of extracted wiring, own LU.b
+distance 4.1 um. Its own row, pd_mirror_low, holds the iref node in power-down while the host's full
+1.1 mA still flows into it, on the extracted lna_pd alone (benches/pd_mirror.sp): 0.086 (fast_cold)
+to 0.251 V (slow_hot) against at most 0.3 V.
+
+With lna_pd's layout key and ``parasitics = "c"`` in signoff/fraku.toml every fraku row is judged on
+the three extracted cells. No row of the README's table moved in its printed digits against the
+release run with lna_pd as a schematic. The power-down current (row pd_current) is 0.47 (slow_cold)
+to 3.35 uA (fast_hot), about the keeper's current through the clamp.
+
+Power-down mode
+---------------
+
+benches/sparam_off.sp holds fraku with pd high and the host's reference off. Its sources take their
+power-down value at DC, so the .sp analyses run from the operating point of that state, and a PWL
+from the active state into power-down at 5 ns drives a 2 us transient from the same deck. The post
+script (benches/sparam_off_post.py) gives the greatest S11, S21, S12 and S22 in band. make signoff,
+extracted cells, Q-10 coils:
+
+=========== ============ ============ ============ ============ ========== ==============
+corner      S21 off (dB) S12 off (dB) S11 off (dB) S22 off (dB) vcb op (V) vcb op - tran
+=========== ============ ============ ============ ============ ========== ==============
+tt          -32.4        -32.4        -2.3         -9.3         1.349      0.027 mV
+slow_cold   -33.4        -33.4        -2.6         -9.0         1.484      0.463 mV
+slow_hot    -33.5        -33.5        -2.6         -9.4         1.199      0.046 mV
+fast_cold   -31.2        -31.2        -2.0         -9.2         1.522      0.016 mV
+fast_hot    -31.3        -31.3        -2.1         -9.5         1.229      0.013 mV
+=========== ============ ============ ============ ============ ========== ==============
+
+The iref node and Ic1 of the op agree with the transient's last 100 ns within 0.2 uV and 0.21 nA.
+vcb comes down slowly: 100 ns after pd it is still 20 to 75 mV above its final value, because the
+last of Ccb's charge leaves through the clamp diodes on a logarithmic tail, so the comparison takes
+the average of 1.9 to 2 us. signoff flagged the op rows as "seems not to be printed in mV", because
+their values lie three to four decades under the rows' limits; the bench lists them in as_printed,
+since they are printed in the units named.
+
+The output is not an open in power-down: S22 stays near -9 dB in band, because the tank, the C1 tap
+and the Lo and C2 resonator stay in place. The datasheet says so, and views/fraku_off_CORNER.s2p
+hold these S-parameters from 0.1 to 40 GHz (400 points, checked against the band file at the 21
+frequencies they share).
+
+The planted fault pd_gate_low ties xmpd's gate to gnd in lna_pd's schematic and layout alike, so LVS
+still matches. With the reference off only the 100 kohm across the host's source feeds the mirror,
+and make signoff's faults check caught it by pd_current at 66 to 115 uA (slow_hot the largest)
+against at most 10 uA. On a patched copy, lna_pd's own configuration passed DRC and LVS and its
+pd_mirror bench read 25.7 to 31 V at the open mirror node.
+
+Linearity
+---------
+
+benches/linearity.sp drives fraku from a 50 ohm EMF at 11.7 GHz into a 50 ohm load, from the active
+operating point. Each of the levels -40, -30, -27, -24, -21, -18 and -15 dBm (available power) is
+held for 100 ns, then 10 ns (117 whole cycles) are written at a fixed 2 ps step, and the tone's
+output, the EMF and the Vce of Q1, Q2 and Qref are read there. The two-tone runs at -40 and -35 dBm
+each tone write 20 ns, whole cycles of both tones and both IM3 products. fraku/linearity.py does the
+arithmetic (tests/test_linearity.py checks it on a cubic y = a1 x - a3 x^3 with known IP1dB and IIP3,
+as synthetic samples and as a small ngspice deck through the post script). make signoff, extracted:
+
+=========== ========= ========== =============== ============ ========== =========
+corner      gain (dB) 1 dB (dBm) Vce limit (dBm) usable (dBm) IIP3 (dBm) IM3 slope
+=========== ========= ========== =============== ============ ========== =========
+tt          18.81     -17.7      -25.6           -25.6        -4.6       3.09
+slow_cold   18.80     -17.0      -23.8           -23.8        -3.3       3.00
+slow_hot    16.87     -15.7      -21.9           -21.9        -3.6       2.93
+fast_cold   20.37     -19.0      -27.7           -27.7        -4.7       3.13
+fast_hot    18.87     -18.8      -28.1           -28.1        -7.8       3.34
+=========== ========= ========== =============== ============ ========== =========
+
+iip3_min is met everywhere. ip1db_min is missed at tt, fast_cold and fast_hot. At every corner Q2's
+Vce falls below 0.4 V first, 6 to 10 dB below the 1 dB point. Q2 idles at Vbe2 plus Ib2 Rcb, 0.75
+(fast_hot) to 0.90 V (slow_cold), well below the window's centre of 0.9 V at the fast corners, where
+Vbe is low and beta high, and its Vce swings 10 to 17 times the source EMF (col to c1, ac at 11.7 GHz).
+The plan expected about -20 dBm, Vce-limited at slow_cold on the high side, from 220 ohm at col; the
+collector swing is about three times the output's, and the low side leaves first.
+
+A small-signal estimate, the op's Vce2 and its 11.7 GHz swing per volt of EMF from an ac run on
+copies of the linearity deck that signoff wrote (build/scratch, not committed), gives the level at
+which Vce2 leaves the window within 0.2 dB of the transient bench at every corner. With the swing as
+it is, even a Vce2 centred at 0.9 V leaves -26.7 dBm at fast_cold, so the row needs about 1.7 dB less
+voltage gain from rfin to col there as well as a centred Q2. The attempts, each on that estimate at
+all five corners with the extracted cells:
+
+==================================== ====== ========= ======== ========= ======== ====================
+attempt                              tt     slow_cold slow_hot fast_cold fast_hot S21 at 11.7 GHz, tt
+==================================== ====== ========= ======== ========= ======== ====================
+as built (Rcb 5 kohm)                -25.6  -24.0     -22.1    -27.8     -28.2    18.8 dB
+1: Rcb 8 kohm (rppd l=59u)           -25.3  -24.2     -22.6    -27.7     -27.8    18.8 dB
+2: Rcb 10 kohm (rppd l=74u)          -25.0  -24.4     -23.3    -27.6     -27.6    18.8 dB
+3: 1.5 kohm from col to vcc          -24.3  -22.7     -20.9    -26.4     -26.7    17.5 dB
+   800 ohm from col to vcc           -23.3  -21.7     -19.9    -25.3     -25.6    16.5 dB
+==================================== ====== ========= ======== ========= ======== ====================
+
+Rcb raises Vce2 by Ib2 Rcb, which is largest where beta is lowest, so it helps the slow corners and
+barely moves the fast ones (Vce2 at fast_hot 0.752 to 0.774 V). A shunt resistor on the tank lowers
+the swing and the gain together, 1 dB of input level for about 1 dB of gain, and leaves Q2 off
+centre at fast_hot; even 800 ohm, which would take S21 at slow_hot toward the 12 dB row and change
+S22, misses at fast_hot. A supply-tracking drop (a divider from vcb to ground) would centre Q2 at the
+fast corners, but its lower leg would load vcb in power-down, where only the keeper's microamps
+hold it. Meeting the row needs a lower impedance at col with the tap re-matched to 50 ohm, about
+2 dB of input level for each dB of gain, which is a redesign of the drawn output network. None of
+the attempts is built; ip1db_min stays open in signoff/pending with -28.1 dBm (fast_hot).
+
+Bias range
+----------
+
+make bias-range runs the dc, sparam, noise and linearity benches at tt on the extracted cells for
+five reference currents (scripts/bias_range.toml sets iref_ma, which benches/active.spice reads) and
+writes doc/bias_range.md, which the datasheet prints. From that run:
+
+========= ======== ========== ====== ======= ======= ======= =========== ========== ===========
+Iref (mA) Ic1 (mA) power (mW) NF max S21 min S11 max S22 max usable      IIP3 (dBm) Q2 mA an
+                              (dB)   (dB)    (dB)    (dB)    IP1dB (dBm)            emitter
+========= ======== ========== ====== ======= ======= ======= =========== ========== ===========
+0.55      2.79     6.03       1.79   15.39   -10.00  -9.85   -23.2       -4.2       0.140
+0.8       4.03     8.71       1.60   16.98   -12.33  -10.15  -24.6       -4.4       0.202
+1.1       5.52     11.92      1.49   18.08   -14.74  -10.40  -25.6       -4.6       0.276
+1.4       7.01     15.13      1.44   18.77   -14.50  -10.58  -26.1       -4.9       0.350
+1.65      8.24     17.80      1.42   19.17   -14.01  -10.70  -26.3       -5.2       0.412
+========= ======== ========== ====== ======= ======= ======= =========== ========== ===========
+
+Vce1 stays within 0.88 to 0.97 V and Vce2 within 0.80 to 0.85 V, and Q2 carries at most 0.41 mA an
+emitter, inside the model card's 3 mA. NF, S11, S21, S22 and power meet their rows at tt over the
+whole range (the Ic1 row is about the 1.1 mA setting), with S11 at 0.55 mA at -10.0 dB, on the edge
+of its -10 dB stretch goal. Linearity goes the other way from the plan's
+"high-linearity setting": the usable IP1dB is Vce-limited, and the lower current lowers the gain and
+with it the collector swing, so 0.55 mA gives the best usable IP1dB (-23.2 dBm) and IIP3 (-4.2 dBm),
+and the 1 dB point too (-16.6 against -18.4 dBm at 1.65 mA).
+
 Design failures
 ---------------
 
@@ -543,6 +679,10 @@ Design failures
   double-tuned output (see the output network).
 - **Tee output.** C1 and C2 in series with Lo between them gave at best 11.8 dB of worst S21 with S22
   at -7.0 dB in the tuning search. Fix: the shunt resonator at rfout.
+- **Usable IP1dB short of -25 dBm.** Q2's Vce leaves 0.4 V at -28.1 dBm at fast_hot, -27.7 at
+  fast_cold and -25.6 at tt, because it idles at Vbe plus Ib2 Rcb and swings 10 to 17 times the
+  EMF. Three attempts (Rcb 8 and 10 kohm, a shunt on the tank) did not meet the row at every corner
+  (see Linearity). Not fixed; open in signoff/pending.
 - **Emitter resistor for the wrong Le.** Qref's emitter resistor was first sized for a 0.1 nH Le while Le
   became 0.15 nH, and Ic1 read 5.417 mA (-1.5%) at tt. Fix: 5.5 ohm, and Ic1 reads 5.520 mA.
 
@@ -586,6 +726,11 @@ Bench and measurement traps
 - In the tuning search the operating point of one tune at slow_hot (Lc 0.67392717 nH) failed after
   gmin and source stepping, and the same tune rounded to 0.674 nH solved. signoff voids a run on any
   such error, so CI would show it.
+- The IM3 products lie 60 to 70 dB under the tones. At the default reltol the Newton error moved them
+  by 3 dB; the linearity deck runs at reltol 1e-4 and a fixed 2 ps step, which agree with 1 ps and
+  0.5 ps steps within 0.05 dB, and the cubic case deck at 1e-6.
+- In a deck, a later .param of the same name wins, so make bias-range's corners set iref_ma after
+  benches/active.spice's default of 1.1.
 - The power-down current is read clear of the release edge, where the gate drive couples into vcc.
 - A 20 ns power-down pulse left Cin still discharging through Rfeed, and Ic1 read 1.2 uA at slow_hot.
   The pulse is now 100 ns, and Ic1 reads 0.04 uA.

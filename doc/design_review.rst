@@ -6,9 +6,10 @@ limits and the plan. They worked concrete cases by hand on the kit's models. A s
 plan and the specification added cases S1 and S2, which we then showed by simulation. A review of
 the remaining plan after the first circuit added L1 to L5, about the drawn core, and the first
 circuit itself showed P1 and P2. M1 and M2 came up while the noise-parameter model was built. A
-review of the plan for the drawn and matched output network added B1, B2, B5 and B8. Each finding
-below held, except B2, whose failing case the simulations did not show, and the plan, the circuit
-or the bench was changed. No limit was eased.
+review of the plan for the drawn and matched output network added B1, B2, B5 and B8, and its review
+of the plan for the drawn switch, the power-down mode and linearity added B3, B4, B6 and B7. Each
+finding below held, except B2, whose failing case the simulations did not show, and the plan, the
+circuit or the bench was changed. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +218,46 @@ or the bench was changed. No limit was eased.
      - benches/load_s22.sp types in the extracted core's output at tt (3.26 kohm parallel 67.9 fF),
        with a comment that says so.
      - Row s22_load of signoff/lna_load.toml at every corner (make signoff, -9.43 dB at worst).
+
+   * - B3 the output in power-down
+     - With pd high the tank, the C1 tap and the Lo and C2 resonator stay at rfout, so the output is
+       not an open. A designer who shares rfout's net with another LNA would load it unknowingly.
+     - minor
+     - The sparam_off bench gives S11, S21, S12 and S22 in power-down over the band, the power-down
+       views hold them from 0.1 to 40 GHz, and the datasheet says that the output is not an open
+       (S22 about -9 dB in band).
+     - Row s21_off_max at every corner (make signoff: -31.2 dB at worst, fast_cold), the power-down
+       views (make views), tests/test_views.py::test_power_down_view_holds_the_wide_sweep_alone and
+       tests/test_datasheet.py::test_power_down_view_must_hold_this_run_without_noise.
+   * - B4 Vce of Q2 under drive
+     - Near compression the collector swing drives Q2 past 1.4 V or below the model's 0.4 V, and a
+       linearity bench that prints no Vce would give an IP1dB beyond the models' valid range.
+     - serious
+     - The linearity bench prints the lowest and highest Vce of Q1, Q2 and Qref at every level and
+       in both two-tone windows. The usable IP1dB is the lower of the 1 dB point and the level at
+       which any Vce leaves 0.4 to 1.4 V, and ip1db_min holds it to -25 dBm.
+     - Rows ip1db_min and iip3_min at every corner (make signoff). The finding held more strongly
+       than the plan expected: Q2's Vce leaves 0.4 V first, at -28.1 to -21.9 dBm, 6 to 10 dB below
+       the 1 dB point, so ip1db_min is open at tt and the fast corners (signoff/pending, three attempts
+       in the design notes). tests/test_linearity.py checks the Vce window on known records.
+   * - B6 power-down operating point
+     - The power-down bench solves its operating point with every HBT at zero current, where vcb is
+       held only by the keeper's microamps on 3.9 pF, so the op could differ from the state a circuit
+       reaches in time.
+     - minor
+     - benches/sparam_off.sp also runs 2 us of transient from the active state into power-down and
+       prints vcb, the iref node and Ic1 of the op against the transient's last 100 ns.
+     - Rows off_op_vcb, off_op_mirror and off_op_ic1 at every corner (make signoff: 0.46 mV,
+       0.2 uV and 0.21 nA at most). slow_cold and fast_cold were the cases named.
+   * - B7 the planted power-down fault
+     - A mirror switch whose gate is tied low leaves isolation near -20 to -30 dB, because only the
+       100 kohm across the reference source feeds the mirror, so a fault aimed at s21_off_max is not
+       decisive.
+     - minor
+     - Row pd_current (tran.pd_current_ua at most 10 uA) and the fault pd_gate_low
+       (tests/faults/pd_gate_low.patch, in the schematic and the layout of lna_pd) aimed at it.
+     - signoff's faults check of make signoff: pd_gate_low caught by pd_current at 66 to 115 uA at
+       every corner.
 
 The reviewers also checked and found sound the base-current cancellation with Rref = N Rfeed, the Vce
 of every HBT in active mode, the NF definition at T0 with noiseless port resistors, the lossy base-coil

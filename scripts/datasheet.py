@@ -22,13 +22,14 @@ from fraku.constants import CENTER_HZ, Z0_OHM, ZERO_CELSIUS_K  # noqa: E402
 from fraku.errors import MeasurementError, read_text  # noqa: E402
 from fraku.noise_model import NoiseParameters, figure_through_coil  # noqa: E402
 from fraku.source_pull import without_base_coil  # noqa: E402
-from fraku.touchstone import read_s2p  # noqa: E402
+from fraku.touchstone import read_network, read_s2p  # noqa: E402
 from fraku.views import noise_block, read_touchstone, span_text  # noqa: E402
 
-RUNS = ("fraku", "lna_core", "lna_load")  # signoff/NAME.toml, run folder build/signoff/NAME
-DRAWN = ("lna_core", "lna_load")  # cells with a run of their own
+RUNS = ("fraku", "lna_core", "lna_load", "lna_pd")  # signoff/NAME.toml, run folder build/signoff/NAME
+DRAWN = ("lna_core", "lna_load", "lna_pd")  # cells with a run of their own
 TEMPLATE = "doc/datasheet.rst.in"
 OUTPUT = "doc/datasheet.rst"
+BIAS_RANGE = "doc/bias_range.md"  # make bias-range
 LOGS = ("run.log", "post.log", "command.log")
 VERDICTS = ("PASS", "OPEN", "FAIL")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -73,7 +74,7 @@ TABLES = {
         Line("NF at 11.7 GHz (dB)", "noise", "nf_11g7_db", 2),
         Line("S11, worst in band (dB)", "sparam", "s11_max_db", 1, ("s11_max", "s11_stretch")),
         Line("S21, least in band (dB)", "sparam", "s21_min_db", 1, ("s21_min",)),
-        Line("S22, worst in band (dB)", "sparam", "s22_max_db", 1),
+        Line("S22, worst in band (dB)", "sparam", "s22_max_db", 1, ("s22_max",)),
         Line("S12, worst in band (dB)", "sparam", "s12_max_db", 1),
         Line("Gain at 11.7 GHz, transient (dB)", "tran", "gain_db", 1, ("main", "main_tt")),
     ]),
@@ -93,8 +94,32 @@ TABLES = {
     ]),
     "power_down": ("fraku", [
         Line("Wake-up time (ns)", "tran", "wake_ns", 0),
-        Line("vcc current in power-down (uA)", "tran", "pd_current_ua", 2),
+        Line("vcc current in power-down (uA)", "tran", "pd_current_ua", 2, ("pd_current",)),
         Line("Ic1 in power-down (uA)", "tran", "pd_ic1_ua", 2),
+    ]),
+    "isolation": ("fraku", [
+        Line("S21 in power-down, greatest in band (dB)", "sparam_off", "s21_off_max_db", 1, ("s21_off_max",)),
+        Line("S12 in power-down, greatest in band (dB)", "sparam_off", "s12_off_max_db", 1),
+        Line("S11 in power-down, greatest in band (dB)", "sparam_off", "s11_off_max_db", 1),
+        Line("S22 in power-down, greatest in band (dB)", "sparam_off", "s22_off_max_db", 1),
+        Line("vcb at the operating point (V)", "sparam_off", "vcb_op_v", 3),
+        Line("vcb, op against settled tran (mV)", "sparam_off", "vcb_delta_mv", 3, ("off_op_vcb",)),
+        Line("iref node, op against settled tran (uV)", "sparam_off", "mirror_delta_uv", 3, ("off_op_mirror",)),
+        Line("Ic1, op against settled tran (nA)", "sparam_off", "ic1_delta_na", 3, ("off_op_ic1",)),
+    ]),
+    "linearity": ("fraku", [
+        Line("Gain at -40 dBm, 11.7 GHz (dB)", "linearity", "small_signal_gain_db", 2),
+        Line("Input 1 dB compression point (dBm)", "linearity", "ip1db_dbm", 1),
+        Line("Input level where a Vce leaves 0.4 to 1.4 V (dBm)", "linearity", "ip1db_vce_dbm", 1),
+        Line("Usable IP1dB, the lower of the two (dBm)", "linearity", "ip1db_usable_dbm", 1, ("ip1db_min",)),
+        Line("Q2 Vce at -27 dBm, lowest (V)", "linearity", "vce2_min_v_m27dbm", 3),
+        Line("Q2 Vce at -27 dBm, highest (V)", "linearity", "vce2_max_v_m27dbm", 3),
+        Line("Q1 Vce at -27 dBm, lowest (V)", "linearity", "vce1_min_v_m27dbm", 3),
+        Line("Q1 Vce at -27 dBm, highest (V)", "linearity", "vce1_max_v_m27dbm", 3),
+        Line("IIP3, two tones at 11.65 and 11.75 GHz (dBm)", "linearity", "iip3_dbm", 1, ("iip3_min",)),
+        Line("IM3 slope, -40 to -35 dBm (dB/dB)", "linearity", "im3_slope", 2),
+        Line("Q2 Vce at -35 dBm a tone, lowest (V)", "linearity", "vce2_min_v_pair_m35dbm", 3),
+        Line("Q2 Vce at -35 dBm a tone, highest (V)", "linearity", "vce2_max_v_pair_m35dbm", 3),
     ]),
     "vce": ("fraku", [
         Line("Largest HBT Vce, active (V)", "dc", "vce_max_v", 2, ("vce_max",)),
@@ -105,6 +130,8 @@ TABLES = {
     ]),
     "core_noise": ("lna_core", [Line("NF at 11.7 GHz (dB)", "core_noise", "nf_db", 2, ("nf_core",))]),
     "load_s22": ("lna_load", [Line("S22 at 11.7 GHz (dB)", "load_s22", "s22_11g7_db", 2, ("s22_load",))]),
+    "pd_mirror": ("lna_pd", [Line("iref node in power-down at 1.1 mA (V)", "pd_mirror", "mirror_v", 3,
+                                  ("pd_mirror_low",))]),
 }
 
 
@@ -423,7 +450,7 @@ def open_rows(runs):
     lines = ["- " + paragraph(f"``{row.name}`` ({run.name}), {row.status}: {run.reason(row)}.", "  ")[2:]
              for run in runs for row in run.rows if not row.status.startswith("met")]
     if not lines:
-        return "Every row of both configurations is met."
+        return "Every row of every configuration is met."
     return "These rows are not met, with signoff's reason:\n\n" + "\n".join(lines)
 
 
@@ -588,16 +615,28 @@ def cell_area(run, cell):
     return simple_table([cell, "Value"], rows)
 
 
-def view_row(run, root, corner):
-    """A view must hold this run's stability sweep point for point, and its sparam sweep where they meet."""
-    path = root / "views" / f"fraku_{corner}.s2p"
-    wide_path = run.folder / "spec" / "stability" / f"{corner}_qcoil_{VIEW_COIL_Q}" / "stability.s2p"
-    band_path = run.folder / "spec" / "sparam" / corner / "sparam.s2p"
+def view_row(run, root, corner, off=False):
+    """A view must hold this run's wide sweep point for point, and its band sweep where they meet.
+
+    The active view's wide sweep is the stability bench's and it carries the noise block; the
+    power-down view (off) holds the sparam_off bench's two sweeps and S-parameters alone.
+    """
+    if off:
+        path = root / "views" / f"fraku_off_{corner}.s2p"
+        folder = run.folder / "spec" / "sparam_off" / corner
+        wide_path, band_path = folder / "sparam_off_wide.s2p", folder / "sparam_off.s2p"
+    else:
+        path = root / "views" / f"fraku_{corner}.s2p"
+        wide_path = run.folder / "spec" / "stability" / f"{corner}_qcoil_{VIEW_COIL_Q}" / "stability.s2p"
+        band_path = run.folder / "spec" / "sparam" / corner / "sparam.s2p"
     try:
-        view, wide, band = read_touchstone(path), read_s2p(wide_path), read_s2p(band_path)
-        noise = noise_block(view)
+        view = read_network(path) if off else read_touchstone(path)
+        wide, band = read_s2p(wide_path), read_s2p(band_path)
+        noise = None if off else noise_block(view)
     except MeasurementError as error:
         raise DatasheetError(str(error)) from None
+    if off and view.noisy:
+        raise DatasheetError(f"{shown(path)}: holds a noise block, which the power-down view does not give")
     if not np.allclose(view.z0, Z0_OHM):
         raise DatasheetError(f"{shown(path)}: not referred to {Z0_OHM:g} ohm")
     if len(view.f) != len(wide.f) or not np.allclose(view.f, wide.f, rtol=1e-9, atol=0):
@@ -611,14 +650,14 @@ def view_row(run, root, corner):
             raise DatasheetError(f"{shown(path)}: differs from {shown(source_path)} by {difference:.2g} in S "
                                  f"at the frequencies they share, so it is not from this run")
     return [corner, f"``views/{path.name}``", f"{span_text(view.f)}, {len(view.f)} points",
-            f"{span_text(noise.freq)}, {len(noise.freq)} points"]
+            "none" if off else f"{span_text(noise.freq)}, {len(noise.freq)} points"]
 
 
-def view_table(run, root):
+def view_table(run, root, off=False):
     rows, problems = [], []
     for corner in run.corner_names:
         try:
-            rows.append(view_row(run, root, corner))
+            rows.append(view_row(run, root, corner, off))
         except DatasheetError as error:
             problems.append(str(error))
     if problems:
@@ -738,6 +777,8 @@ def build(arguments):
         "rows": attempt(summary_table, list(runs.values()), lambda run, bench: SOURCES.get(bench, "extracted")),
         "open_rows": attempt(open_rows, list(runs.values())),
         "views": attempt(view_table, fraku, root),
+        "off_views": attempt(view_table, fraku, root, True),
+        "bias_range": attempt(lambda path: simple_table(*markdown_table(path)), root / BIAS_RANGE),
     }
     blocks.update({f"run_{name}": run.label for name, run in runs.items()})
     for run in runs.values():

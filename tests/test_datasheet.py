@@ -412,9 +412,46 @@ def test_netlists_must_be_as_the_datasheet_says(run):
     netlists = run[1] / "netlists"
     write(netlists / "lna_core.spice", "")
     write(netlists / "lna_load.spice", "")
-    write(netlists / "lna_pd.schematic.spice", "")
+    write(netlists / "lna_pd.spice", "")
     load(run).check_netlists()
 
     (netlists / "lna_load.spice").rename(netlists / "lna_load.schematic.spice")
     with pytest.raises(datasheet.DatasheetError, match="holds lna_core.spice, lna_load.schematic.spice"):
         load(run).check_netlists()
+    (netlists / "lna_load.schematic.spice").rename(netlists / "lna_load.spice")
+
+    # lna_pd drawn but simulated from its schematic
+    (netlists / "lna_pd.spice").rename(netlists / "lna_pd.schematic.spice")
+    with pytest.raises(datasheet.DatasheetError, match="lna_pd.schematic.spice, the datasheet has"):
+        load(run).check_netlists()
+
+
+def test_power_down_view_must_hold_this_run_without_noise(run):
+    root, folder = run
+    freq = np.linspace(0.1e9, 40e9, 400)
+    band = np.linspace(10.7e9, 12.75e9, 83)
+    s = np.tile(np.array([[0.8 + 0.1j, 0.02], [0.02, 0.3j]]), (400, 1, 1))
+    for corner in LOG:
+        off = folder / "spec" / "sparam_off" / corner
+        write_s2p(write(off / "sparam_off.s2p", ""), band, s[:83])
+        write_s2p(write(off / "sparam_off_wide.s2p", ""), freq, s)
+        path = root / "views" / f"fraku_off_{corner}.s2p"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_touchstone(skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50), path,
+                         noise=False)
+    table = datasheet.view_table(load(run), root, off=True)
+    line = next(line for line in table.splitlines() if "``views/fraku_off_tt.s2p``" in line)
+    assert "0.1 to 40 GHz, 400 points" in line and line.split()[-1] == "none"
+
+    # an active view put in the power-down view's place
+    write_view(root / "views" / "fraku_off_tt.s2p", freq, s, band)
+    with pytest.raises(datasheet.DatasheetError, match="fraku_off_tt.s2p: holds a noise block"):
+        datasheet.view_table(load(run), root, off=True)
+
+    # a view from another run
+    changed = s.copy()
+    changed[5, 1, 0] += 0.01
+    write_touchstone(skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=changed, z0=50),
+                     root / "views" / "fraku_off_tt.s2p", noise=False)
+    with pytest.raises(datasheet.DatasheetError, match="fraku_off_tt.s2p: differs from .*sparam_off_wide.s2p"):
+        datasheet.view_table(load(run), root, off=True)

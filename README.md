@@ -28,7 +28,7 @@ and is drawn (layout/lna_core.py). lna_load holds the tap C1 from col to rfout, 
 and the local decoupling, and is drawn (layout/lna_load.py). C1 couples the collector tank to the
 resonator of Lo and C2 at rfout, which gives the output a second-order match across the band. lna_pd
 holds the mirror switch and the cascode base feed, which it cuts and clamps near 2 Vbe in
-power-down so that no HBT sees more than 1.4 V. It is still a schematic.
+power-down so that no HBT sees more than 1.4 V, and is drawn (layout/lna_pd.py).
 
 ## Ports
 
@@ -41,20 +41,19 @@ power-down so that no HBT sees more than 1.4 V. It is still a schematic.
 | iref | input | 1.1 mA (Ic1/5) from vcc, switched off with pd; the node sits at 0.79 to 0.95 V, at least 0.70 V below vcc |
 | pd | input | power-down, active high, CMOS levels 0 and vcc |
 
-The drawn core lna_core has the ports in, e1, col, iref, vcb and gnd, and the drawn load lna_load
-the ports col, rfout, vcc and gnd. Its emitter strap adds at most
+The drawn core lna_core has the ports in, e1, col, iref, vcb and gnd, the drawn load lna_load
+the ports col, rfout, vcc and gnd, and the drawn switch lna_pd the ports pd, iref, vcb, vcc and gnd.
+The core's emitter strap adds at most
 16.6 pH to e1 (printed by `make gds`), so the external emitter coil is 0.133 nH for the 0.15 nH that
 the benches simulate as Le.
 
 ## Results
 
-Every figure below is from `make signoff` (`signoff run` on signoff/fraku.toml, signoff/lna_core.toml
-and signoff/lna_load.toml), with lna_core and lna_load as their extracted layouts (capacitance only)
-and lna_pd as a schematic, which is what "extracted" means here. signoff's table marks the fraku rows
-"met on the schematic", because lna_pd has no layout, and its note names lna_pd as the cell
-simulated from SPICE. The model rows compare the noise-parameter model with .noise runs of the same
+Every figure below is from `make signoff` (`signoff run` on signoff/fraku.toml, signoff/lna_core.toml,
+signoff/lna_load.toml and signoff/lna_pd.toml), with lna_core, lna_load and lna_pd as their extracted
+layouts (capacitance only), which is what "extracted" means here. The model rows compare the noise-parameter model with .noise runs of the same
 netlists. doc/datasheet.rst gives every figure at every corner, with the noise parameters, NF
-circles and the Touchstone views.
+circles, the Touchstone views and the bias range.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
@@ -77,9 +76,15 @@ circles and the Touchstone views.
 | Q1 Vce on wake-up while conducting (own row) | at most 1.4 V | 1.15 V | fast_hot | extracted |
 | Q1 Vce over the whole tran record (own row) | at most 1.4 V | 1.25 V | fast_cold | extracted |
 | Q2 Vce over the whole tran record (own row) | at most 1.4 V | 1.09 V | fast_hot | extracted |
-| LU.b tie distance, own script (own rows) | at most 20 um | lna_core 2.1 um, lna_load 0 um (no N+), 0 violations | | drawn GDS |
-| Space beside wide lines, own script (own rows) | 0 violations | 0 in both cells | | drawn GDS |
-| DRC, LVS of lna_core and lna_load (their configurations, SIGNOFF PASS) | 0 errors, match | 0, match | | drawn GDS |
+| Usable IP1dB at 11.7 GHz, the lower of the 1 dB point and the level where an HBT's Vce leaves 0.4 to 1.4 V (own row, **open**) | at least -25 dBm | -28.1 dBm | fast_hot | extracted |
+| IIP3, two tones at 11.65 and 11.75 GHz (own row) | at least -15 dBm | -7.8 dBm | fast_hot | extracted |
+| Supply current in power-down, reference off (own row) | at most 10 uA | 3.35 uA | fast_hot | extracted |
+| S21 in power-down, 10.7 to 12.75 GHz (own row) | at most -25 dB | -31.2 dB | fast_cold | extracted |
+| Power-down operating point against a 2 us transient: vcb, iref node, Ic1 (own rows) | at most 10 mV, 100 uV, 10 nA | 0.46 mV, 0.20 uV, 0.21 nA | slow_cold, slow_hot, fast_hot | extracted |
+| iref node in power-down with the full 1.1 mA flowing, lna_pd alone (own row of lna_pd.toml) | at most 0.3 V | 0.251 V | slow_hot | extracted |
+| LU.b tie distance, own script (own rows) | at most 20 um | lna_core 2.1 um, lna_load 0 um (no N+), lna_pd 4.1 um, 0 violations | | drawn GDS |
+| Space beside wide lines, own script (own rows) | 0 violations | 0 in all three cells | | drawn GDS |
+| DRC, LVS of lna_core, lna_load and lna_pd (their configurations, SIGNOFF PASS) | 0 errors, match | 0, match | | drawn GDS |
 | NF of the model against the transistors, 50 ohm through the Q-10 base coil | at most 0.3 dB | 1.2e-6 dB | slow_hot | model against extracted |
 | The same, 50 ohm straight at the core input, far from Zopt (own row) | at most 0.3 dB | 2.5e-9 dB | slow_hot | model against extracted |
 
@@ -93,26 +98,44 @@ S21 and S22 at each corner, worst in band (make signoff, extracted):
 Before the output network was redesigned, S22 was -3.9 dB at fast_cold and S21 14.1 dB at slow_hot
 (doc/design_notes.rst, section output network, gives the trade table).
 
-lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2) and lna_load 186 x 41 um (7,682 um2,
-lna_load.area_um2). Open items, with their reasons, are kept in signoff/pending, which `make signoff`
-prints. The list is empty: every row is met, and both planted circuit faults (rref_equal_rfeed,
-coil_loss) and the layout fault (qref_strap) are caught.
+Linearity at each corner (linearity bench, make signoff, extracted). The 1 dB point is the gain's;
+the Vce limit is the input level at which Q2's Vce first leaves 0.4 to 1.4 V, which comes first
+everywhere:
+
+| Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 1 dB point (dBm) | -17.7 | -17.0 | -15.7 | -19.0 | -18.8 |
+| Vce limit = usable IP1dB (dBm) | -25.6 | -23.8 | -21.9 | -27.7 | -28.1 |
+| IIP3 (dBm) | -4.6 | -3.3 | -3.6 | -4.7 | -7.8 |
+
+In power-down the output is not an open: the tank and tap stay at rfout, whose S22 is about -9 dB in
+band (sparam_off bench), and the power-down views (views/fraku_off_CORNER.s2p) hold the S-parameters
+of that state from 0.1 to 40 GHz.
+
+lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2), lna_load 186 x 41 um (7,682 um2,
+lna_load.area_um2) and lna_pd 102 x 9 um (926 um2, lna_pd.area_um2). Open items, with their reasons,
+are kept in signoff/pending, which `make signoff` prints. It holds one row: ip1db_min is missed at tt,
+fast_cold and fast_hot, after three recorded attempts (doc/design_notes.rst, section Linearity), so
+fraku ends SIGNOFF OPEN. Every planted fault is caught: the circuit faults rref_equal_rfeed and
+coil_loss, the layout fault qref_strap and the power-down fault pd_gate_low (mirror switch gate tied
+low in lna_pd's schematic and layout, caught by pd_current at 66 to 115 uA).
 
 ## Release
 
-`signoff run --release` was run on signoff/fraku.toml, signoff/lna_core.toml and
-signoff/lna_load.toml, with signoff/pending empty. All three ended SIGNOFF PASS (signoff 1.6c). For
-fraku the lock, spec (17 of 17 items) and faults (2 of 2) checks passed. For lna_core the lock, pex,
-lvs, spec (5 of 5), drc and faults (1 of 1) checks passed, and for lna_load the lock, pex, lvs, spec
-(5 of 5) and drc checks. The checks that do not apply to a design with no Liberty view or logic
-(logic, liberty, arcs, reference, rebuilt, goals, lef) were reported N/A with their reasons, and
-lna_load's faults check too, because no planted fault is aimed at it. The committed views, plots and
-datasheet were made from that release run (make views, make plots, make datasheet), whose figures
-equal those of make signoff above.
+No release run was made in this state: `signoff run --release` admits no open item, and
+signoff/pending holds ip1db_min. `make signoff` ended SIGNOFF OPEN for fraku (lock passed, spec 23
+of 24 items with ip1db_min open, faults 3 of 3) and SIGNOFF PASS for lna_core, lna_load and lna_pd
+(lock, pex, lvs, spec, drc, and for lna_core the faults check). The checks that do not apply to a
+design with no Liberty view or logic (logic, liberty, arcs, reference, rebuilt, goals, lef) were
+reported N/A with their reasons, and the faults check of lna_load and lna_pd too, because their
+planted faults are judged in fraku. The committed views, plots and datasheet were made from that
+run (make views, make plots, make datasheet).
 
 ![lna_core](doc/lna_core.png)
 
 ![lna_load](doc/lna_load.png)
+
+![lna_pd](doc/lna_pd.png)
 
 ## Running it
 
@@ -128,7 +151,7 @@ make test       # the measurement code's and the rule script's tests (pytest)
 
 Both commands first build a Python venv in build/venv from requirements.txt (numpy, scipy,
 scikit-rf, matplotlib, pillow, pytest, klayout), so they work on a fresh clone with an empty HOME.
-`make signoff` also draws build/gds/lna_core.gds and build/gds/lna_load.gds (`make gds`). `.ci/run`
+`make signoff` also draws build/gds/lna_core.gds, build/gds/lna_load.gds and build/gds/lna_pd.gds (`make gds`). `.ci/run`
 checks the tools, then runs `make test` and `make signoff`.
 
 Longer records are make targets outside CI:
@@ -138,9 +161,10 @@ Longer records are make targets outside CI:
 | `make zopt-sweep` | noise parameters of the bare input device against emitter count |
 | `make mismatch` | 300 mismatch samples of the dc bench at tt and fast_hot |
 | `make area-step` | one instance's area moved by 10%, on the schematic |
+| `make bias-range` | NF, S-parameters, linearity and power at tt for a reference current of 0.55, 0.8, 1.1, 1.4 and 1.65 mA (scripts/bias_range.toml), written to doc/bias_range.md, which the datasheet prints |
 | `make crossings` | every bench at the corner crossings (scripts/crossings.toml), table in build/crossings/table.md |
-| `make layout-plot` | doc/lna_core.png and doc/lna_load.png from the GDS |
-| `make views` | views/fraku_CORNER.s2p, S-parameters from 0.1 to 40 GHz from the stability bench at coil Q 10, with the noise-parameter block over the band from the sparam bench, from the last whole sign-off run in build/signoff |
+| `make layout-plot` | doc/lna_core.png, doc/lna_load.png and doc/lna_pd.png from the GDS |
+| `make views` | views/fraku_CORNER.s2p, S-parameters from 0.1 to 40 GHz from the stability bench at coil Q 10, with the noise-parameter block over the band from the sparam bench; views/fraku_off_CORNER.s2p, the power-down S-parameters from 0.1 to 40 GHz from the sparam_off bench; both from the last whole sign-off run in build/signoff |
 | `make plots` | doc/plots/*.png (NF, S-parameters in band and from 0.1 to 40 GHz, NF circles, NF against base-coil Q), from the same run |
 | `make datasheet` | doc/datasheet.rst from the same run, the views and the plots |
 
@@ -149,11 +173,11 @@ Longer records are make targets outside CI:
 | Path | Contents |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: fraku (top level, the four coils, wire loads between blocks), lna_core, lna_load, lna_pd, coil |
-| layout/ | draw.py (the shared drawing helpers), lna_core.py and lna_load.py (draw the cells from the kit's PCells), rules.py (own LU.b and wide-line space measurement), plot.py |
-| benches/ | ngspice decks on the whole of fraku (noise, sparam, stability, dc, tran) and their post scripts; model.py, the command bench of the noise-parameter model; core_noise on lna_core alone; load_s22 on lna_load alone |
-| fraku/ | measurement code: NF from ngspice noise output, Touchstone reading and writing, band worst values, K and delta, tone DFT, wake-up figures; the noise-parameter model (noise_model.py) and its source-pull decks (source_pull.py) |
+| layout/ | draw.py (the shared drawing helpers), lna_core.py, lna_load.py and lna_pd.py (draw the cells from the kit's PCells), rules.py (own LU.b and wide-line space measurement), plot.py |
+| benches/ | ngspice decks on the whole of fraku (noise, sparam, stability, dc, tran, sparam_off, linearity) and their post scripts; model.py, the command bench of the noise-parameter model; core_noise on lna_core alone; load_s22 on lna_load alone; pd_mirror on lna_pd alone |
+| fraku/ | measurement code: NF from ngspice noise output, Touchstone reading and writing, band worst values, K and delta, tone DFT, wake-up figures, compression, Vce window and intercept (linearity.py); the noise-parameter model (noise_model.py) and its source-pull decks (source_pull.py) |
 | tests/ | pytest tests with known answers; tests/cases holds their decks, tests/faults the planted faults |
-| signoff/ | fraku.toml (every locked row and the project's own, lna_core and lna_load extracted), lna_core.toml and lna_load.toml (DRC, LVS, own rows of each drawn cell), the locked fraku.limits.toml and the open items in pending |
-| scripts/ | the recorded sweeps, the crossings configuration, and the generators of the views, plots and datasheet |
-| views/ | Touchstone files per corner, 0.1 to 40 GHz, with noise parameters in band (generated by scripts/views.py) |
-| doc/ | datasheet (generated by scripts/datasheet.py from doc/datasheet.rst.in), design notes, design review, the layout plots of both drawn cells (layout/plot.py) and doc/plots (generated by scripts/plots.py) |
+| signoff/ | fraku.toml (every locked row and the project's own, the three drawn cells extracted), lna_core.toml, lna_load.toml and lna_pd.toml (DRC, LVS, own rows of each drawn cell), the locked fraku.limits.toml and the open items in pending |
+| scripts/ | the recorded sweeps, the crossings and bias-range configurations, and the generators of the views, plots and datasheet |
+| views/ | Touchstone files per corner, 0.1 to 40 GHz, active with noise parameters in band and in power-down without (generated by scripts/views.py) |
+| doc/ | datasheet (generated by scripts/datasheet.py from doc/datasheet.rst.in), design notes, design review, bias_range.md (generated by scripts/bias_range.py), the layout plots of the three drawn cells (layout/plot.py) and doc/plots (generated by scripts/plots.py) |
