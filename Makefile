@@ -66,12 +66,16 @@ plots: venv
 	$(PYTHON) scripts/plots.py $(SPEC)
 
 # LAYOUT
-# The kit's PCells need KLayout's Python module, which $PYTHON_EXE has on this machine.
+# The kit's PCells need KLayout's Python module, which $PYTHON_EXE has on this machine. The kit's
+# PCell library writes its preprocessed code under one fixed name in the temporary folder and
+# deletes it, so each checkout draws with a temporary folder of its own: signoff builds the
+# fault copies at the same time.
+GDS_TMP := $(abspath build/gds/tmp)
 gds: venv
-	mkdir -p build/gds
-	$(or $(PYTHON_EXE),python3) layout/lna_core.py
-	$(or $(PYTHON_EXE),python3) layout/lna_load.py
-	$(or $(PYTHON_EXE),python3) layout/lna_pd.py
+	mkdir -p build/gds $(GDS_TMP)
+	TMPDIR=$(GDS_TMP) $(or $(PYTHON_EXE),python3) layout/lna_core.py
+	TMPDIR=$(GDS_TMP) $(or $(PYTHON_EXE),python3) layout/lna_load.py
+	TMPDIR=$(GDS_TMP) $(or $(PYTHON_EXE),python3) layout/lna_pd.py
 
 layout-plot: gds
 	for cell in lna_core lna_load lna_pd; do \

@@ -704,6 +704,11 @@ Layout failures
   5,625 um2). Fix: two 80 x 40 um halves, in the schematic and the layout alike.
 - **Slit rule on TopMetal1.** A vcc TopMetal1 sheet wider than 30 um that left the MIMs failed
   Slt.c.TM1. Fix: the sheet stays over the two halves, with only their 1.2 um gap bare.
+- **Fault builds racing in the kit's PCell library.** The library writes each PCell's preprocessed
+  code to one fixed name in the temporary folder and deletes it after loading. signoff builds the
+  fault copies at the same time, and in one make signoff the rref_equal_rfeed copy's ``make gds``
+  stopped with FileNotFoundError for that file, which signoff's faults check counts as no catch. Fix:
+  make gds gives its scripts a temporary folder inside the checkout (build/gds/tmp).
 - **Blank layout plot.** A headless LayoutView has no viewport to zoom, and the last argument of
   save_image_with_options is monochrome. layout/plot.py passes the cell's box and asks for colour.
 - **Thick oxide of neighbouring nmos.** In lna_pd the ThickGateOx areas of xmcl and xmpd, as each

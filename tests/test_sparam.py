@@ -114,3 +114,30 @@ def test_sp_noise_reads_a_3_db_pad(tmp_path):
     assert figures["nf_db"] == pytest.approx(3.00, abs=0.05)
     assert figures["nfmin_db"] == pytest.approx(3.00, abs=0.05)
     assert figures["zopt_re_ohm"] == pytest.approx(50.0, rel=0.02)
+
+
+# POWER-DOWN ISOLATION
+def test_isolation_of_a_tee_pad_through_the_post_script(tmp_path):
+    """A resistive tee of 10, 1 and 10 ohm, read at its greatest in band.
+
+    By hand: 1 ohm parallel 60 ohm is 0.98361 ohm, the middle node takes 0.98361/60.98361 of the EMF,
+    rfout 50/60 of that, and S21 = 2 V2/EMF = 0.026882, -31.41 dB.
+    """
+    freq = np.linspace(10e9, 13e9, 61)
+    pad = np.tile(tee_pad(10.0, 1.0, 10.0), (len(freq), 1, 1))
+    # a bump outside the band must not count
+    pad[0, 1, 0] = pad[0, 0, 1] = 0.5
+    write_s2p(tmp_path / "sparam_off.s2p", freq, pad)
+    code, figures, stderr = run_post("sparam_off_post.py", tmp_path)
+    assert code == 0, stderr
+    s21 = 20 * np.log10(abs(tee_pad(10.0, 1.0, 10.0)[1, 0]))
+    assert s21 == pytest.approx(-31.41, abs=0.01)
+    assert figures["s21_off_max_db"] == pytest.approx(s21, abs=1e-3)
+    assert figures["s12_off_max_db"] == pytest.approx(s21, abs=1e-3)
+    assert figures["s11_off_max_db"] == pytest.approx(20 * np.log10(abs(tee_pad(10.0, 1.0, 10.0)[0, 0])), abs=1e-3)
+
+
+def test_isolation_post_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "sparam_off.s2p").write_text("# Hz S RI R 50\n10.7e9 0.1 0 0.01 x 0.01 0 0.1 0\n")
+    code, _, stderr = run_post("sparam_off_post.py", tmp_path)
+    assert code != 0 and "sparam_off.s2p" in stderr
