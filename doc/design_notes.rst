@@ -503,14 +503,14 @@ The drawn switch
 ----------------
 
 lna_pd is drawn by layout/lna_pd.py with the shared helpers of layout/draw.py, in one row about
-102 x 9 um (926 um2, lna_pd.area_um2): the 20 um mirror switch xmpd, the clamp switch xmcl and the
-4 um feed pmos xmcb under one ThickGateOx box, the two clamp npn13G2, Rcb (rppd) and the rhigh keeper,
-with two ptap substrate ties and a label on every port. Its MOS junction areas and perimeters are those
-of the schematic, which layout/lna_pd.py prints on each ``make gds``. make signoff on
-signoff/lna_pd.toml: DRC 0, LVS match (12 devices, 8 nets), 50.6 fF of extracted wiring, own LU.b
-distance 4.1 um. Its own row, pd_mirror_low, holds the iref node in power-down while the host's full
-1.1 mA still flows into it, on the extracted lna_pd alone (benches/pd_mirror.sp): 0.086 (fast_cold)
-to 0.251 V (slow_hot) against at most 0.3 V.
+102 x 9 um (926 um2, lna_pd.area_um2): the 20 um mirror switch xmpd and the clamp switch xmcl under
+one ThickGateOx box, the 4 um feed pmos xmcb, the two clamp npn13G2, Rcb (rppd) and the rhigh keeper,
+with two ptap substrate ties and a label on every port. Its MOS junction areas and perimeters are
+those of the schematic, which layout/lna_pd.py prints on each ``make gds``. make signoff on
+signoff/lna_pd.toml: DRC 0, LVS match (7 devices and 5 ports, as signoff reports them), 50.6 fF of
+extracted wiring, own LU.b distance 4.1 um. Its own row, pd_mirror_low, holds the iref node in
+power-down while the host's full 1.1 mA still flows into it, on the extracted lna_pd alone
+(benches/pd_mirror.sp): 0.086 (fast_cold) to 0.251 V (slow_hot) against at most 0.3 V.
 
 With lna_pd's layout key and ``parasitics = "c"`` in signoff/fraku.toml every fraku row is judged on
 the three extracted cells. No row of the README's table moved in its printed digits against the
