@@ -6,11 +6,12 @@ reference current set per corner) through signoff sim, reads the figures each ru
 and writes a Markdown table to build/bias_range/table.md. Any run that fails or leaves a
 figure out shows FAILED in the table and makes the script exit non-zero.
 """
-import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from datasheet import NUMBER, DatasheetError, read_figures
 
 CONFIG = Path("scripts/bias_range.toml")
 OUT = Path("build/bias_range")
@@ -37,20 +38,23 @@ COLUMNS = [
     ("IIP3 (dBm)", "linearity", "iip3_dbm", 1),
 ]
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
-
 
 def figures_of(folder):
-    """Every 'name = number' line of a run's ngspice and post-script logs."""
-    found = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    found[match.group(1)] = float(match.group(2))
-    return found
+    """Every figure that a run printed once as a number, read as the datasheet reads a run's logs.
+
+    A figure printed with a garbled or a second, different value is left out, so its cell reads
+    FAILED; a missing folder or log gives no figures at all.
+    """
+    try:
+        found = read_figures(folder)
+    except DatasheetError:
+        return {}
+    values = {}
+    for name, entries in found.items():
+        texts = {text for text, _ in entries}
+        if len(texts) == 1 and NUMBER.fullmatch(next(iter(texts))):
+            values[name] = float(texts.pop())
+    return values
 
 
 def run(bench, corners):
