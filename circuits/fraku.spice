@@ -3,6 +3,9 @@
 
 .subckt fraku rfin rfout vcc iref pd gnd
 
+* PAD
+xpad rfin vcc gnd lna_pad
+
 * COILS
 xlb rfin in coil l=0.8n q={qcoil} ; tunes out the core's input reactance, Zin near 48 - j66 ohm
 xle e1 gnd coil l=0.15n q={qcoil} ; sets Re(Zin) near 50 ohm
