@@ -98,18 +98,41 @@ class NoiseParameters:
         own = np.array([[impedance.real * temperature_k / T0_K, 0.0], [0.0, 0.0]])
         return NoiseParameters.from_correlation(own + chain @ self.correlation() @ chain.conj().T)
 
+    def behind_shunt(self, admittance, temperature_k):
+        """The two-port with a shunt admittance across its input, its conductance at temperature_k."""
+        chain = np.array([[1.0, 0.0], [admittance, 1.0]])
+        own = np.array([[0.0, 0.0], [0.0, admittance.real * temperature_k / T0_K]])
+        return NoiseParameters.from_correlation(own + chain @ self.correlation() @ chain.conj().T)
 
-# COIL
+
+# COIL AND PAD
 def coil_impedance(inductance, q, frequency=CENTER_HZ):
     """Lumped coil at frequency: L in series with R = 2 pi f L / Q."""
     reactance = 2.0 * math.pi * frequency * inductance
     return complex(reactance / q, reactance)
 
 
-def figure_through_coil(parameters, inductance, q, temperature_k, zs=Z0_OHM, frequency=CENTER_HZ):
-    """NF in dB from source zs through a lossy series coil in front of the two-port."""
+def input_network(core, inductance, q, temperature_k, pad=0j, frequency=CENTER_HZ):
+    """The two-port at rfin: the pad's admittance across the source, then the lossy base coil."""
     coil = coil_impedance(inductance, q, frequency)
-    return float(parameters.behind_series(coil, temperature_k).figure_db(zs))
+    return core.behind_series(coil, temperature_k).behind_shunt(complex(pad), temperature_k)
+
+
+def recorded_pad(record):
+    """The pad's admittance (S) from a model record, which must hold a lossy capacitance."""
+    try:
+        admittance = complex(*(float(part) for part in record["pad"]["admittance_s"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"the model record gives no pad admittance ({error})") from None
+    if not (math.isfinite(admittance.real) and math.isfinite(admittance.imag)) or admittance.real < 0 \
+            or admittance.imag <= 0:
+        raise MeasurementError(f"the recorded pad admittance {admittance:.4g} S is not a lossy capacitance")
+    return admittance
+
+
+def figure_through_coil(parameters, inductance, q, temperature_k, zs=Z0_OHM, frequency=CENTER_HZ, pad=0j):
+    """NF in dB from source zs through the pad and a lossy series coil in front of the two-port."""
+    return float(input_network(parameters, inductance, q, temperature_k, pad, frequency).figure_db(zs))
 
 
 # FIT

@@ -24,27 +24,37 @@ def spice_number(text):
     return value * SUFFIXES[suffix.lower()] if suffix else value
 
 
-# TOP LEVEL WITHOUT THE BASE COIL
+# TOP LEVEL WITHOUT THE INPUT NETWORK
+def fraku_body(text):
+    """Lines of text, the index of the .subckt fraku line and of its .ends."""
+    lines = text.splitlines()
+    header = [index for index, line in enumerate(lines) if re.match(r"\s*\.subckt\s+fraku\s", line, re.I)]
+    if len(header) != 1:
+        raise MeasurementError(f"expected one .subckt fraku, found {len(header)}")
+    ends = next((index for index in range(header[0], len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)),
+                None)
+    if ends is None:
+        raise MeasurementError("the fraku subcircuit has no .ends")
+    return lines, header[0], ends
+
+
+def instance_line(lines, header, ends, name, what):
+    found = [index for index in range(header + 1, ends) if lines[index].lower().split()[:1] == [name]]
+    if len(found) != 1:
+        raise MeasurementError(f"expected one {what} {name} in fraku, found {len(found)}")
+    return found[0]
+
+
 def without_base_coil(text, coil="xlb"):
     """The fraku subcircuit with its base coil taken out, and the coil's inductance.
 
     The port that fed the coil now lands on the node behind it, so a deck that drives rfin
     presents its source at the core's input.
     """
-    lines = text.splitlines()
-    header = [index for index, line in enumerate(lines) if re.match(r"\s*\.subckt\s+fraku\s", line, re.I)]
-    if len(header) != 1:
-        raise MeasurementError(f"expected one .subckt fraku, found {len(header)}")
-    ports = lines[header[0]].split()[2:]
-
-    ends = next((index for index in range(header[0], len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)),
-                None)
-    if ends is None:
-        raise MeasurementError("the fraku subcircuit has no .ends")
-    found = [index for index in range(header[0] + 1, ends) if lines[index].lower().split()[:1] == [coil]]
-    if len(found) != 1:
-        raise MeasurementError(f"expected one base coil {coil} in fraku, found {len(found)}")
-    fields = lines[found[0]].split()
+    lines, header, ends = fraku_body(text)
+    ports = lines[header].split()[2:]
+    found = instance_line(lines, header, ends, coil, "base coil")
+    fields = lines[found].split()
     outer, inner = fields[1], fields[2]
     if outer not in ports:
         raise MeasurementError(f"base coil {coil} does not start on a port of fraku ({outer})")
@@ -54,9 +64,28 @@ def without_base_coil(text, coil="xlb"):
     inductance = spice_number(values["l"])
 
     ports[ports.index(outer)] = inner
-    lines[header[0]] = " ".join(lines[header[0]].split()[:2] + ports)
-    del lines[found[0]]
+    lines[header] = " ".join(lines[header].split()[:2] + ports)
+    del lines[found]
     return "\n".join(lines) + "\n", inductance
+
+
+def without_pad(text, pad="xpad", coil="xlb"):
+    """The fraku subcircuit with its input pad taken out, and the pad's instance line.
+
+    The pad must sit on the port that feeds the base coil, so taking both out leaves the core's
+    input on that port.
+    """
+    lines, header, ends = fraku_body(text)
+    ports = lines[header].split()[2:]
+    found = instance_line(lines, header, ends, pad, "input pad")
+    fields = lines[found].split()
+    if len(fields) < 3 or fields[1] not in ports:
+        raise MeasurementError(f"input pad {pad} does not start on a port of fraku")
+    start = lines[instance_line(lines, header, ends, coil, "base coil")].split()[1]
+    if start != fields[1]:
+        raise MeasurementError(f"input pad {pad} is on {fields[1]}, the base coil starts on {start}")
+    del lines[found]
+    return "\n".join(lines) + "\n", " ".join(fields)
 
 
 # DECK

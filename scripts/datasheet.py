@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from fraku.constants import CENTER_HZ, Z0_OHM, ZERO_CELSIUS_K  # noqa: E402
 from fraku.errors import MeasurementError, read_text  # noqa: E402
-from fraku.noise_model import NoiseParameters, figure_through_coil  # noqa: E402
+from fraku.noise_model import NoiseParameters, figure_through_coil, recorded_pad  # noqa: E402
 from fraku.source_pull import without_base_coil  # noqa: E402
 from fraku.touchstone import read_network, read_s2p  # noqa: E402
 from fraku.views import noise_block, read_touchstone, span_text  # noqa: E402
@@ -460,6 +460,7 @@ class Model:
     temperature_k: float
     frequency: float
     inductance: float
+    pad: complex
     core: NoiseParameters
     rfin: NoiseParameters
     nf_model: float
@@ -509,17 +510,22 @@ def read_model(run, corner, base_coil_h):
     def figure(name):
         return run.value("model", name, corner, run.rows_of(f"model.{name}"))
 
-    model = Model(temperature + ZERO_CELSIUS_K, frequency, inductance,
+    try:
+        pad = recorded_pad(data)
+    except MeasurementError as error:
+        raise DatasheetError(f"{what}: {error}") from None
+
+    model = Model(temperature + ZERO_CELSIUS_K, frequency, inductance, pad,
                   noise_parameters(data.get("core_input"), f"{what}: core_input"),
                   noise_parameters(data.get("rfin"), f"{what}: rfin"),
                   figure("nf_model_db"), figure("nf_transistor_db"), figure("nf_error_db"),
                   figure("far_model_db"), figure("far_transistor_db"), figure("far_error_db"))
 
-    # the coil-Q table cascades the core's parameters, so they must give the bench's own 50 ohm figure
-    through = figure_through_coil(model.core, inductance, 10.0, model.temperature_k, Z0_OHM, frequency)
+    # the coil-Q table cascades the core's parameters with the pad, so they must give the bench's own 50 ohm figure
+    through = figure_through_coil(model.core, inductance, 10.0, model.temperature_k, Z0_OHM, frequency, pad)
     for name, value in (("nf_model_db", model.nf_model), ("rfin at 50 ohm", float(model.rfin.figure_db(Z0_OHM)))):
         if abs(through - value) > SAME_DB:
-            raise DatasheetError(f"{what}: core_input through the Q-10 base coil gives {through:.3f} dB, "
+            raise DatasheetError(f"{what}: core_input through the pad and the Q-10 base coil gives {through:.3f} dB, "
                                  f"{name} is {value:.3f} dB")
     return model
 
@@ -582,7 +588,8 @@ def model_table(run, models):
 
 def coil_table(models):
     return corner_rows(["Corner", *(f"Q {q} (dB)" for q in COIL_QS)], models, lambda corner, model: [
-        number(figure_through_coil(model.core, model.inductance, q, model.temperature_k, Z0_OHM, model.frequency), 2)
+        number(figure_through_coil(model.core, model.inductance, q, model.temperature_k, Z0_OHM, model.frequency,
+                                  model.pad), 2)
         for q in COIL_QS])
 
 

@@ -24,7 +24,7 @@ from fraku.constants import (BAND_HIGH_HZ, BAND_LOW_HZ, CENTER_HZ, STABILITY_HIG
                              Z0_OHM, ZERO_CELSIUS_K)
 from fraku.errors import MeasurementError, read_text  # noqa: E402
 from fraku.noise import noise_figure_db, read_noise  # noqa: E402
-from fraku.noise_model import NoiseParameters, figure_through_coil  # noqa: E402
+from fraku.noise_model import NoiseParameters, figure_through_coil, recorded_pad  # noqa: E402
 from fraku.sparam import s_db  # noqa: E402
 from fraku.touchstone import read_s2p  # noqa: E402
 from fraku.views import (cell_sources, check_agreement, describe_sources, read_noise_parameters,  # noqa: E402
@@ -84,7 +84,11 @@ def read_model(path, corner):
         raise MeasurementError(f"{path}: missing or bad entry ({error})") from None
     if not math.isclose(frequency, CENTER_HZ, rel_tol=1e-9):
         raise MeasurementError(f"{path}: model is at {frequency:.6g} Hz, not {CENTER_HZ:.6g} Hz")
-    model = {"temperature_k": temperature_k, "inductance": inductance, "q": q,
+    try:
+        pad = recorded_pad(record)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    model = {"temperature_k": temperature_k, "inductance": inductance, "q": q, "pad": pad,
              "core": parameters(record, "core_input", path), "rfin": parameters(record, "rfin", path)}
     numbers = [temperature_k, inductance, q, *vars(model["core"]).values(), *vars(model["rfin"]).values()]
     if not all(math.isfinite(value) for value in numbers):
@@ -267,7 +271,8 @@ def plot_coil_q(data, record):
     palette = colors(data)
     for corner, entry in data.items():
         model = entry["model"]
-        nf = [figure_through_coil(model["core"], model["inductance"], q, model["temperature_k"]) for q in COIL_Q]
+        nf = [figure_through_coil(model["core"], model["inductance"], q, model["temperature_k"], pad=model["pad"])
+              for q in COIL_Q]
         ax.plot(COIL_Q, nf, color=palette[corner], label=corner)
         ax.plot(model["q"], model["rfin"].figure_db(Z0_OHM), "o", color=palette[corner], markersize=4)
     designs = {entry["model"]["q"] for entry in data.values()}

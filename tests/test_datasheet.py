@@ -10,7 +10,7 @@ import pytest
 import skrf
 
 from conftest import write_s2p
-from fraku.noise_model import NoiseParameters, coil_impedance
+from fraku.noise_model import NoiseParameters, input_network
 from fraku.views import NoiseTable, with_noise, write_touchstone
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -213,12 +213,14 @@ def parameters_block(parameters):
 def write_model(folder, corner="tt", temperature_c=27.0, change=None):
     core = NoiseParameters(rn=6.5, gu=2e-4, gc=7.8e-3, bc=7.5e-3)
     temperature_k = temperature_c + 273.15
-    rfin = core.behind_series(coil_impedance(0.8e-9, 10.0), temperature_k)
+    pad = complex(5e-5, 2 * math.pi * 11.7e9 * 90e-15)
+    rfin = input_network(core, 0.8e-9, 10.0, temperature_k, pad)
     nf_model = float(rfin.figure_db(50.0))
     far_model = float(core.figure_db(50.0))
     data = {"corner": corner, "temperature_c": temperature_c, "frequency_hz": 11.7e9,
             "core_input": parameters_block(core), "rfin": parameters_block(rfin),
             "base_coil": {"inductance_h": 8e-10, "q": 10.0},
+            "pad": {"instance": "xpad rfin vcc gnd lna_pad", "admittance_s": [pad.real, pad.imag]},
             "checks": {"nf_transistor_db": nf_model + 0.05, "nf_model_db": nf_model,
                        "far_transistor_db": far_model - 0.02, "far_model_db": far_model}}
     if change:
@@ -283,7 +285,19 @@ def test_model_with_another_coil_fails(run):
 
 def test_model_whose_rfin_disagrees_with_its_core_fails(run):
     write_model(run[1], change=lambda data: data.update(rfin=parameters_block(NoiseParameters(7.0, 6e-4, 5e-3, 0.0))))
-    with pytest.raises(datasheet.DatasheetError, match="through the Q-10 base coil"):
+    with pytest.raises(datasheet.DatasheetError, match="through the pad and the Q-10 base coil"):
+        datasheet.read_model(load(run), "tt", 8e-10)
+
+
+def test_model_without_its_pad_fails(run):
+    write_model(run[1], change=lambda data: data.pop("pad"))
+    with pytest.raises(datasheet.DatasheetError, match="no pad admittance"):
+        datasheet.read_model(load(run), "tt", 8e-10)
+
+
+def test_model_with_a_pad_that_is_no_capacitance_fails(run):
+    write_model(run[1], change=lambda data: data["pad"].update(admittance_s=[5e-5, -6e-3]))
+    with pytest.raises(datasheet.DatasheetError, match="not a lossy capacitance"):
         datasheet.read_model(load(run), "tt", 8e-10)
 
 

@@ -8,8 +8,9 @@ from conftest import BENCHES, CASES, ROOT, deck_resistor, ngspice_path, run_scri
 from fraku import MeasurementError, noise_factor
 from fraku.constants import CENTER_HZ, T0_K, Z0_OHM
 from fraku.noise_model import (SINGULAR_RATIO_MIN, NoiseParameters, coil_impedance, figure_through_coil, fit,
-                               fit_sources)
-from fraku.source_pull import read_points, source_pull, source_pull_deck, spice_number, without_base_coil
+                               fit_sources, input_network)
+from fraku.source_pull import (read_points, source_pull, source_pull_deck, spice_number, without_base_coil,
+                               without_pad)
 
 SERIES = "model_series.spice"
 SECTION = "model_section.spice"
@@ -300,6 +301,35 @@ def test_series_impedance_in_front(temperature_k):
     assert behind.factor(1 / SOURCES) == pytest.approx(expected, rel=1e-12)
 
 
+# SHUNT ADMITTANCE ACROSS THE INPUT
+@pytest.mark.parametrize("temperature_k", [T0_K, 373.15])
+def test_shunt_admittance_in_front(temperature_k):
+    admittance = complex(5e-5, 3.9e-3)
+    behind = LNA.behind_shunt(admittance, temperature_k)
+    ys = 1 / SOURCES
+    gs, g = ys.real, admittance.real
+
+    # F = 1 + (T/T0) G/Gs + (F2(Ys + Y) - 1)(Gs + G)/Gs, the dual of the series case
+    expected = 1 + temperature_k / T0_K * g / gs + (defining_factor(LNA, 1 / (ys + admittance)) - 1) * (gs + g) / gs
+    assert behind.factor(ys) == pytest.approx(expected, rel=1e-12)
+
+
+def test_lossless_shunt_shifts_yopt():
+    behind = LNA.behind_shunt(3.9e-3j, 358.0)
+    assert behind.yopt == pytest.approx(LNA.yopt - 3.9e-3j, rel=1e-12)
+    assert behind.fmin == pytest.approx(LNA.fmin, rel=1e-12)
+
+
+def test_input_network_puts_the_pad_ahead_of_the_coil():
+    pad = complex(5e-5, 3.9e-3)
+    coil = coil_impedance(BASE_COIL_H, 10.0)
+    network = input_network(LNA, BASE_COIL_H, 10.0, 358.0, pad)
+    expected = LNA.behind_series(coil, 358.0).behind_shunt(pad, 358.0)
+    assert network.factor(1 / SOURCES) == pytest.approx(expected.factor(1 / SOURCES), rel=1e-12)
+    assert figure_through_coil(LNA, BASE_COIL_H, 10.0, 358.0, pad=pad) == pytest.approx(
+        float(expected.figure_db(Z0_OHM)), abs=1e-12)
+
+
 def test_lossless_reactance_shifts_zopt():
     behind = LNA.behind_series(1j * BASE_COIL_OHM, 358.0)
     assert behind.zopt == pytest.approx(LNA.zopt - 1j * BASE_COIL_OHM, rel=1e-12)
@@ -325,6 +355,40 @@ def test_base_coil_taken_out_of_fraku():
     kept = [" ".join([".subckt", "fraku", *ports]) if line == header else line
             for line in text.splitlines() if line.split()[:1] != ["xlb"]]
     assert stripped.splitlines() == kept
+
+
+def test_pad_taken_out_of_fraku():
+    text = (ROOT / "circuits" / "fraku.spice").read_text()
+    stripped, instance = without_pad(text)
+    assert instance.split()[:2] == ["xpad", "rfin"]
+    assert instance.split()[-1] == "lna_pad"
+    assert stripped.splitlines() == [line for line in text.splitlines() if line.split()[:1] != ["xpad"]]
+
+
+PADDED = """\
+.subckt fraku rfin rfout vcc gnd
+xpad rfin vcc gnd lna_pad
+xlb rfin in coil l=1.2n q=10
+xcore in rfout gnd core
+.ends fraku
+"""
+
+
+def test_pad_and_coil_taken_out_of_a_small_text():
+    padless, instance = without_pad(PADDED)
+    stripped, inductance = without_base_coil(padless)
+    assert instance == "xpad rfin vcc gnd lna_pad"
+    assert stripped == ".subckt fraku in rfout vcc gnd\nxcore in rfout gnd core\n.ends fraku\n"
+
+
+@pytest.mark.parametrize("text, fragment", [
+    (PADDED.replace("xpad rfin", "xpad mid"), "does not start on a port"),
+    (PADDED.replace("xlb rfin", "xlb rfout"), "the base coil starts on rfout"),
+    (PADDED.replace("xpad", "xpa"), "input pad xpad in fraku, found 0"),
+])
+def test_bad_pad_fails(text, fragment):
+    with pytest.raises(MeasurementError, match=fragment):
+        without_pad(text)
 
 
 SMALL = """\
