@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch area-step bias-range crossings views plots gds layout-plot clean
+.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch area-step bias-range pad-compare crossings views plots gds layout-plot clean
 
 all: signoff
 
@@ -52,6 +52,10 @@ area-step: venv
 bias-range: venv gds
 	$(PYTHON) scripts/bias_range.py
 	cp build/bias_range/table.md doc/bias_range.md
+
+# NF, S11 and S21 at every corner with lna_pad in place and taken out, into build/pad_compare/table.md
+pad-compare: venv gds
+	$(PYTHON) scripts/pad_compare.py
 
 # the benches at the crossings of supply, temperature and process that CI leaves out
 crossings: venv
