@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch area-step bias-range crossings views plots gds layout-plot clean
+.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch area-step bias-range gain-temperature crossings views plots gds layout-plot clean
 
 all: signoff
 
@@ -52,6 +52,12 @@ area-step: venv
 bias-range: venv gds
 	$(PYTHON) scripts/bias_range.py
 	cp build/bias_range/table.md doc/bias_range.md
+
+# S21 across the band at tt and 1.8 V for five temperatures, into doc/gain_temperature.md and .png
+gain-temperature: venv gds
+	$(PYTHON) scripts/gain_temperature.py
+	cp build/gain_temperature/table.md doc/gain_temperature.md
+	cp build/gain_temperature/gain_temperature.png doc/gain_temperature.png
 
 # the benches at the crossings of supply, temperature and process that CI leaves out
 crossings: venv

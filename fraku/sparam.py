@@ -1,7 +1,7 @@
 import numpy as np
 
-from .band import band_max, band_min
-from .constants import BAND_HIGH_HZ, BAND_LOW_HZ, MAGNITUDE_FLOOR, STABILITY_HIGH_HZ, STABILITY_LOW_HZ
+from .band import band_max, band_min, value_at
+from .constants import BAND_HIGH_HZ, BAND_LOW_HZ, CENTER_HZ, MAGNITUDE_FLOOR, STABILITY_HIGH_HZ, STABILITY_LOW_HZ
 from .errors import MeasurementError
 
 PORTS = {"s11": (0, 0), "s21": (1, 0), "s12": (0, 1), "s22": (1, 1)}
@@ -28,6 +28,18 @@ def match_figures(network, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, source="network")
         "s21_min_db": worst_db(network, "s21", low, high, source),
         "s22_max_db": worst_db(network, "s22", low, high, source),
         "s12_max_db": worst_db(network, "s12", low, high, source),
+    }
+
+
+def gain_figures(network, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, centre=CENTER_HZ, source="network"):
+    """S21 in dB at the centre, its least and greatest over the band and the peak-to-peak ripple."""
+    s21 = s_db(network, "s21")
+    least = band_min(network.f, s21, low, high, source)
+    greatest = band_max(network.f, s21, low, high, source)
+    return {
+        "s21_11g7_db": value_at(network.f, s21, centre, source),
+        "s21_max_db": greatest,
+        "s21_ripple_db": greatest - least,
     }
 
 

@@ -57,15 +57,15 @@ def figures_of(folder):
     return values
 
 
-def run(bench, corners):
+def run(bench, corners, config=CONFIG, out=OUT, jobs=None):
     """One signoff sim of a bench at every corner; figures per corner and the failures."""
-    sim = OUT / "sim" / bench
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", ",".join(corners), "-j", str(len(corners)),
+    sim = out / "sim" / bench
+    command = ["signoff", "sim", str(config), bench, "--corner", ",".join(corners), "-j", str(jobs or len(corners)),
                "--out", str(sim)]
-    print("bias-range:", " ".join(command), flush=True)
+    print(f"{out.name.replace('_', '-')}:", " ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
-    (OUT / "logs").mkdir(parents=True, exist_ok=True)
-    (OUT / "logs" / f"{bench}.txt").write_text(done.stdout + done.stderr)
+    (out / "logs").mkdir(parents=True, exist_ok=True)
+    (out / "logs" / f"{bench}.txt").write_text(done.stdout + done.stderr)
     # every row of fraku is judged at these corners too, so a missed row (exit 1) is a result
     failures = []
     if done.returncode not in (0, 1):

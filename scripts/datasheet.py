@@ -30,6 +30,11 @@ DRAWN = ("lna_core", "lna_load", "lna_pd")  # cells with a run of their own
 TEMPLATE = "doc/datasheet.rst.in"
 OUTPUT = "doc/datasheet.rst"
 BIAS_RANGE = "doc/bias_range.md"  # make bias-range
+GAIN_TEMPERATURE = "doc/gain_temperature.md"  # make gain-temperature
+TEMPERATURE_HEADING = "Temperature (C)"
+GAIN_COLUMNS = {"s21_11g7_db": "S21 at 11.7 GHz (dB)", "s21_min_db": "S21 min (dB)", "s21_max_db": "S21 max (dB)",
+                "s21_ripple_db": "Ripple (dB)"}
+GAIN_DIGITS = 2
 LOGS = ("run.log", "post.log", "command.log")
 VERDICTS = ("PASS", "OPEN", "FAIL")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -83,6 +88,12 @@ TABLES = {
         Line("K, least, Q 30", "stability", "k_min", 2, ("k_min",), "qcoil=30"),
         Line("abs(delta), greatest, Q 10", "stability", "delta_max", 3, ("delta_max",), "qcoil=10"),
         Line("abs(delta), greatest, Q 30", "stability", "delta_max", 3, ("delta_max",), "qcoil=30"),
+    ]),
+    "gain_flatness": ("fraku", [
+        Line("S21 at 11.7 GHz (dB)", "sparam", "s21_11g7_db", 2),
+        Line("S21, least in band (dB)", "sparam", "s21_min_db", 2, ("s21_min",)),
+        Line("S21, greatest in band (dB)", "sparam", "s21_max_db", 2),
+        Line("Ripple, peak to peak in band (dB)", "sparam", "s21_ripple_db", 2),
     ]),
     "bias": ("fraku", [
         Line("Supply power (mW)", "dc", "power_mw", 1, ("power",)),
@@ -454,6 +465,60 @@ def open_rows(runs):
     return "These rows are not met, with signoff's reason:\n\n" + "\n".join(lines)
 
 
+# GAIN AGAINST TEMPERATURE
+def read_gain_temperature(path):
+    """Temperature and figures of each row of the make gain-temperature table, as (temp, {figure: value})."""
+    header, body = markdown_table(path)
+    wanted = [TEMPERATURE_HEADING, *GAIN_COLUMNS.values()]
+    if header[:len(wanted)] != wanted:
+        raise DatasheetError(f"{shown(path)}: header is not {' | '.join(wanted)}")
+    rows = []
+    for cells in body:
+        if not all(NUMBER.fullmatch(cell) for cell in cells[:len(wanted)]):
+            raise DatasheetError(f"{shown(path)}: row {' | '.join(cells)} is not all numbers")
+        temperature, *values = (float(cell) for cell in cells[:len(wanted)])
+        rows.append((temperature, dict(zip(GAIN_COLUMNS, values))))
+    if len({temperature for temperature, _ in rows}) < 2:
+        raise DatasheetError(f"{shown(path)}: fewer than two temperatures, so no slope")
+    return rows
+
+
+def slope_per_10c(temperatures, values):
+    """Least-squares slope of values against temperatures (C), in units per 10 C."""
+    return 10.0 * float(np.polyfit(np.asarray(temperatures, float), np.asarray(values, float), 1)[0])
+
+
+def typical_corner(run):
+    for corner in run.corners:
+        if (corner["process"], corner["vdd"], corner["temp"]) == ("tt", 1.8, 27) and \
+                all(corner.get(key, "typ") == "typ" for key in ("res", "cap", "hbt")):
+            return corner["name"]
+    raise DatasheetError(f"{run.name}: no corner at tt, 1.8 V and 27 C to check the temperature table against")
+
+
+def gain_temperature(run, path):
+    """The table, and the slope of S21 at 11.7 GHz and of the least S21, in dB per 10 C.
+
+    The 27 C row must give the run's own figures at its typical corner, so a table left from an
+    earlier design fails here rather than being printed beside the new one.
+    """
+    rows = read_gain_temperature(path)
+    same = [(temperature, values) for temperature, values in rows if temperature == 27]
+    if len(same) != 1:
+        raise DatasheetError(f"{shown(path)}: holds {len(same)} rows at 27 C, expected one")
+    corner = typical_corner(run)
+    for figure, value in same[0][1].items():
+        expected = run.value("sparam", figure, corner, run.rows_of(f"sparam.{figure}"))
+        if abs(value - expected) > 0.5 * 10 ** -GAIN_DIGITS + 1e-9:
+            raise DatasheetError(f"{shown(path)}: {GAIN_COLUMNS[figure]} at 27 C reads {value:g}, the sparam "
+                                 f"bench of {run.name} at {corner} gives {expected:.4f}; "
+                                 f"run make gain-temperature again")
+    temperatures = [temperature for temperature, _ in rows]
+    slopes = {figure: slope_per_10c(temperatures, [values[figure] for _, values in rows])
+              for figure in ("s21_11g7_db", "s21_min_db")}
+    return simple_table(*markdown_table(path)), slopes
+
+
 # NOISE MODEL
 @dataclass
 class Model:
@@ -780,6 +845,10 @@ def build(arguments):
         "off_views": attempt(view_table, fraku, root, True),
         "bias_range": attempt(lambda path: simple_table(*markdown_table(path)), root / BIAS_RANGE),
     }
+    drift = attempt(gain_temperature, fraku, root / GAIN_TEMPERATURE)
+    if drift:
+        blocks["gain_temperature"] = drift[0]
+        blocks.update({f"slope_{figure}": f"{drift[1][figure]:+.2f}" for figure in ("s21_11g7_db", "s21_min_db")})
     blocks.update({f"run_{name}": run.label for name, run in runs.items()})
     for run in runs.values():
         attempt(run.check_netlists)

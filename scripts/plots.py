@@ -135,7 +135,7 @@ def figure(title):
     return fig, ax
 
 
-def save(fig, name, footer, left=0.09, right=0.97):
+def save(fig, name, footer, left=0.09, right=0.97, folder=None):
     lines = [wrapped for line in footer for wrapped in textwrap.wrap(line, FOOTER_CHARACTERS)]
     fig.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.3", va="bottom")
     fig.subplots_adjust(left=left, right=right, top=0.92, bottom=0.09 + 0.026 * len(lines))
@@ -149,7 +149,7 @@ def save(fig, name, footer, left=0.09, right=0.97):
     info = PngImagePlugin.PngInfo()
     info.add_text("Description", " ".join(footer))
     info.add_text("Software", "scripts/plots.py, matplotlib " + matplotlib.__version__)
-    path = OUTPUT / name
+    path = (folder or OUTPUT) / name
     image.save(path, optimize=True, pnginfo=info)
     return path
 

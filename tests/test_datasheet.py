@@ -203,6 +203,52 @@ def test_unmeasured_row_is_printed_as_such(run):
     assert "``nf_max``" in datasheet.open_rows([loaded])
 
 
+# GAIN AGAINST TEMPERATURE
+# S21 at 11.7 GHz falls 0.2 dB and the least S21 0.1 dB per 10 C from 20 and 19 dB at 0 C
+GAIN_TABLE = """# Gain against temperature at tt
+
+| Temperature (C) | S21 at 11.7 GHz (dB) | S21 min (dB) | S21 max (dB) | Ripple (dB) |
+|---|---|---|---|---|
+| -40 | 20.80 | 19.40 | 20.90 | 1.50 |
+| 0 | 20.00 | 19.00 | 20.10 | 1.10 |
+| 27 | 19.46 | 18.73 | 19.56 | 0.83 |
+| 85 | 18.30 | 18.15 | 18.40 | 0.25 |
+"""
+
+SPARAM_TT = "s21_11g7_db = 19.46204\ns21_min_db = 18.7296\ns21_max_db = 19.5614\ns21_ripple_db = 0.8318\n"
+
+
+def test_gain_slope_of_a_known_line():
+    assert datasheet.slope_per_10c([-40, 0, 27, 85], [20.8, 20.0, 19.46, 18.3]) == pytest.approx(-0.2)
+    # least squares through 0, 1 and 0 at 0, 10 and 20 C has no slope
+    assert datasheet.slope_per_10c([0, 10, 20], [0, 1, 0]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_gain_temperature_table_gives_its_slopes(run):
+    write(run[0] / "doc" / "gain_temperature.md", GAIN_TABLE)
+    write(run[1] / "spec" / "sparam" / "tt" / "post.log", SPARAM_TT)
+    table, slopes = datasheet.gain_temperature(load(run), run[0] / "doc" / "gain_temperature.md")
+    assert slopes["s21_11g7_db"] == pytest.approx(-0.2)
+    assert slopes["s21_min_db"] == pytest.approx(-0.1)
+    assert table.splitlines()[5].split() == ["27", "19.46", "18.73", "19.56", "0.83"]
+
+
+def test_gain_temperature_table_of_another_design_fails(run):
+    write(run[0] / "doc" / "gain_temperature.md", GAIN_TABLE)
+    write(run[1] / "spec" / "sparam" / "tt" / "post.log", SPARAM_TT.replace("18.7296", "18.7410"))
+    with pytest.raises(datasheet.DatasheetError, match=r"S21 min \(dB\) at 27 C reads 18.73, .* 18.7410"):
+        datasheet.gain_temperature(load(run), run[0] / "doc" / "gain_temperature.md")
+
+
+@pytest.mark.parametrize("change", [("| 19.00 |", "| **FAILED** |"), ("| 27 |", "| 28 |"),
+                                    ("S21 min (dB)", "S21 least (dB)")])
+def test_gain_temperature_table_that_cannot_be_used_fails(run, change):
+    write(run[0] / "doc" / "gain_temperature.md", GAIN_TABLE.replace(*change))
+    write(run[1] / "spec" / "sparam" / "tt" / "post.log", SPARAM_TT)
+    with pytest.raises(datasheet.DatasheetError, match="not all numbers|0 rows at 27 C|header is not"):
+        datasheet.gain_temperature(load(run), run[0] / "doc" / "gain_temperature.md")
+
+
 # NOISE MODEL
 def parameters_block(parameters):
     zopt = parameters.zopt

@@ -3,7 +3,7 @@ import pytest
 import skrf
 
 from conftest import FIGURE, abcd_to_s, run_deck, run_post, series, shunt, write_s2p
-from fraku import match_figures, read_s2p, s_db, worst_db
+from fraku import gain_figures, match_figures, read_s2p, s_db, worst_db
 from fraku.constants import BAND_HIGH_HZ, BAND_LOW_HZ
 
 
@@ -22,6 +22,7 @@ def test_through(tmp_path):
     code, figures, stderr = run_post("sparam_post.py", tmp_path)
     assert code == 0, stderr
     assert figures["s21_min_db"] == pytest.approx(0.0, abs=0.005)
+    assert figures["s21_ripple_db"] == pytest.approx(0.0, abs=0.005)
     assert figures["s12_max_db"] == pytest.approx(0.0, abs=0.005)
     assert figures["s11_max_db"] < -40
     assert figures["s22_max_db"] < -40
@@ -100,6 +101,27 @@ def test_points_just_outside_the_band_are_ignored():
     net = network(freq, s)
     assert worst_db(net, "s11") == pytest.approx(20 * np.log10(0.3))
     assert worst_db(net, "s21") == pytest.approx(20 * np.log10(4.0))
+
+
+# GAIN FLATNESS
+def test_gain_figures_of_a_known_passband(tmp_path):
+    """S21 of 18, 19, 21 and 17 dB in band, with 10 and 25 dB just outside it.
+
+    By hand: the ripple is 21 - 17 = 4 dB, and 11.7 GHz lies halfway from 19 dB at 11.45 GHz to
+    21 dB at 11.95 GHz, so 20 dB.
+    """
+    freq = np.array([10.6e9, 10.7e9, 11.45e9, 11.95e9, 12.75e9, 12.9e9])
+    s = np.zeros((6, 2, 2), dtype=complex)
+    s21_db = np.array([10.0, 18.0, 19.0, 21.0, 17.0, 25.0])
+    s[:, 1, 0] = 10 ** (s21_db / 20) * np.exp(-1j * np.linspace(0.0, 3.0, 6))
+    figures = gain_figures(network(freq, s))
+    assert figures == pytest.approx({"s21_11g7_db": 20.0, "s21_max_db": 21.0, "s21_ripple_db": 4.0})
+
+    write_s2p(tmp_path / "sparam.s2p", freq, s)
+    code, printed, stderr = run_post("sparam_post.py", tmp_path)
+    assert code == 0, stderr
+    assert printed["s21_ripple_db"] == pytest.approx(4.0, abs=1e-4)
+    assert printed["s21_11g7_db"] == pytest.approx(20.0, abs=1e-4)
 
 
 def test_exact_zero_reads_as_a_number():
