@@ -3,7 +3,8 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch area-step bias-range pad-compare crossings views plots gds layout-plot clean
+.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch area-step bias-range gain-temperature pad-compare \
+	crossings views plots gds layout-plot clean
 
 all: signoff
 
@@ -56,6 +57,12 @@ bias-range: venv gds
 # NF, S11 and S21 at every corner with lna_pad in place and taken out, into build/pad_compare/table.md
 pad-compare: venv gds
 	$(PYTHON) scripts/pad_compare.py
+
+# S21 across the band at tt and 1.8 V for five temperatures, into doc/gain_temperature.md and .png
+gain-temperature: venv gds
+	$(PYTHON) scripts/gain_temperature.py
+	cp build/gain_temperature/table.md doc/gain_temperature.md
+	cp build/gain_temperature/gain_temperature.png doc/gain_temperature.png
 
 # the benches at the crossings of supply, temperature and process that CI leaves out
 crossings: venv
