@@ -13,7 +13,7 @@ from .touchstone import read_network
 from .wrdata import read_wrdata
 
 NOISE_COLUMNS = 5  # NFmin, Re and Im of SOpt, Rn, temperature, as benches/sparam.sp writes them
-CELLS = ("lna_core", "lna_load", "lna_pd")
+CELLS = ("lna_core", "lna_load", "lna_pd", "lna_pad")
 
 # Two benches print the same .sp solution of one netlist, so their S-parameters at a shared
 # frequency agree to the printed digits. Interpolating between the 0.1 GHz steps of the wide

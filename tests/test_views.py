@@ -141,17 +141,18 @@ def test_impossible_noise_parameters_fail(tmp_path, row, fragment):
 # RUN RECORD
 def test_cell_sources(tmp_path):
     (tmp_path / "cells.spice").write_text("* The cells of bench sparam\n* lna_core, extracted by Magic\n"
-                                          "* lna_load\n* lna_pd\n")
+                                          "* lna_load\n* lna_pd\n* lna_pad\n")
     sources = cell_sources(tmp_path)
-    assert describe_sources(sources) == "lna_core is the extracted layout, while lna_load and lna_pd are schematics"
+    assert describe_sources(sources) == ("lna_core is the extracted layout, while lna_load, lna_pd and lna_pad "
+                                         "are schematics")
     (tmp_path / "cells.spice").write_text("* lna_core, extracted by Magic\n* lna_load, extracted by Magic\n"
-                                          "* lna_pd\n")
-    assert describe_sources(cell_sources(tmp_path)) == ("lna_core and lna_load are extracted layouts, "
-                                                        "while lna_pd is a schematic")
+                                          "* lna_pd, extracted by Magic\n* lna_pad\n")
+    assert describe_sources(cell_sources(tmp_path)) == ("lna_core, lna_load and lna_pd are extracted layouts, "
+                                                        "while lna_pad is a schematic")
+    (tmp_path / "cells.spice").write_text("* lna_core\n* lna_load\n* lna_pd\n* lna_pad\n")
+    assert describe_sources(cell_sources(tmp_path)) == "lna_core, lna_load, lna_pd and lna_pad are schematics"
     (tmp_path / "cells.spice").write_text("* lna_core\n* lna_load\n* lna_pd\n")
-    assert describe_sources(cell_sources(tmp_path)) == "lna_core, lna_load and lna_pd are schematics"
-    (tmp_path / "cells.spice").write_text("* lna_core\n* lna_load\n")
-    with pytest.raises(MeasurementError, match="lna_pd"):
+    with pytest.raises(MeasurementError, match="lna_pad"):
         cell_sources(tmp_path)
 
 
@@ -185,6 +186,10 @@ xlc col vcc coil l=0.7n q={{qcoil}}
 * lna_pd
 .subckt lna_pd pd iref vcb vcc gnd
 .ends lna_pd
+
+* lna_pad
+.subckt lna_pad rfin vcc gnd
+.ends lna_pad
 """
 
 

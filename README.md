@@ -68,7 +68,7 @@ circles, the gain ripple, the Touchstone views, the bias range and the gain agai
 | Rollett K, 0.1 to 40 GHz, Q 10 and 30 | above 1 | 2.28 | fast_cold, Q 30 | extracted |
 | abs(delta), 0.1 to 40 GHz, Q 10 and 30 | below 1 | 0.971 | fast_cold, Q 30 | extracted |
 | Supply power with the bias branch | at most 22 mW | 11.9 mW | tt | extracted |
-| Ic1 over corners and 30 mismatch samples | 4.4 to 6.6 mA | 5.88 mA | fast_hot, sample 7 | extracted |
+| Ic1 over 30 mismatch samples at each of the five corners | 4.4 to 6.6 mA | 5.88 mA | fast_hot, sample 7 | extracted |
 | Largest HBT Vce, active | at most 1.4 V | 1.15 V | fast_hot | extracted |
 | 11.7 GHz gain in transient after power-down (main_tt) | at least 12 dB | 18.8 dB | tt | extracted |
 | 11.7 GHz gain in transient after power-down (main) | at least 12 dB | 16.9 dB | slow_hot | extracted |
