@@ -635,6 +635,91 @@ of its -10 dB stretch goal. Linearity goes the other way from the plan's
 with it the collector swing, so 0.55 mA gives the best usable IP1dB (-23.2 dBm) and IIP3 (-4.2 dBm),
 and the 1 dB point too (-16.6 against -18.4 dBm at 1.65 mA).
 
+The input pad
+-------------
+
+lna_pad puts rfin on a bond pad with the kit's 2 kV diode pair, diodevss_2kv to gnd and
+diodevdd_2kv to vcc (circuits/lna_pad.spice). layout/lna_pad.py draws it from the kit's bondpad and
+esd PCells, 106.05 x 50 um (5,302.5 um2, lna_pad.area_um2 from ``signoff run signoff/lna_pad.toml``).
+
+- The pad is the bondpad PCell, square, 50 um, with stack 'nil', so it is TopMetal2 alone. That is
+  above the kit's recommended minimum pad width (Pad.aR, 30 um) and leaves a 45.8 um passivation
+  opening. Magic reads the bare pad at 14.3 fF to gnd, a 45 um pad at 12.2 fF and a 40 um one at
+  10.2 fF (scratch runs of layout/lna_pad_pex.py on the pad alone). We kept 50 um for the bond,
+  since the row is met with it.
+- The two diodes lie along x to the right of the pad, one above the other, with their PAD combs
+  facing each other across a 4 um gap between the outlines. Their PAD pins then overlap, and rfin
+  needs no Metal2 of its own.
+- rfin is a 4 um TopMetal2 strap over that gap, 23 um beyond the pad edge, and one stack of 4 x 4 um
+  down to Metal2 at the near end of the pins (16 TopVia1, 4 TopVia2). The diodes' Activ is 11.4 um
+  from the pad, beyond the recommended Pad.d1R of 11.2 um.
+- The far Metal2 pins go to a Metal2 and Metal3 strap each, gnd under the lower diode (with a ptap
+  row below it) and vcc over the upper one. The guard rings reach the other supply through risers
+  past the right end, gnd on Metal3 and vcc on Metal4, so that nothing but rfin lies near the strap.
+- rfin is labelled on the pad (TopMetal2), vcc and gnd on their straps (Metal3).
+
+signoff's LVS matches the diodes through the kit's KLayout deck, but its Magic extraction can't
+hold them, so the cell names its own netlist as ``extracted``. ``make gds`` runs
+layout/lna_pad_pex.py after the drawing. It flattens build/gds/lna_pad.gds, runs Magic's
+capacitance-only extraction with the commands that signoff uses, refuses any device that Magic
+finds, and writes build/gds/lna_pad_extracted.spice with the schematic's two diodes on rfin, vcc and
+gnd and Magic's capacitors as they are. signoff accepted it on the first run. Its own Magic run
+found the same three capacitors, 81.9 fF of wiring (lna_pad.wiring_fF):
+
+============= ==========
+capacitor     fF
+============= ==========
+rfin to gnd   30.58
+rfin to vcc   13.08
+vcc to gnd    38.26
+============= ==========
+
+So Magic puts 43.66 fF on rfin, 51.33 fF on vcc and 68.84 fF on gnd. Of rfin's figure, each diode
+alone with its pins reads 13.5 fF (diodevss_2kv) and 14.4 fF (diodevdd_2kv), and the pad 14.3 fF
+(scratch runs of the same script), which leaves about 1.5 fF for the strap and the stack.
+
+The row pad_cap holds the capacitance at 11.7 GHz of the extracted cell with rfin at 0 V, where the
+diodes are largest, to at most 100 fF (benches/pad_cap.sp, a 0 V source with the AC stimulus on
+rfin, vcc at {vdd}). ``signoff run signoff/lna_pad.toml``, extracted, against the diodes alone
+(``signoff sim signoff/lna_pad.toml pad_cap --schematic``):
+
+=========== ============== ============= ===================
+corner      pad_cap_ff     pad_g_ms      diodes alone (fF)
+=========== ============== ============= ===================
+tt          96.41          0.0511        52.75
+slow_cold   93.89          0.0462        50.24
+slow_hot    99.17          0.0566        55.51
+fast_cold   93.17          0.0449        49.51
+fast_hot    98.32          0.0551        54.66
+=========== ============== ============= ===================
+
+The margin is 0.83 fF at slow_hot. The same run ended SIGNOFF PASS: DRC 0, LVS match, pex, LU.b
+distance 1.6 um with no violation and no wide-line space violation (own script).
+
+With the extracted pad in place of the schematic one, fraku at tt reads S11 -11.38 dB (was
+-12.96 dB), S21 18.24 dB (was 18.24 dB) and NF max 1.478 dB (was 1.466 dB), from ``signoff sim
+signoff/fraku.toml sparam --corner tt`` and the same for noise, with the other cells extracted too.
+Lb is still 0.8 nH, not retuned for the pad.
+
+The stack carries the whole discharge current of both diodes (about 1.3 A at 2 kV) through its four
+TopVia2. Its size is set by the capacitance. An 8 um stack with eight TopVia2 read 44.59 fF on
+rfin, which with the diodes' 55.51 fF at slow_hot comes to 100.1 fF, over the row. No run here checks
+the vias' current in a discharge.
+
+Failures met on the way:
+
+- **Off-grid vias.** The first drawing took box edges straight from the PCell's pins, which lie on
+  a 5 nm grid, so the centred via arrays fell between grid points (via1 and via2 off-grid, V2.a).
+  Fix: the pins' edges are rounded to 10 nm before use.
+- **TopVia1 enclosure.** The stack helper insets TopVia1 by Metal5's 0.1 um, while TopMetal1 needs
+  0.42 um (TV1.d). Fix: TopMetal1 and its vias are drawn by hand in the rfin stack.
+- **No extraction.** With only the layout key, signoff's pex and every row ended in "Magic can't
+  extract the diodevdd_2kv, diodevss_2kv of lna_pad". Fix: the cell's own netlist, as above.
+- **rfin over budget.** The first drawing, with a 7 um strap to the far end of the pins, a stack
+  over their whole length and the vcc riser under the strap, read 49.2 fF on rfin, which with the
+  diodes' 55.51 fF at slow_hot comes to about 104.7 fF. Fix: the short stack at the near end, the narrow strap and the vcc riser
+  moved to the right end on Metal4 (43.66 fF).
+
 Design failures
 ---------------
 
