@@ -7,8 +7,8 @@
 xpad rfin vcc gnd lna_pad
 
 * COILS
-xlb rfin in coil l=0.8n q={qcoil} ; tunes out the core's input reactance, Zin near 48 - j66 ohm
-xle e1 gnd coil l=0.15n q={qcoil} ; sets Re(Zin) near 50 ohm
+xlb rfin in coil l=0.9n q={qcoil} ; with the pad's 96 fF an L-section to the core's input
+xle e1 gnd coil l=0.12n q={qcoil} ; sets Re(Zin) a little under 50 ohm, which the pad's L-section steps up
 xlc col vcc coil l=1.03n q={qcoil} ; collector tank, with col and the tap near 11.7 GHz
 xlo rfout gnd coil l=0.34n q={qcoil} ; output resonator with C2, also rfout's DC return
 
