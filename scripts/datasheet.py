@@ -25,8 +25,8 @@ from fraku.source_pull import without_base_coil  # noqa: E402
 from fraku.touchstone import read_network, read_s2p  # noqa: E402
 from fraku.views import noise_block, read_touchstone, span_text  # noqa: E402
 
-RUNS = ("fraku", "lna_core", "lna_load", "lna_pd")  # signoff/NAME.toml, run folder build/signoff/NAME
-DRAWN = ("lna_core", "lna_load", "lna_pd")  # cells with a run of their own
+RUNS = ("fraku", "lna_core", "lna_load", "lna_pd", "lna_pad")  # signoff/NAME.toml, run folder build/signoff/NAME
+DRAWN = ("lna_core", "lna_load", "lna_pd", "lna_pad")  # cells with a run of their own
 TEMPLATE = "doc/datasheet.rst.in"
 OUTPUT = "doc/datasheet.rst"
 BIAS_RANGE = "doc/bias_range.md"  # make bias-range
@@ -143,6 +143,10 @@ TABLES = {
     "load_s22": ("lna_load", [Line("S22 at 11.7 GHz (dB)", "load_s22", "s22_11g7_db", 2, ("s22_load",))]),
     "pd_mirror": ("lna_pd", [Line("iref node in power-down at 1.1 mA (V)", "pd_mirror", "mirror_v", 3,
                                   ("pd_mirror_low",))]),
+    "pad_cap": ("lna_pad", [
+        Line("Capacitance at 11.7 GHz, rfin at 0 V (fF)", "pad_cap", "pad_cap_ff", 1, ("pad_cap",)),
+        Line("Conductance at 11.7 GHz, rfin at 0 V (mS)", "pad_cap", "pad_g_ms", 3),
+    ]),
 }
 
 

@@ -473,6 +473,7 @@ def test_netlists_must_be_as_the_datasheet_says(run):
     write(netlists / "lna_core.spice", "")
     write(netlists / "lna_load.spice", "")
     write(netlists / "lna_pd.spice", "")
+    write(netlists / "lna_pad.spice", "")
     load(run).check_netlists()
 
     (netlists / "lna_load.spice").rename(netlists / "lna_load.schematic.spice")

@@ -7,19 +7,19 @@ We use power-constrained simultaneous noise and input match. The input device is
 ## Block diagram
 
 ```
-  vcc ---------------------+-----------[Lc 1.03n]--+
-                           |                       |
-                     +-----------+    col    +-----------+
-  rfin --[Lb 0.8n]-->| lna_core  |---------->| lna_load  |--+--> rfout (50 ohm)
-                 in  | Q1, Q2,   |           | C1 C2     |  |
-                     | Qref bias |           | decoupling| [Lo 0.34n]
-                     +-----------+           +-----------+  |
-                       | e1  |iref  ^ vcb                  gnd
-                  [Le 0.15n] |      |
-                       |     |   +--------+
-                      gnd    +---| lna_pd |<------------------- pd
-                             |   +--------+
-  iref (host, 1.1 mA) -------+
+  vcc ----------+-------------------+-----------[Lc 1.03n]--+
+                |                   |                       |
+            +-------+         +-----------+   col     +-----------+
+  rfin ---->|lna_pad|--[Lb]-->| lna_core  |---------->| lna_load  |--+--> rfout (50 ohm)
+            | ESD   |  0.9n in| Q1, Q2,   |           | C1 C2     |  |
+            +-------+         | Qref bias |           | decoupling| [Lo 0.34n]
+                |             +-----------+           +-----------+  |
+               gnd              | e1  |iref  ^ vcb                  gnd
+                           [Le 0.12n] |      |
+                                |     |   +--------+
+                               gnd    +---| lna_pd |<------------------- pd
+                                      |   +--------+
+  iref (host, 1.1 mA) ----------------+
 ```
 
 The coils (Lb, Le, Lc, Lo) are lumped models with Q of 10 at 11.7 GHz in fraku.spice, outside every
