@@ -11,9 +11,18 @@ xc2 rfout gnd cap_cmim w=17.65u l=17.65u
 * LOCAL SUPPLY DECOUPLING
 * 9.7 pF as two 80 x 40 um halves, because one MIM may not exceed 5625 um2. The tank current
 * returns through them, not through the host's supply wiring, so the tank stays tuned with up to
-* 0.5 nH in the vcc feed. The rsil damps the resonance of that inductance with the capacitor
-* near 2 GHz. More than about 1 ohm costs tank Q.
+* 0.5 nH in the vcc feed. More than about 1 ohm in series costs tank Q, so the rsil is far too
+* small to damp that inductance with the capacitor near 2.3 GHz, and the leg below does it.
 xcdeca vcc dec cap_cmim w=80u l=40u
 xcdecb vcc dec cap_cmim w=80u l=40u
 xrdec dec gnd gnd rsil w=20u l=0.5u b=0
+
+* SUPPLY DAMPING
+* With the input pad's diode from rfin to vcc, Q1 drives the vcc resonance through Lc and the pad
+* feeds it back to rfin, which took K negative near 2 GHz. At 8 pF the leg holds K above 1 from 8
+* to 35 ohm, and at 15 ohm down to 6 pF. rppd is used because rsil's 3100 ppm/K and sheet spread
+* would move it by about 30% over the corners. In band it lies across the 1.4 ohm of Cdec and costs
+* almost nothing.
+xcdamp vcc damp cap_cmim w=161.2u l=33u ; 8.0 pF in one MIM of 5320 um2, under both Cdec halves
+xrdamp damp gnd gnd rppd w=13.3u l=0.5u b=0 ; 15.0 ohm, 9.8 of body and 2 x 2.6 of contacts
 .ends lna_load

@@ -394,8 +394,9 @@ tt. It reads -9.48 dB at 11.7 GHz at tt and -9.43 dB at worst (make signoff). Th
 -10.40 dB there at tt, and the 0.5 nH supply wiring of the fraku benches makes the difference: a
 scratch run of the whole core with an ideal supply gave -9.52 dB.
 
-The cell is 186.3 x 41.2 um (7,682 um2, lna_load.area_um2). Cdec, 80 x 80 um in the first schematic,
-is two 80 x 40 um halves, because the kit allows at most 5,625 um2 in one MIM (MIM.g).
+The cell was 186.3 x 41.2 um (7,682 um2, lna_load.area_um2) until the supply damping leg was added
+(see Supply damping). Cdec, 80 x 80 um in the first schematic, is two 80 x 40 um halves, because the
+kit allows at most 5,625 um2 in one MIM (MIM.g).
 
 Corner crossings
 ----------------
@@ -720,6 +721,66 @@ Failures met on the way:
   diodes' 55.51 fF at slow_hot comes to about 104.7 fF. Fix: the short stack at the near end, the narrow strap and the vcc riser
   moved to the right end on Metal4 (43.66 fF).
 
+Supply damping
+--------------
+
+With lna_pad on rfin, the stability bench failed at every corner. The benches' 0.5 nH of host
+supply wiring (benches/active.spice) resonates with lna_load's 9.7 pF near 2.3 GHz, and only the
+0.62 ohm rsil under Cdec (0.17 ohm of body, the rest its contacts) damped it. Q1's collector current
+drives vcc through Lc, and diodevdd_2kv, about 26 fF of junction and 13 fF of wiring from rfin to
+vcc, couples vcc back into rfin. K fell to -1091 at 2.0 GHz and abs(S11) reached 1.14 at 2.2 GHz
+(fast_cold). A larger series resistor under
+Cdec is no cure, because the tank current returns through it (see Design failures).
+
+lna_load now holds a series leg from vcc to gnd beside the decoupling:
+
+- Cdamp is one cap_cmim of 161.2 x 33 um (5,320 um2, 8.0 pF at tt), under the MIM.g limit of
+  5,625 um2.
+- Rdamp is an rppd of 13.3 x 0.5 um. Its body is 9.8 ohm and each contact row adds 2.6 ohm, so it
+  reads 15.0 ohm at tt and 13.9 to 16.2 ohm over the corners (a DC run of the kit's model).
+  A 15 ohm rsil (2 x 3 um) reads 10.7 to 19.3 ohm in the same run, because of its 3100 ppm/K and
+  its sheet spread of 6.02 to 7.98 ohm/sq, so it was not used.
+- At 11.7 GHz the leg lies across the 1.4 ohm of Cdec and Cdamp's 1.7 ohm, so it takes little of
+  the tank current.
+
+The values come from scratch runs of the stability bench at the five corners with Q 10 and 30, on
+copies of the decks that ``signoff sim`` wrote with the extracted cells, with Rdamp's width and
+Cdamp's length changed in the extracted netlist. At 8 pF, K stays above 1 from 8 to 35 ohm and is
+negative at 7 and 50 ohm. At 15 ohm it holds down to 6 pF and fails at 4 pF. Every leg from 11 to
+19 ohm and from 0.8 to 1.2 times Cdamp passed, with K at least 2.43, so the leg keeps its margin
+over the resistor's spread and the cap corners.
+
+Results from ``signoff sim signoff/fraku.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold,fast_hot``
+for the stability, sparam and noise benches, extracted cells, the older tune of the input (Lb 0.8 nH,
+Le 0.15 nH). K and delta are the worst of Q 10 and 30. "Before" is the same run with the leg taken
+out of lna_load's schematic and layout.
+
+========== ========= ======= ======== ====== ======= ======= ======= =======
+corner     K min     K min   delta    delta  S11 max S21 min S22 max NF max
+           before            before          (dB)    (dB)    (dB)    (dB)
+========== ========= ======= ======== ====== ======= ======= ======= =======
+tt         -587      2.78    1.036    0.947  -11.41  18.23   -9.32   1.478
+slow_cold  -524      2.89    1.038    0.949  -12.21  17.85   -9.09   1.285
+slow_hot   -72.9     3.02    0.977    0.941  -14.13  16.00   -9.32   2.140
+fast_cold  -1091     2.45    1.103    0.955  -8.25   18.26   -9.37   0.960
+fast_hot   -729      2.56    1.041    0.951  -10.03  16.97   -9.40   1.584
+========== ========= ======= ======== ====== ======= ======= ======= =======
+
+Against the runs without the leg, S11 moved by at most 0.08 dB, S21 fell by at most 0.02 dB, S22
+improved by 0.06 to 0.10 dB and NF moved by under 0.001 dB. With the leg, K's minimum lies just
+above the band with Q-30 coils (2.45 at 13.3 GHz, fast_cold), and the largest abs(S11) from 0.1 to
+40 GHz is 0.988. S11 at fast_cold misses the -10 dB stretch row with and without the leg, because Lb
+is not yet retuned for the pad. sparam_off at the five corners and tran at tt, run the same way,
+still meet every row.
+
+Cdamp lies under both Cdec halves, and the vcc TopMetal1 sheet runs on over its top plate. Its
+bottom plate meets Rdamp under the tap column on a strap of Metal1 to Metal5, 13.3 um wide, and
+Rdamp's gnd row rises on a 2 um stack of the same metals to the substrate tie and the gnd strap.
+The damp net extracts to 67.5 fF to gnd. The cell is 186.3 x 76.0 um (14,161 um2,
+lna_load.area_um2), and ``signoff run signoff/lna_load.toml`` ends SIGNOFF PASS with DRC 0, an LVS
+match, no wide-line space violation and s22_load at -9.43 dB at worst (slow_cold). That bench holds
+vcc with an ideal source, so the leg does not move it.
+
 Design failures
 ---------------
 
@@ -736,6 +797,9 @@ Design failures
 - **Supply resonance.** With 0.5 nH of supply wiring and an undamped 3.8 pF decoupling capacitor, K fell
   to 1.00 near 4 GHz at fast_cold with Q-30 coils. A 2 ohm damping resistor fixed K but cost 1.1 dB of
   S21, because the tank current flows through it. Fix: 9.7 pF with 0.6 ohm of rsil. K is at least 1.50.
+- **Supply resonance through the input pad.** With lna_pad on rfin, the vcc resonance near 2.3 GHz
+  reached rfin through diodevdd_2kv, and K fell to -1091 (fast_cold). Fix: a 15 ohm and 8 pF leg from
+  vcc to gnd in lna_load (see Supply damping).
 - **No decoupling in the load.** Without the decoupling capacitor, 0.5 nH in the vcc feed detunes the
   tank and S21 at tt falls to 12.7 dB (scratch copy of the sparam deck at tt with xcdec removed), against
   16.7 dB with it.

@@ -54,6 +54,25 @@ place("ptap1", tie, DEC[0], w="2u", l=f"{GND[1] - DEC[0]:.2f}u")
 box("Metal1", strap_right, GND[0], tie + 1.0, GND[1])
 label("Metal1", "gnd", tie + 1.0, (DEC[0] + GND[1]) / 2)
 
+# SUPPLY DAMPING
+# Cdamp lies under both Cdec halves, and the TopMetal1 sheet of vcc runs on over its top plate.
+# Its bottom plate reaches Rdamp under the tap column on a strap of every metal, and Rdamp,
+# turned so that its contact rows stand upright, has its gnd row on a stack that rises to the tie.
+DAMP = (round(right_half + HALF[0], 2), 33.0)  # MIM of Cdamp, w and l as in the schematic
+RDAMP = (13.3, 0.5)  # w, l of Rdamp
+WIDE = 0.6  # Metal space beside lines over 10 um wide (M1.f, Mn.f)
+damp_y = -PLATE - WIDE - PLATE - DAMP[1]
+place("cmim", 0.0, damp_y, w=f"{DAMP[0]}u", l=f"{DAMP[1]}u")
+box("TopMetal1", INSET[0], damp_y + DAMP[1] - 1.5, DAMP[0] - INSET[0], INSET[1] + 1.5)
+
+rdamp = (tie - 0.1, -PLATE - WIDE - RDAMP[0])  # turned 90 degrees: body from x - 0.5 to x
+place("rppd", *rdamp, rotation=90, w=f"{RDAMP[0]}u", l=f"{RDAMP[1]}u", b=0)
+rows = (rdamp[1] + 0.02, rdamp[1] + RDAMP[0] - 0.02)  # y of both contact rows
+stack("Metal1", "Metal5", DAMP[0], rows[0], rdamp[0] - 0.57, rows[1])
+stack("Metal1", "Metal5", rdamp[0] + 0.07, rows[0], tie + 2.0, GND[1])
+for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+    box(metal, strap_right, GND[0], rdamp[0] + 0.07, GND[1])
+
 # C2
 c2 = (mim_left, GND[1] + PLATE - 0.3)  # its bottom plate overlaps the gnd strap
 place("cmim", *c2, w=f"{C2_SIDE}u", l=f"{C2_SIDE}u")
