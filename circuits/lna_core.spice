@@ -5,6 +5,13 @@
 * DC block, 1.84 pF, 7.4 ohm at 11.7 GHz, absorbed by Lb
 xcin in b1 cap_cmim w=35u l=35u
 
+* SECONDARY CLAMP
+* A negative discharge at rfin passes Cin, and without this diode Q1's base fell 7.7 V below its
+* emitter (esd bench, slow_cold). In operation its emitter junction is reverse biased by Q1's
+* Vbe, 0.74 to 0.88 V. Nx=5 holds the discharge's 13 mA peak to 2.6 mA an emitter, inside the
+* card's 3 mA, for 10.7 fF and 16 uS on b1 at 11.7 GHz and 0.03 dB of NF at tt.
+xqcl gnd gnd b1 gnd npn13G2 Nx=5
+
 * Q1, 8 x Nx=5: 40 emitters put Re(Zopt) at 51 ohm at 5.5 mA and 11.7 GHz
 xq1a c1 b1 e1 gnd npn13G2 Nx=5
 xq1b c1 b1 e1 gnd npn13G2 Nx=5

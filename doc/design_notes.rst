@@ -635,6 +635,224 @@ of its -10 dB stretch goal. Linearity goes the other way from the plan's
 with it the collector swing, so 0.55 mA gives the best usable IP1dB (-23.2 dBm) and IIP3 (-4.2 dBm),
 and the 1 dB point too (-16.6 against -18.4 dBm at 1.65 mA).
 
+Discharge protection
+--------------------
+
+rfin is a chip pad, and lna_pad puts the kit's diodevss_2kv (rfin to gnd) and diodevdd_2kv (rfin to
+vcc) on it. Cin (1.84 pF) is not a protection but the path to Q1's base. A negative discharge takes
+rfin to about -8.7 V while diodevss_2kv carries it, and Cin passes most of that step to b1. The
+VBIC card of npn13G2 has no emitter-base breakdown, so without a clamp the bench shows the voltage
+and no current: Q1's base fell 7.69 V below its emitter at slow_cold (esd bench on the schematic,
+scratch copy with the clamp taken out), against the card's 1.6 V.
+
+Secondary clamp
+~~~~~~~~~~~~~~~
+
+lna_core holds one npn13G2 of Nx=5 (xqcl) as a diode on b1, with its emitter on b1 and its base and
+collector on gnd. In operation its emitter junction is reverse biased by Q1's Vbe, 0.74 V at
+fast_hot to 0.88 V at slow_cold (scratch copies of the dc bench's deck, extracted core), under the
+card's 1.6 V. At 11.7 GHz and 0.85 V it loads b1 with 10.7 fF and 16 uS (an ac run of the device
+alone at tt).
+
+The current that the clamp must carry is set by the discharge's edge through Lb and Cin, not by
+the clamp, so a larger clamp takes a little more of it. It peaks about 50 ps into a negative
+discharge, when rfin reaches the diode's knee, then carries about 6 mA (Cin times rfin's slope)
+while the zapper's current ramps up, and nothing once rfin stops falling. We sized the clamp so
+that the peak stays inside the card's 3 mA an emitter, where the model is valid. Sweep at
+slow_cold, the corner of the largest current and reverse Vbe (copies of the esd deck with the
+clamp's Nx edited, lna_core as its schematic):
+
+=========== ============== ================== ======================
+Nx          peak (mA)      peak an emitter    Q1 reverse Vbe (V)
+=========== ============== ================== ======================
+none        \-             \-                 7.69
+1           7.19           7.19               1.319
+2           9.72           4.86               1.245
+4           11.74          2.94               1.189
+5           12.27          2.45               1.174
+6           12.67          2.11               1.162
+8           13.22          1.65               1.145
+10          13.58          1.36               1.132
+=========== ============== ================== ======================
+
+Every size keeps the row q1_reverse_vbe, so the model's current range sets Nx. Four emitters sit
+at 2.94 mA on the schematic and read 3.08 mA with the drawn wiring, so we took five, which read
+2.58 mA extracted (12.90 mA at slow_cold). The drawn clamp sits under the right end of the b1 bar,
+between Cx and Cref, with its own ptap1, and its base and collector join Cx's grounded bottom
+plate. Its wiring adds 2.8 fF to b1 (59.8 against 57.0 fF in all, ``signoff run
+signoff/lna_core.toml``, which passes DRC, LVS and its rows).
+
+In-band cost
+~~~~~~~~~~~~
+
+``signoff sim signoff/fraku.toml sparam`` and ``... noise``, extracted lna_core and lna_pad as its
+schematic. "Without" is the same command before the clamp was added, and "device out" is a copy of
+the run with the clamp's line deleted from the extracted netlist, which keeps its wiring:
+
+=================== ============ ============ ============ ============ ================
+run                 NF max (dB)  NF 11.7 GHz  S11 max (dB) S21 min (dB) corner
+                                 (dB)
+=================== ============ ============ ============ ============ ================
+without             1.466        1.369        -12.96       18.24        tt
+device out          1.472        1.373        -12.86       18.21        tt
+with the clamp      1.503        1.398        -12.47       18.11        tt
+device out          2.167        1.990        -14.29       15.84        slow_hot
+with the clamp      2.220        2.033        -13.08       15.70        slow_hot
+device out          \-           \-           -9.51        18.33        fast_cold
+with the clamp      \-           \-           -9.55        18.27        fast_cold
+=================== ============ ============ ============ ============ ================
+
+The device costs 0.032 dB of NF at tt and 0.052 dB at slow_hot, and its wiring 0.006 dB at tt.
+Its 16 uS is a 62 kohm loss on Q1's base, and NFmin at tt rose from 1.330 to 1.373 dB (sparam
+bench, without and with the clamp), so the cost is noise rather than match. Scratch copies of the
+tt noise run with the clamp's Nx edited gave 1.484 dB at Nx=2 and 1.490 dB at Nx=3, so the cost
+grows with Nx as the junction does. S11 at fast_cold is past the -10 dB stretch goal with the pad alone, and the clamp moves it
+by 0.04 dB.
+
+Discharge bench
+~~~~~~~~~~~~~~~
+
+benches/esd.sp discharges 100 pF charged to 2 kV through 1.5 kohm into rfin, with the LNA
+unpowered: no supply, the host's reference source off and pd held low through 1 kohm. The charged
+capacitor is an empty one in series with a step, which is the same circuit and leaves the
+operating point at zero. The step's 2.5 ns ramp gives the current into a short a 2 ns rise from 10
+to 90%, the fastest edge of the human-body model, because the current that Cin couples into b1
+grows with the edge rate. A 10 Mohm bleed sits across the zapper's output, as in a tester.
+
+The host's supply clamp sits with its 1 nF decoupling at the far end of the 0.5 nH supply wiring.
+A bare capacitor holds nothing, since 200 nC into 1 nF heads for 180 V, so the clamp is a stated
+I-V:
+
+- Holding voltage 2.2 V, above the 1.95 V supply maximum, so it never conducts in operation.
+- 1 ohm above it, a clamp sized for 2 kV, which keeps vcc near 3.5 V at the full 1.33 A.
+- A body diode from gnd to vcc at 0.7 V with 1 ohm.
+- Knees rounded over 25 mV, so the solver sees a smooth curve.
+
+The deck runs four copies of the circuit in one transient of 1 us at a 0.1 ns step limit, with
+gear integration at reltol 1e-4, from every node at 0 V (uic). A scratch run at slow_cold with a 0.02 ns limit agreed within
+0.1 mV on Q1's reverse Vbe and 0.1% on the base clamp's peak current. The two pin pairs are rfin against gnd, with vcc held only by the host's
+clamp, and rfin against vcc, where the zapper returns to the host's vcc pin and gnd is left to
+float. rfin is printed against the pin that the zapper returns to, every other voltage against
+gnd. The diodes' current is the zapper's current less the part that goes on through Lb, and the
+base clamp's current is its emitter current, negative while it conducts. The bench takes about
+30 s a corner on one thread.
+
+The project row q1_reverse_vbe holds Q1's peak reverse Vbe, over both pin pairs and signs, to at
+most 1.6 V at every corner. Its reason says that the corners' supply does not reach an unpowered
+bench. The figures below are from ``signoff sim signoff/fraku.toml esd --corner CORNER`` at each
+corner, extracted lna_core and lna_pad as its schematic. The row reads 1.177 V at worst
+(slow_cold).
+
+rfin against gnd, positive discharge:
+
+==================== ========= ========= ========= ========= =========
+figure               tt        slow_cold slow_hot  fast_cold fast_hot
+==================== ========= ========= ========= ========= =========
+rfin (V)             13.16     13.08     13.23     13.08     13.23
+vcc (V)              3.26      3.24      3.27      3.24      3.27
+zapper (A)           1.314     1.314     1.314     1.314     1.314
+diodes (A)           1.314     1.314     1.313     1.314     1.314
+base clamp (mA)      0.52      0.64      0.51      0.50      0.40
+Q1 forward Vbe (V)   0.993     1.033     0.965     1.024     0.954
+Q1 reverse Vbe (V)   0.715     0.803     0.663     0.777     0.632
+Q1 Vce (V)           2.58      2.49      2.59      2.50      2.67
+Q1 Vcb (V)           3.07      3.00      3.08      2.95      3.14
+Q2 Vce (V)           3.25      3.24      3.26      3.24      3.25
+Q2 Vcb (V)           2.88      2.91      2.95      2.79      2.83
+Qref Vce (V)         0.72      0.77      0.64      0.83      0.67
+Qref Vcb (V)         0.10      0.10      0.09      0.12      0.10
+==================== ========= ========= ========= ========= =========
+
+rfin against gnd, negative discharge:
+
+==================== ========= ========= ========= ========= =========
+figure               tt        slow_cold slow_hot  fast_cold fast_hot
+==================== ========= ========= ========= ========= =========
+rfin (V)             -8.68     -8.69     -8.66     -8.70     -8.66
+vcc (V)              0.00      0.01      0.00      0.01      0.00
+zapper (A)           -1.317    -1.317    -1.317    -1.317    -1.317
+diodes (A)           -1.315    -1.315    -1.315    -1.316    -1.315
+base clamp (mA)      -11.95    -12.90    -10.98    -12.72    -10.88
+Q1 forward Vbe (V)   0.828     0.898     0.761     0.901     0.761
+Q1 reverse Vbe (V)   1.090     1.177     1.041     1.140     1.007
+Q1 Vce (V)           -0.45     -0.49     -0.42     -0.48     -0.41
+Q1 Vcb (V)           -0.82     -0.89     -0.75     -0.89     -0.75
+Q2 Vce (V)           0.31      0.34      0.30      0.32      0.28
+Q2 Vcb (V)           0.01      0.01      0.01      0.01      0.01
+Qref Vce (V)         0.70      0.78      0.63      0.78      0.62
+Qref Vcb (V)         0.08      0.08      0.08      0.07      0.07
+==================== ========= ========= ========= ========= =========
+
+rfin against vcc, positive discharge:
+
+==================== ========= ========= ========= ========= =========
+figure               tt        slow_cold slow_hot  fast_cold fast_hot
+==================== ========= ========= ========= ========= =========
+rfin (V)             11.98     11.91     12.03     11.92     12.04
+vcc (V)              0.46      0.46      0.45      0.47      0.46
+zapper (A)           1.314     1.314     1.314     1.314     1.314
+diodes (A)           1.317     1.316     1.318     1.316     1.318
+base clamp (mA)      0.52      0.64      0.51      0.50      0.40
+Q1 forward Vbe (V)   0.987     1.027     0.964     1.019     0.947
+Q1 reverse Vbe (V)   0.738     0.820     0.684     0.801     0.657
+Q1 Vce (V)           -0.45     -0.55     -0.34     -0.54     -0.34
+Q1 Vcb (V)           -0.97     -1.01     -0.94     -1.01     -0.94
+Q2 Vce (V)           0.48      0.49      0.45      0.50      0.49
+Q2 Vcb (V)           0.47      0.47      0.45      0.48      0.47
+Qref Vce (V)         -0.50     -0.59     -0.43     0.53      -0.41
+Qref Vcb (V)         -0.09     -0.09     -0.07     -0.09     -0.08
+==================== ========= ========= ========= ========= =========
+
+rfin against vcc, negative discharge:
+
+==================== ========= ========= ========= ========= =========
+figure               tt        slow_cold slow_hot  fast_cold fast_hot
+==================== ========= ========= ========= ========= =========
+rfin (V)             -11.93    -11.94    -11.91    -11.95    -11.91
+vcc (V)              3.47      3.47      3.47      3.47      3.47
+zapper (A)           -1.315    -1.315    -1.316    -1.315    -1.315
+diodes (A)           -1.314    -1.314    -1.314    -1.314    -1.314
+base clamp (mA)      -11.95    -12.90    -10.98    -12.72    -10.88
+Q1 forward Vbe (V)   0.878     0.942     0.808     0.951     0.837
+Q1 reverse Vbe (V)   1.090     1.177     1.041     1.140     1.007
+Q1 Vce (V)           1.74      1.58      1.61      2.06      1.89
+Q1 Vcb (V)           1.11      0.86      0.90      1.37      1.34
+Q2 Vce (V)           3.41      3.45      3.42      3.39      3.36
+Q2 Vcb (V)           3.06      3.11      3.13      2.98      3.00
+Qref Vce (V)         0.79      0.89      0.72      0.88      0.71
+Qref Vcb (V)         0.09      0.10      0.09      0.10      0.09
+==================== ========= ========= ========= ========= =========
+
+The figures on the primary diodes (rfin, the diodes' current, and vcc as far as the diodes feed
+it) are indicative only, because the kit's compact models of diodevss_2kv and diodevdd_2kv have no
+snapback and no failure current. The base side runs at milliamperes, inside the models' range.
+
+Q2 sees 3.2 to 3.5 V from collector to emitter whenever the host's clamp holds vcc up (rfin
+positive against gnd, and negative against vcc), and Q1 2.5 to 2.7 V and 1.6 to 2.1 V in those
+cases, far above the 1.4 V BVCEO. The pad does not set these. They follow from the host's clamp
+voltage, since col sits on vcc through Lc and the cascode base follows vcc through Rcb while pd is
+low. They are printed and held to no row.
+
+Failures met:
+
+- **Q1's base without a clamp.** Cin passed a negative discharge to b1, and Q1's reverse Vbe
+  reached 7.69 V at slow_cold. Fix: the npn13G2 diode on b1 above.
+- **Clamp current past the model's range.** At Nx=4 the drawn clamp peaked at 3.08 mA an
+  emitter (slow_cold). Fix: Nx=5, 2.58 mA.
+- **Magic stalled on a notch.** The first drawing left 0.05 um of Metal1 between the clamp's
+  collector link and the PCell's collector, which failed M1.b, and Magic's ext2spice then ran for
+  over 20 minutes without finishing. Fix: both links overlap the PCell's pins.
+- **gnd is node 0.** ngspice reads every node named gnd as ground, inside subcircuits too, so the
+  IP's gnd cannot be left floating for the pair against vcc. Fix: the zapper returns to the host's
+  vcc pin and the tester's side floats instead.
+- **Aborted run read as a result.** At reltol 1e-5 a scratch run stopped at 3.5 ns with "timestep
+  too small" in Q1, and wrdata still left files that gave figures. Fix: the deck runs at reltol
+  1e-4, and the post script refuses a record that ends before 1 us.
+- **Operating point of an unpowered circuit.** With rfin and the host's vcc floating at DC, the
+  operating point reported a singular matrix, sent NaN into the HBTs' self-heating and needed gmin
+  stepping. Fix: the tester's 10 Mohm bleed on rfin, and uic, since every node of the unpowered
+  circuit starts at 0 V. The figures moved by at most 20 uV.
+
 Design failures
 ---------------
 

@@ -193,6 +193,24 @@ bref_link = qref_right[1] + 3.15
 box("Metal5", bref_link, cref[1] + 14.0, bref_link + 1.0, BREF[1])
 stack("Metal3", "Metal5", bref_link, BREF[0], bref_link + 1.0, BREF[1])
 
+# SECONDARY CLAMP
+# It sits under the right end of the b1 bar, between Cx and Cref. Its emitter climbs to the bar on
+# Metal2, and its base and collector go to gnd on a Metal1 strip that joins Cx's bottom plate and
+# a ptap1 of its own.
+clamp = (q1[-1] + 7.1, -7.8)
+place("npn13G2", *clamp, Nx=5)
+box("Metal2", clamp[0] - 0.745, clamp[1] + EMITTER[0], row_right, -1.5)
+strap = (clamp[0] - 3.0, clamp[0] - 2.0)
+tie = (strap[0], clamp[1] - 6.2)
+place("ptap1", *tie, w="2u", l="2u")
+box("Metal1", strap[0], tie[1] + 0.15, strap[1], clamp[1] + COLLECTOR[1])
+# The links run 0.6 um into the pins. The collector pin starts 0.05 um inside the base pin's end,
+# and links that stopped there left a notch that failed M1.b and stalled Magic's extraction.
+box("Metal1", strap[0], clamp[1] + BASE[0], clamp[0] - 0.6, clamp[1] + BASE[1])
+box("Metal1", strap[0], clamp[1] + COLLECTOR[0], clamp[0] - 0.6, clamp[1] + COLLECTOR[1])
+stack("Metal1", "Metal5", strap[0], clamp[1] + BASE[0], strap[1], clamp[1] + COLLECTOR[1])
+box("Metal5", cx[0] + 26.0, clamp[1] + BASE[0], strap[1], clamp[1] + COLLECTOR[1])
+
 # CCB
 ccb = (qref[-1] + 4.95, -34.5)
 place("cmim", *ccb, w="51u", l="51u")
