@@ -384,8 +384,7 @@ K is at least 2.28 and abs(delta) at most 0.971 (fast_cold, Q 30). The 11.7 GHz 
 16.9 dB at worst (slow_hot). Against the signed-off single-tuned design, worst S21 rose from 14.1 to
 15.6 dB and worst S22 from -3.9 to -10.0 dB, while NF at slow_hot rose from 2.15 to 2.24 dB. Every
 Vce row and the wake-up rows still hold (make signoff). The gain peaks at 18.8 dB near 11.6 GHz at tt, and
-at 20.5 dB near 12.2 GHz at fast_cold (stability bench, Q 10). The corner crossings of the next section were recorded before this change
-and were not run again.
+at 20.5 dB near 12.2 GHz at fast_cold (stability bench, Q 10). The corner crossings of the next section were recorded again after the input pad.
 
 signoff/lna_load.toml judges the drawn load alone: zero DRC errors, an LVS match, the own rule
 script and the row s22_load. Its bench (benches/load_s22.sp) holds lna_load with Lc, Lo, an ideal
@@ -403,7 +402,7 @@ Corner crossings
 
 ``make crossings`` runs every bench (dc, sparam, tran, noise, stability) at five crossings of the
 specification's ranges, through scripts/crossings.toml, which adds these corners to
-signoff/fraku.toml. The core is the extracted layout. slow_cold is already a CI corner.
+signoff/fraku.toml. Every drawn cell is its extracted layout. slow_cold is already a CI corner.
 
 ============== ======= ======== ===== ====== ======
 corner         process res, cap HBT   vdd    temp
@@ -415,22 +414,29 @@ fast_wcs_cold  ff      wcs      bcs   1.95 V -40 C
 fast_wcs_hot   ff      wcs      bcs   1.95 V 85 C
 ============== ======= ======== ===== ====== ======
 
-============== ====== ====== ======= ====== ====== ====== ===== ===== ======== ======== ====== =====
-corner         Ic1    power  Vce     S11    S21    NF     K min gain  Q1 Vce   Q2 Vce   pd     wake
-               (mA)   (mW)   max (V) (dB)   (dB)   (dB)         (dB)  tran (V) tran (V) (uA)   (ns)
-============== ====== ====== ======= ====== ====== ====== ===== ===== ======== ======== ====== =====
-fast_hot_1v65  5.504  10.9   0.875   -13.3  15.4   1.56   2.69  17.1  1.09     0.81     2.06   71.6
-slow_bcs_cold  5.465  10.8   0.926   -14.3  16.3   1.23   2.39  17.5  1.14     0.94     0.57   78.3
-slow_bcs_hot   5.434  10.8   0.909   -11.7  14.6   2.13   2.94  15.6  1.09     0.90     1.97   56.5
-fast_wcs_cold  5.677  13.2   1.074   -11.4  18.2   0.90   2.56  19.1  1.23     1.04     1.07   94.8
-fast_wcs_hot   5.716  13.3   1.169   -13.8  16.7   1.53   3.16  17.5  1.17     1.08     2.16   84.4
-============== ====== ====== ======= ====== ====== ====== ===== ===== ======== ======== ====== =====
+============== ====== ====== ======= ====== ====== ====== ===== ===== ===== ======== ======== ====== =====
+corner         Ic1    power  Vce     S11    S21    NF     K min delta gain  Q1 Vce   Q2 Vce   pd     wake
+               (mA)   (mW)   max (V) (dB)   (dB)   (dB)         max   (dB)  tran (V) tran (V) (uA)   (ns)
+============== ====== ====== ======= ====== ====== ====== ===== ===== ===== ======== ======== ====== =====
+fast_hot_1v65  5.577  11.0   0.849   -12.9  17.9   1.72   2.03  0.956 19.7  1.09     0.86     2.01   69.6
+slow_bcs_cold  5.537  10.9   0.926   -14.7  18.6   1.40   2.12  0.954 19.8  1.18     0.99     0.53   75.7
+slow_bcs_hot   5.465  10.8   0.909   -11.9  16.8   2.31   2.16  0.947 17.9  1.09     0.95     1.91   53.0
+fast_wcs_cold  5.809  13.5   1.057   -12.3  21.0   1.02   2.46  0.959 21.6  1.24     1.05     1.03   95.0
+fast_wcs_hot   5.752  13.4   1.143   -13.6  19.1   1.69   2.42  0.953 19.9  1.14     1.10     2.10   83.9
+============== ====== ====== ======= ====== ====== ====== ===== ===== ===== ======== ======== ====== =====
 
-Every locked and project row is met at every crossing, the stretch rows too. The thinnest margins are
-delta (0.012 below 1 at fast_wcs_cold) and the wake-up at fast_wcs_cold, where Ic1 settles 94.8 ns
-after release against the bench's 100 ns before the tone. In a first record on the schematic core,
+The record is from ``make crossings`` on the final design, with every cell extracted, lna_pad, the
+secondary clamp, the damping leg and the input retuned for the pad (Lb 0.9 nH, Le 0.12 nH). Every
+locked row is met at every crossing, the stretch rows too. One project row is missed: s22_max reads
+-7.74 dB at fast_wcs_cold and -7.95 dB at fast_wcs_hot against -8 dB. The design before the pad
+(a scratch checkout of it, sparam bench at these two crossings) read -8.39 and -8.67 dB there. Fast HBTs with +10%
+capacitors detune the output network, and the new input match reaches the output through S12 S21,
+about -23 dB: with the xpad line taken out these two corners read -8.70 and -8.89 dB (scratch runs
+of the sparam bench at the crossings). A re-tune of the drawn output network is needed to hold it,
+which is not done here, so the miss stands in signoff/pending. The thinnest locked margins are the
+wake-up at fast_wcs_cold, where Ic1 settles 95.0 ns after release against the bench's 100 ns before
+the tone, and delta (0.041 below 1 at fast_wcs_cold). In a first record on the schematic core,
 that corner did not settle within 1% before the tone and the tran post script failed there.
-Nothing had to be mended here, so no crossing became a row.
 
 Own rule script
 ---------------
@@ -564,7 +570,8 @@ held for 100 ns, then 10 ns (117 whole cycles) are written at a fixed 2 ps step,
 output, the EMF and the Vce of Q1, Q2 and Qref are read there. The two-tone runs at -40 and -35 dBm
 each tone write 20 ns, whole cycles of both tones and both IM3 products. fraku/linearity.py does the
 arithmetic (tests/test_linearity.py checks it on a cubic y = a1 x - a3 x^3 with known IP1dB and IIP3,
-as synthetic samples and as a small ngspice deck through the post script). make signoff, extracted:
+as synthetic samples and as a small ngspice deck through the post script). make signoff, extracted,
+before lna_pad was added (Lb 0.8 nH, Le 0.15 nH):
 
 =========== ========= ========== =============== ============ ========== =========
 corner      gain (dB) 1 dB (dBm) Vce limit (dBm) usable (dBm) IIP3 (dBm) IM3 slope
@@ -608,7 +615,23 @@ S22, misses at fast_hot. A supply-tracking drop (a divider from vcb to ground) w
 fast corners, but its lower leg would load vcb in power-down, where only the keeper's microamps
 hold it. Meeting the row needs a lower impedance at col with the tap re-matched to 50 ohm, about
 2 dB of input level for each dB of gain, which is a redesign of the drawn output network. None of
-the attempts is built; ip1db_min stays open in signoff/pending with -28.1 dBm (fast_hot).
+the attempts is built; ip1db_min stays open in signoff/pending.
+
+With lna_pad and the input retuned for it (Lb 0.9 nH, Le 0.12 nH, see Input match with the pad),
+make signoff reads:
+
+=========== ========= ========== =============== ============ ========== =========
+corner      gain (dB) 1 dB (dBm) Vce limit (dBm) usable (dBm) IIP3 (dBm) IM3 slope
+=========== ========= ========== =============== ============ ========== =========
+tt          19.72     -18.8      -26.5           -26.5        -5.8       3.12
+slow_cold   19.64     -17.9      -24.7           -24.7        -4.2       3.02
+slow_hot    17.62     -16.6      -22.7           -22.7        -4.3       2.97
+fast_cold   21.55     -20.5      -28.9           -28.9        -6.3       3.19
+fast_hot    19.89     -20.0      -29.1           -29.1        -9.5       3.46
+=========== ========= ========== =============== ============ ========== =========
+
+The gain rose by about 0.8 dB and the usable IP1dB fell by about 1 dB with it, as the estimate
+above predicts; slow_cold now misses the row as well.
 
 Bias range
 ----------
@@ -700,7 +723,7 @@ distance 1.6 um with no violation and no wide-line space violation (own script).
 With the extracted pad in place of the schematic one, fraku at tt reads S11 -11.38 dB (was
 -12.96 dB), S21 18.24 dB (was 18.24 dB) and NF max 1.478 dB (was 1.466 dB), from ``signoff sim
 signoff/fraku.toml sparam --corner tt`` and the same for noise, with the other cells extracted too.
-Lb is still 0.8 nH, not retuned for the pad.
+Lb was still 0.8 nH there, and the next section retunes it.
 
 The stack carries the whole discharge current of both diodes (about 1.3 A at 2 kV) through its four
 TopVia2. Its size is set by the capacitance. An 8 um stack with eight TopVia2 read 44.59 fF on
@@ -720,6 +743,72 @@ Failures met on the way:
   over their whole length and the vcc riser under the strap, read 49.2 fF on rfin, which with the
   diodes' 55.51 fF at slow_hot comes to about 104.7 fF. Fix: the short stack at the near end, the narrow strap and the vcc riser
   moved to the right end on Metal4 (43.66 fF).
+
+Input match with the pad
+------------------------
+
+The pad puts 93 to 99 fF (pad_cap) across the 50 ohm feed, 150 ohm at 11.7 GHz, ahead of Lb. With
+the old coils (Lb 0.8 nH, Le 0.15 nH) S11 read -8.3 dB at fast_cold, past the -10 dB stretch row.
+The shunt capacitance turns Lb into an L-section, which steps a core input below 50 ohm up to the
+feed, so Le came down to lower Re(Zin) and Lb went up. We swept both on the extracted cells with
+the secondary clamp in place (scratch sweep, ``signoff sim`` of the sparam and noise benches at the
+five corners on copies of circuits/fraku.spice with the two coils edited):
+
+=========== ======== ======== ======== ========= ======== ======== ====== ========
+Lb, Le (nH) S11 tt   S11      S11      S11       S11      S21 min  NF tt  NF worst
+            (dB)     slow_c.  slow_h.  fast_c.   fast_h.  (dB)     (dB)   (dB)
+=========== ======== ======== ======== ========= ======== ======== ====== ========
+0.875, 0.11 -13.64   -14.74   -11.34   -11.74    -12.13   16.50    1.567  2.292
+0.875, 0.12 -13.88   -15.01   -12.27   -11.22    -12.24   16.30    1.569  2.292
+0.9, 0.11   -14.18   -14.26   -10.83   -12.40    -12.70   16.43    1.594  2.333
+0.9, 0.12   -14.55   -15.57   -11.69   -11.85    -12.87   16.23    1.596  2.332
+0.925, 0.11 -14.03   -13.53   -10.32   -13.12    -13.27   16.35    1.622  2.375
+0.925, 0.12 -15.19   -14.76   -11.12   -12.54    -13.52   16.16    1.624  2.374
+=========== ======== ======== ======== ========= ======== ======== ====== ========
+
+More Lb helps fast_cold and costs NF (about 0.1 dB per 0.1 nH from its Q-10 loss), more Le helps
+slow_hot and hurts fast_cold. We took Lb 0.9 nH and Le 0.12 nH, which leaves the most S11 margin
+at both ends within the NF budgets (1.65 dB at tt, 2.45 dB at worst). The external emitter coil
+is then 0.103 nH beside the 16.6 pH strap.
+
+With and without the pad, from ``make pad-compare`` (the same sparam and noise decks, once as
+built and once with the xpad line taken out of circuits/fraku.spice, the new coils and every other
+cell extracted):
+
+=========== ======= ======== =========== ======== =========
+corner      lna_pad NF max   NF 11.7 GHz S11 max  S21 min
+                    (dB)     (dB)        (dB)     (dB)
+=========== ======= ======== =========== ======== =========
+tt          with    1.596    1.479       -14.55   18.87
+tt          without 1.669    1.493       -9.17    18.28
+slow_cold   with    1.404    1.286       -15.57   18.36
+slow_cold   without 1.491    1.319       -8.94    17.83
+slow_hot    with    2.332    2.127       -11.69   16.23
+slow_hot    without 2.519    2.222       -7.06    15.52
+fast_cold   with    1.026    0.971       -11.85   19.54
+fast_cold   without 1.030    0.945       -12.77   19.36
+fast_hot    with    1.690    1.592       -12.87   17.97
+fast_hot    without 1.729    1.571       -9.83    17.72
+=========== ======= ======== =========== ======== =========
+
+The coils now belong to the pad: without it the match falls apart. Against the design before the
+pad (Lb 0.8 nH, Le 0.15 nH, no clamp, make signoff of that design), NF at tt rose from 1.49 to
+1.60 dB and at slow_hot from 2.24 to 2.33 dB, worst S11 went from -10.9 to -11.7 dB and worst S21
+from 15.6 to 16.2 dB (make signoff). Of the NF, the clamp takes about 0.04 dB at tt and the longer
+Lb most of the rest. Every budget holds: NF 1.60 dB at tt and 2.33 dB at worst, S11 -11.7 dB at
+worst, S21 16.2 dB at worst.
+
+Two side effects of the lower Le, both from make signoff:
+
+- The gain rose by about 0.8 dB (19.7 dB at 11.7 GHz at tt in the linearity bench), and Q2's swing
+  with it, so the usable IP1dB fell by about 1 dB (-26.5 dBm at tt, -29.1 dBm at fast_hot) and
+  slow_cold now misses the row too (-24.7 dBm). The row was already open (see Linearity), and
+  IIP3 stays met at -9.5 dBm at worst.
+- Qref's emitter resistor is 5.5 ohm, five times the model's 1.1 ohm for a 0.15 nH Le. Le's model
+  resistance is now 0.88 ohm, so the mirror gives Q1 about 1.1% more current (5.58 against
+  5.52 mA at tt, dc bench). We kept the resistor, because the coil model's resistance is its loss
+  at 11.7 GHz and a drawn coil's DC resistance is lower than that. Ic1 reads 5.40 to 6.04 mA over
+  the corners and their 30 samples.
 
 Supply damping
 --------------

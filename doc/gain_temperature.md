@@ -2,15 +2,15 @@
 
 Written by scripts/gain_temperature.py (make gain-temperature); do not edit.
 
-From make gain-temperature (scripts/gain_temperature.toml): the sparam bench on fraku at tt and 1.8 V, coil Q 10, where lna_core, lna_load and lna_pd are extracted layouts. Each row is one temperature, and the ripple is the peak-to-peak S21 over the band.
+From make gain-temperature (scripts/gain_temperature.toml): the sparam bench on fraku at tt and 1.8 V, coil Q 10, where lna_core, lna_load and lna_pd are extracted layouts, while lna_pad is a schematic. Each row is one temperature, and the ripple is the peak-to-peak S21 over the band.
 
 | Temperature (C) | S21 at 11.7 GHz (dB) | S21 min (dB) | S21 max (dB) | Ripple (dB) |
 |---|---|---|---|---|
-| -40 | 19.87 | 19.08 | 19.87 | 0.79 |
-| 0 | 19.33 | 18.57 | 19.33 | 0.76 |
-| 27 | 18.97 | 18.24 | 18.97 | 0.74 |
-| 55 | 18.60 | 17.87 | 18.61 | 0.74 |
-| 85 | 18.22 | 17.46 | 18.23 | 0.78 |
+| -40 | 20.75 | 19.94 | 20.76 | 0.82 |
+| 0 | 20.13 | 19.29 | 20.15 | 0.86 |
+| 27 | 19.73 | 18.87 | 19.76 | 0.89 |
+| 55 | 19.32 | 18.43 | 19.35 | 0.92 |
+| 85 | 18.90 | 17.97 | 18.93 | 0.96 |
 
 ## Failures
 
