@@ -976,7 +976,8 @@ The project row q1_reverse_vbe holds Q1's peak reverse Vbe, over both pin pairs 
 most 1.6 V at every corner. Its reason says that the corners' supply does not reach an unpowered
 bench. The figures below are from ``signoff sim signoff/fraku.toml esd --corner CORNER`` at each
 corner, extracted lna_core and lna_pad as its schematic. The row reads 1.177 V at worst
-(slow_cold).
+(slow_cold). In make signoff, with every cell extracted, the pad included, and the input retuned for the
+pad, the row reads 0.98 to 1.15 V (slow_cold the worst), and the datasheet prints that run's tables.
 
 rfin against gnd, positive discharge:
 
@@ -1135,10 +1136,16 @@ Design failures
   double-tuned output (see the output network).
 - **Tee output.** C1 and C2 in series with Lo between them gave at best 11.8 dB of worst S21 with S22
   at -7.0 dB in the tuning search. Fix: the shunt resonator at rfout.
-- **Usable IP1dB short of -25 dBm.** Q2's Vce leaves 0.4 V at -28.1 dBm at fast_hot, -27.7 at
-  fast_cold and -25.6 at tt, because it idles at Vbe plus Ib2 Rcb and swings 10 to 17 times the
-  EMF. Three attempts (Rcb 8 and 10 kohm, a shunt on the tank) did not meet the row at every corner
-  (see Linearity). Not fixed; open in signoff/pending.
+- **Usable IP1dB short of -25 dBm.** Q2's Vce leaves 0.4 V first, because it idles at Vbe plus
+  Ib2 Rcb and swings 10 to 17 times the EMF. Three attempts (Rcb 8 and 10 kohm, a shunt on the tank)
+  did not meet the row at every corner (see Linearity), and the retune for the pad took about 1 dB
+  more (-29.1 dBm at fast_hot). Not fixed; open in signoff/pending.
+- **Input match detuned by the pad.** With lna_pad's 96 fF on rfin and the old coils, S11 read
+  -8.3 dB at fast_cold. Fix: Lb 0.9 nH and Le 0.12 nH (see Input match with the pad).
+- **Q1's base driven below its emitter by a discharge.** Cin passes a negative step at rfin to b1,
+  7.7 V below e1 without a clamp. Fix: the secondary clamp in lna_core (see Discharge protection).
+- **S22 at two crossings.** With the pad, S22 reads -7.74 dB at fast_wcs_cold and -7.95 dB at
+  fast_wcs_hot. Not fixed; open in signoff/pending (see Corner crossings).
 - **Emitter resistor for the wrong Le.** Qref's emitter resistor was first sized for a 0.1 nH Le while Le
   became 0.15 nH, and Ic1 read 5.417 mA (-1.5%) at tt. Fix: 5.5 ohm, and Ic1 reads 5.520 mA.
 

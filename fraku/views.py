@@ -281,7 +281,8 @@ def cell_sources(folder):
     sources = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\*\s+(\w+)(,\s*extracted\b.*)?", line.strip())
-        if match and match[1] in CELLS:
+        # signoff heads a netlist the project extracted itself with a second, bare line of its own
+        if match and match[1] in CELLS and match[1] not in sources:
             sources[match[1]] = "extracted layout" if match[2] else "schematic"
     missing = [cell for cell in CELLS if cell not in sources]
     if missing:

@@ -391,9 +391,16 @@ class Run:
     def check_netlists(self):
         """The template calls the drawn cells extracted and every other cell a schematic."""
         paths = sorted((self.folder / "netlists").glob("*.spice"))
-        drawn = [path.name.partition(".")[0] in DRAWN for path in paths]
-        wrong = [path for path, cell in zip(paths, drawn) if path.name.endswith(".schematic.spice") == cell]
-        if not paths or wrong:
+        names = {path.name for path in paths}
+
+        # a cell that names its own extracted netlist keeps its schematic beside it, for LVS
+        def wrong(path):
+            cell = path.name.partition(".")[0]
+            if path.name.endswith(".schematic.spice"):
+                return cell in DRAWN and f"{cell}.spice" not in names
+            return cell not in DRAWN
+
+        if not paths or any(wrong(path) for path in paths):
             raise DatasheetError(f"{shown(self.folder / 'netlists')}: holds {', '.join(path.name for path in paths)}, "
                                  f"the datasheet has {', '.join(DRAWN)} extracted and every other cell as a schematic")
 

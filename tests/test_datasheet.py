@@ -481,6 +481,11 @@ def test_netlists_must_be_as_the_datasheet_says(run):
         load(run).check_netlists()
     (netlists / "lna_load.schematic.spice").rename(netlists / "lna_load.spice")
 
+    # a cell with its own extracted netlist keeps the schematic beside it
+    write(netlists / "lna_pad.schematic.spice", "")
+    load(run).check_netlists()
+    (netlists / "lna_pad.schematic.spice").unlink()
+
     # lna_pd drawn but simulated from its schematic
     (netlists / "lna_pd.spice").rename(netlists / "lna_pd.schematic.spice")
     with pytest.raises(datasheet.DatasheetError, match="lna_pd.schematic.spice, the datasheet has"):

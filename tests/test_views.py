@@ -149,6 +149,10 @@ def test_cell_sources(tmp_path):
                                           "* lna_pd, extracted by Magic\n* lna_pad\n")
     assert describe_sources(cell_sources(tmp_path)) == ("lna_core, lna_load and lna_pd are extracted layouts, "
                                                         "while lna_pad is a schematic")
+    (tmp_path / "cells.spice").write_text("* lna_pad, extracted by the project\n* lna_pad\n* lna_core\n"
+                                          "* lna_load\n* lna_pd\n")
+    assert describe_sources(cell_sources(tmp_path)) == ("lna_pad is the extracted layout, while lna_core, "
+                                                        "lna_load and lna_pd are schematics")
     (tmp_path / "cells.spice").write_text("* lna_core\n* lna_load\n* lna_pd\n* lna_pad\n")
     assert describe_sources(cell_sources(tmp_path)) == "lna_core, lna_load, lna_pd and lna_pad are schematics"
     (tmp_path / "cells.spice").write_text("* lna_core\n* lna_load\n* lna_pd\n")

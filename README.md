@@ -1,8 +1,8 @@
 # fraku
 
-fraku is a Ku-band (10.7 to 12.75 GHz) low-noise amplifier IP for the first stage of a satellite LNB receiver on IHP SG13G2. It is a cascode of two npn13G2 HBTs with inductive emitter degeneration, a 1:5 mirrored bias, a double-tuned output (the collector tank coupled by a cap_cmim tap to a shunt resonator at rfout), and a thick-oxide power-down switch that also cuts and clamps the cascode base. It drives the 50 ohm input of an image-reject mixer.
+fraku is a Ku-band (10.7 to 12.75 GHz) low-noise amplifier IP for the first stage of a satellite LNB receiver on IHP SG13G2. It is a cascode of two npn13G2 HBTs with inductive emitter degeneration, a 1:5 mirrored bias, a double-tuned output (the collector tank coupled by a cap_cmim tap to a shunt resonator at rfout), rfin's bond pad with the kit's 2 kV ESD diodes designed into the input match, and a thick-oxide power-down switch that also cuts and clamps the cascode base. It drives the 50 ohm input of an image-reject mixer.
 
-We use power-constrained simultaneous noise and input match. The input device is 40 emitters (eight npn13G2 of Nx=5), which puts Re(Zopt) at 51 ohm at 5.5 mA and 11.7 GHz. A 0.15 nH emitter coil then sets Re(Zin) near 50 ohm, and a 0.8 nH base coil tunes out the reactance of both Zin and Zopt. A single 10-emitter device would need about 2 nH of base coil, whose Q-10 loss alone costs about 1 dB.
+We use power-constrained simultaneous noise and input match. The input device is 40 emitters (eight npn13G2 of Nx=5), which puts Re(Zopt) at 51 ohm at 5.5 mA and 11.7 GHz. A 0.12 nH emitter coil then sets Re(Zin) a little under 50 ohm, and a 0.9 nH base coil, which with the pad's 96 fF forms an L-section, tunes out the reactance of both Zin and Zopt and steps the resistance up to the feed. A single 10-emitter device would need about 2 nH of base coil, whose Q-10 loss alone costs about 1 dB.
 
 ## Block diagram
 
@@ -28,13 +28,17 @@ and is drawn (layout/lna_core.py). lna_load holds the tap C1 from col to rfout, 
 and the local decoupling, and is drawn (layout/lna_load.py). C1 couples the collector tank to the
 resonator of Lo and C2 at rfout, which gives the output a second-order match across the band. lna_pd
 holds the mirror switch and the cascode base feed, which it cuts and clamps near 2 Vbe in
-power-down so that no HBT sees more than 1.4 V, and is drawn (layout/lna_pd.py).
+power-down so that no HBT sees more than 1.4 V, and is drawn (layout/lna_pd.py). lna_pad holds
+rfin's 50 um TopMetal2 bond pad with diodevss_2kv to gnd and diodevdd_2kv to vcc, and is drawn
+(layout/lna_pad.py). A secondary clamp in lna_core (an npn13G2 of Nx=5 as a diode from Q1's base to
+gnd) keeps a negative discharge off Q1's base, and a 15 ohm, 8 pF leg in lna_load damps the supply
+resonance that the pad's diode to vcc would otherwise couple into rfin.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| rfin | input | RF input from the 50 ohm feed, DC-blocked on chip |
+| rfin | input | RF input from the 50 ohm feed: a bond pad with 2 kV ESD diodes to gnd and vcc, DC-blocked on chip. Its DC level is set by the diodes' leakage or by the host's feed (the benches hold it at 0 V, where the pad is largest, 93 to 99 fF). A positive discharge leaves through the host's supply clamp between vcc and gnd |
 | rfout | output | RF output into 50 ohm, at DC ground through Lo (0.34 nH, about 2.5 ohm), so the mixer input must not carry a DC bias of its own |
 | vcc | supply | 1.65 to 1.95 V; at most 0.5 nH of wiring to the host's decoupling, since the tank current returns through the local 9.7 pF |
 | gnd | supply | ground and substrate |
@@ -42,61 +46,74 @@ power-down so that no HBT sees more than 1.4 V, and is drawn (layout/lna_pd.py).
 | pd | input | power-down, active high, CMOS levels 0 and vcc |
 
 The drawn core lna_core has the ports in, e1, col, iref, vcb and gnd, the drawn load lna_load
-the ports col, rfout, vcc and gnd, and the drawn switch lna_pd the ports pd, iref, vcb, vcc and gnd.
-The core's emitter strap adds at most
-16.6 pH to e1 (printed by `make gds`), so the external emitter coil is 0.133 nH for the 0.15 nH that
-the benches simulate as Le.
+the ports col, rfout, vcc and gnd, the drawn switch lna_pd the ports pd, iref, vcb, vcc and gnd, and
+the drawn pad lna_pad the ports rfin, vcc and gnd. The external coils are Lb 0.9 nH from rfin to in,
+Le from e1 to gnd, Lc 1.03 nH from vcc to col and Lo 0.34 nH from rfout to gnd, each with Q 10 in the
+benches. The core's emitter strap adds at most 16.6 pH to e1 (printed by `make gds`), so the
+external emitter coil is 0.103 nH for the 0.12 nH that the benches simulate as Le.
 
 ## Results
 
 Every figure below is from `make signoff` (`signoff run` on signoff/fraku.toml, signoff/lna_core.toml,
-signoff/lna_load.toml and signoff/lna_pd.toml), with lna_core, lna_load and lna_pd as their extracted
-layouts (capacitance only), which is what "extracted" means here. The model rows compare the noise-parameter model with .noise runs of the same
-netlists. doc/datasheet.rst gives every figure at every corner, with the noise parameters, NF
-circles, the gain ripple, the Touchstone views, the bias range and the gain against temperature.
+signoff/lna_load.toml, signoff/lna_pad.toml and signoff/lna_pd.toml), with lna_core, lna_load,
+lna_pd and lna_pad as their extracted layouts (capacitance only), which is what "extracted" means
+here. lna_pad's extracted netlist is Magic's capacitance of its GDS with the schematic's two ESD
+diodes put back (`make gds`), because Magic cannot extract the kit's ESD devices. The model rows
+compare the noise-parameter model with .noise runs of the same netlists. doc/datasheet.rst gives
+every figure at every corner, with the noise parameters, NF circles, the gain ripple, the discharge
+figures, the Touchstone views, the bias range and the gain against temperature.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| NF, 10.7 to 12.75 GHz | at most 3.5 dB | 2.24 dB | slow_hot | extracted |
-| NF at tt (stretch) | at most 2.5 dB | 1.49 dB | tt | extracted |
-| NF at 11.7 GHz, lna_core alone with coils and the output network (own row of lna_core.toml) | at most 3.5 dB | 1.97 dB | slow_hot | extracted |
-| S11, 10.7 to 12.75 GHz | at most -8 dB | -10.9 dB | slow_hot | extracted |
-| S11 (stretch) | at most -10 dB | -10.9 dB | slow_hot | extracted |
-| S21 into 50 ohm | at least 12 dB | 15.6 dB | slow_hot | extracted |
-| S22, 10.7 to 12.75 GHz (own row) | at most -8 dB | -10.0 dB | slow_cold | extracted |
+| NF, 10.7 to 12.75 GHz | at most 3.5 dB | 2.33 dB | slow_hot | extracted |
+| NF at tt (stretch) | at most 2.5 dB | 1.60 dB | tt | extracted |
+| NF at 11.7 GHz, lna_core alone with coils and the output network (own row of lna_core.toml) | at most 3.5 dB | 2.02 dB | slow_hot | extracted |
+| S11, 10.7 to 12.75 GHz | at most -8 dB | -11.7 dB | slow_hot | extracted |
+| S11 (stretch) | at most -10 dB | -11.7 dB | slow_hot | extracted |
+| S21 into 50 ohm | at least 12 dB | 16.2 dB | slow_hot | extracted |
+| S22, 10.7 to 12.75 GHz (own row) | at most -8 dB | -9.3 dB | slow_cold | extracted |
 | S22 at 11.7 GHz, lna_load alone with Lc, Lo and the core's output typed in (own row of lna_load.toml) | at most -8 dB | -9.4 dB | slow_cold | extracted |
-| Rollett K, 0.1 to 40 GHz, Q 10 and 30 | above 1 | 2.28 | fast_cold, Q 30 | extracted |
-| abs(delta), 0.1 to 40 GHz, Q 10 and 30 | below 1 | 0.971 | fast_cold, Q 30 | extracted |
-| Supply power with the bias branch | at most 22 mW | 11.9 mW | tt | extracted |
-| Ic1 over 30 mismatch samples at each of the five corners | 4.4 to 6.6 mA | 5.88 mA | fast_hot, sample 7 | extracted |
+| Rollett K, 0.1 to 40 GHz, Q 10 and 30 | above 1 | 2.04 | fast_hot, Q 30 | extracted |
+| abs(delta), 0.1 to 40 GHz, Q 10 and 30 | below 1 | 0.962 | fast_cold, Q 30 | extracted |
+| Supply power with the bias branch | at most 22 mW | 12.0 mW | tt | extracted |
+| Ic1 over 30 mismatch samples at each of the five corners | 4.4 to 6.6 mA | 6.04 mA | fast_cold, sample 7 | extracted |
 | Largest HBT Vce, active | at most 1.4 V | 1.15 V | fast_hot | extracted |
-| 11.7 GHz gain in transient after power-down (main_tt) | at least 12 dB | 18.8 dB | tt | extracted |
-| 11.7 GHz gain in transient after power-down (main) | at least 12 dB | 16.9 dB | slow_hot | extracted |
+| 11.7 GHz gain in transient after power-down (main_tt) | at least 12 dB | 19.7 dB | tt | extracted |
+| 11.7 GHz gain in transient after power-down (main) | at least 12 dB | 17.6 dB | slow_hot | extracted |
 | Qref Vce on wake-up (own row) | at most 1.4 V | 1.10 V | fast_cold | extracted |
 | Q1 Vce on wake-up while conducting (own row) | at most 1.4 V | 1.15 V | fast_hot | extracted |
 | Q1 Vce over the whole tran record (own row) | at most 1.4 V | 1.25 V | fast_cold | extracted |
 | Q2 Vce over the whole tran record (own row) | at most 1.4 V | 1.09 V | fast_hot | extracted |
-| Usable IP1dB at 11.7 GHz, the lower of the 1 dB point and the level where an HBT's Vce leaves 0.4 to 1.4 V (own row, **open**) | at least -25 dBm | -28.1 dBm | fast_hot | extracted |
-| IIP3, two tones at 11.65 and 11.75 GHz (own row) | at least -15 dBm | -7.8 dBm | fast_hot | extracted |
-| Supply current in power-down, reference off (own row) | at most 10 uA | 3.35 uA | fast_hot | extracted |
-| S21 in power-down, 10.7 to 12.75 GHz (own row) | at most -25 dB | -31.2 dB | fast_cold | extracted |
+| Usable IP1dB at 11.7 GHz, the lower of the 1 dB point and the level where an HBT's Vce leaves 0.4 to 1.4 V (own row, **open**) | at least -25 dBm | -29.1 dBm | fast_hot | extracted |
+| IIP3, two tones at 11.65 and 11.75 GHz (own row) | at least -15 dBm | -9.5 dBm | fast_hot | extracted |
+| Supply current in power-down, reference off (own row) | at most 10 uA | 3.36 uA | fast_hot | extracted |
+| S21 in power-down, 10.7 to 12.75 GHz (own row) | at most -25 dB | -30.9 dB | fast_hot | extracted |
 | Power-down operating point against a 2 us transient: vcb, iref node, Ic1 (own rows) | at most 10 mV, 100 uV, 10 nA | 0.46 mV, 0.20 uV, 0.21 nA | slow_cold, slow_hot, fast_hot | extracted |
+| Q1 reverse Vbe under a 2 kV human-body-model discharge into rfin, unpowered, both pin pairs and signs (own row) | at most 1.6 V | 1.15 V | slow_cold | extracted |
 | iref node in power-down with the full 1.1 mA flowing, lna_pd alone (own row of lna_pd.toml) | at most 0.3 V | 0.251 V | slow_hot | extracted |
-| LU.b tie distance, own script (own rows) | at most 20 um | lna_core 2.1 um, lna_load 0 um (no N+), lna_pd 4.1 um, 0 violations | | drawn GDS |
-| Space beside wide lines, own script (own rows) | 0 violations | 0 in all three cells | | drawn GDS |
-| DRC, LVS of lna_core, lna_load and lna_pd (their configurations, SIGNOFF PASS) | 0 errors, match | 0, match | | drawn GDS |
-| NF of the model against the transistors, 50 ohm through the Q-10 base coil | at most 0.3 dB | 1.2e-6 dB | slow_hot | model against extracted |
-| The same, 50 ohm straight at the core input, far from Zopt (own row) | at most 0.3 dB | 2.5e-9 dB | slow_hot | model against extracted |
+| lna_pad's capacitance at 11.7 GHz, rfin at 0 V, lna_pad alone (own row of lna_pad.toml) | at most 100 fF | 99.2 fF | slow_hot | extracted |
+| LU.b tie distance, own script (own rows) | at most 20 um | lna_core 2.1 um, lna_load 0 um (no N+), lna_pd 4.1 um, lna_pad 1.6 um, 0 violations | | drawn GDS |
+| Space beside wide lines, own script (own rows) | 0 violations | 0 in all four cells | | drawn GDS |
+| DRC, LVS of lna_core, lna_load, lna_pd and lna_pad (their configurations, SIGNOFF PASS) | 0 errors, match | 0, match | | drawn GDS |
+| NF of the model against the transistors, 50 ohm through the pad and the Q-10 base coil | at most 0.3 dB | 0.003 dB | slow_hot | model against extracted |
+| The same, 50 ohm straight at the core input, far from Zopt (own row) | at most 0.3 dB | 1.1e-9 dB | fast_hot | model against extracted |
 
-S21 and S22 at each corner, worst in band (make signoff, extracted):
+S21, its ripple and S22 at each corner, in band (make signoff, extracted):
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| S21 (dB) | 18.1 | 17.7 | 15.6 | 18.4 | 17.0 |
-| S22 (dB) | -10.4 | -10.0 | -10.1 | -10.1 | -10.6 |
+| S21, least (dB) | 18.9 | 18.4 | 16.2 | 19.5 | 18.0 |
+| S21 ripple, peak to peak (dB) | 0.89 | 1.51 | 1.66 | 2.12 | 2.00 |
+| S22, worst (dB) | -9.6 | -9.3 | -9.4 | -9.7 | -9.6 |
 
-Before the output network was redesigned, S22 was -3.9 dB at fast_cold and S21 14.1 dB at slow_hot
-(doc/design_notes.rst, section output network, gives the trade table).
+S21 at 11.7 GHz falls by about 0.14 dB per 10 C at tt and 1.8 V (`make gain-temperature`,
+doc/gain_temperature.md).
+
+The coils are tuned with the pad in place: with the same coils and the pad taken out (`make
+pad-compare`), S11 would read -7.1 dB at slow_hot and NF at tt 1.67 dB. Against
+the design before the pad (Lb 0.8 nH, Le 0.15 nH, no clamp), NF at tt rose from 1.49 to 1.60 dB, of
+which about 0.04 dB is the secondary clamp. doc/design_notes.rst, section Input match with the pad,
+gives the sweep and the table.
 
 Linearity at each corner (linearity bench, make signoff, extracted). The 1 dB point is the gain's;
 the Vce limit is the input level at which Q2's Vce first leaves 0.4 to 1.4 V, which comes first
@@ -104,30 +121,38 @@ everywhere:
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1 dB point (dBm) | -17.7 | -17.0 | -15.7 | -19.0 | -18.8 |
-| Vce limit = usable IP1dB (dBm) | -25.6 | -23.8 | -21.9 | -27.7 | -28.1 |
-| IIP3 (dBm) | -4.6 | -3.3 | -3.6 | -4.7 | -7.8 |
+| 1 dB point (dBm) | -18.8 | -17.9 | -16.6 | -20.5 | -20.0 |
+| Vce limit = usable IP1dB (dBm) | -26.5 | -24.7 | -22.7 | -28.9 | -29.1 |
+| IIP3 (dBm) | -5.8 | -4.2 | -4.3 | -6.3 | -9.5 |
 
 In power-down the output is not an open: the tank and tap stay at rfout, whose S22 is about -9 dB in
 band (sparam_off bench), and the power-down views (views/fraku_off_CORNER.s2p) hold the S-parameters
 of that state from 0.1 to 40 GHz.
 
-lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2), lna_load 186 x 41 um (7,682 um2,
-lna_load.area_um2) and lna_pd 102 x 9 um (926 um2, lna_pd.area_um2). Open items, with their reasons,
-are kept in signoff/pending, which `make signoff` prints. It holds one row: ip1db_min is missed at tt,
-fast_cold and fast_hot, after three recorded attempts (doc/design_notes.rst, section Linearity), so
-fraku ends SIGNOFF OPEN. Every planted fault is caught: the circuit faults rref_equal_rfeed and
-coil_loss, the layout fault qref_strap and the power-down fault pd_gate_low (mirror switch gate tied
-low in lna_pd's schematic and layout, caught by pd_current at 66 to 115 uA).
+A 2 kV discharge into rfin (benches/esd.sp) leaves through diodevss_2kv to gnd, or through
+diodevdd_2kv into vcc and then through the host's supply clamp between vcc and gnd, which the bench
+stands in for with a 2.2 V, 1 ohm I-V. The figures on the primary diodes are indicative, because the
+kit's compact models have no snapback and no failure current. With that stand-in, vcc reaches
+3.47 V and Q2 sees up to 3.45 V from collector to emitter for the pulse, which no row judges.
+
+lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2), lna_load 186 x 76 um (14,161 um2,
+lna_load.area_um2), lna_pd 102 x 9 um (926 um2, lna_pd.area_um2) and lna_pad 106 x 50 um
+(5,303 um2, lna_pad.area_um2). Open items, with their reasons, are kept in signoff/pending, which
+`make signoff` prints. It holds two rows. ip1db_min is missed at every corner but slow_hot, after
+three recorded attempts (doc/design_notes.rst, section Linearity), so fraku ends SIGNOFF OPEN.
+s22_max is missed at two corner crossings outside CI (`make crossings`, fast HBTs with +10%
+capacitors, -7.74 dB at worst). Every planted fault is caught: the circuit faults rref_equal_rfeed
+and coil_loss, the layout fault qref_strap and the power-down fault pd_gate_low (mirror switch gate
+tied low in lna_pd's schematic and layout, caught by pd_current at 66 to 115 uA).
 
 ## Release
 
 No release run was made in this state: `signoff run --release` admits no open item, and
-signoff/pending holds ip1db_min. `make signoff` ended SIGNOFF OPEN for fraku (lock passed, spec 23
-of 24 items with ip1db_min open, faults 3 of 3) and SIGNOFF PASS for lna_core, lna_load and lna_pd
-(lock, pex, lvs, spec, drc, and for lna_core the faults check). The checks that do not apply to a
+signoff/pending holds ip1db_min. `make signoff` ended SIGNOFF OPEN for fraku (lock passed, spec 24
+of 25 items with ip1db_min open, faults 3 of 3) and SIGNOFF PASS for lna_core, lna_load, lna_pad and
+lna_pd (lock, pex, lvs, spec, drc, and for lna_core the faults check). The checks that do not apply to a
 design with no Liberty view or logic (logic, liberty, arcs, reference, rebuilt, goals, lef) were
-reported N/A with their reasons, and the faults check of lna_load and lna_pd too, because their
+reported N/A with their reasons, and the faults check of lna_load, lna_pad and lna_pd too, because their
 planted faults are judged in fraku. The committed views, plots and datasheet were made from that
 run (make views, make plots, make datasheet).
 
@@ -136,6 +161,8 @@ run (make views, make plots, make datasheet).
 ![lna_load](doc/lna_load.png)
 
 ![lna_pd](doc/lna_pd.png)
+
+![lna_pad](doc/lna_pad.png)
 
 ## Running it
 
@@ -151,7 +178,7 @@ make test       # the measurement code's and the rule script's tests (pytest)
 
 Both commands first build a Python venv in build/venv from requirements.txt (numpy, scipy,
 scikit-rf, matplotlib, pillow, pytest, klayout), so they work on a fresh clone with an empty HOME.
-`make signoff` also draws build/gds/lna_core.gds, build/gds/lna_load.gds and build/gds/lna_pd.gds (`make gds`). `.ci/run`
+`make signoff` also draws build/gds/lna_core.gds, build/gds/lna_load.gds, build/gds/lna_pd.gds and build/gds/lna_pad.gds, and writes lna_pad's extracted netlist (`make gds`). `.ci/run`
 checks the tools, then runs `make test` and `make signoff`.
 
 Longer records are make targets outside CI:
@@ -163,8 +190,9 @@ Longer records are make targets outside CI:
 | `make area-step` | one instance's area moved by 10%, on the schematic |
 | `make bias-range` | NF, S-parameters, linearity and power at tt for a reference current of 0.55, 0.8, 1.1, 1.4 and 1.65 mA (scripts/bias_range.toml), written to doc/bias_range.md, which the datasheet prints |
 | `make gain-temperature` | S21 at 11.7 GHz, its least and greatest in band and the ripple at tt and 1.8 V for -40, 0, 27, 55 and 85 C (scripts/gain_temperature.toml), written to doc/gain_temperature.md with a plot of S21 at each temperature (doc/gain_temperature.png), which the datasheet prints with the gain slope |
+| `make pad-compare` | NF, S11 and S21 at every corner with lna_pad in place and taken out of fraku, table in build/pad_compare/table.md |
 | `make crossings` | every bench at the corner crossings (scripts/crossings.toml), table in build/crossings/table.md |
-| `make layout-plot` | doc/lna_core.png, doc/lna_load.png and doc/lna_pd.png from the GDS |
+| `make layout-plot` | doc/lna_core.png, doc/lna_load.png, doc/lna_pd.png and doc/lna_pad.png from the GDS |
 | `make views` | views/fraku_CORNER.s2p, S-parameters from 0.1 to 40 GHz from the stability bench at coil Q 10, with the noise-parameter block over the band from the sparam bench; views/fraku_off_CORNER.s2p, the power-down S-parameters from 0.1 to 40 GHz from the sparam_off bench; both from the last whole sign-off run in build/signoff |
 | `make plots` | doc/plots/*.png (NF, S-parameters in band and from 0.1 to 40 GHz, NF circles, NF against base-coil Q), from the same run |
 | `make datasheet` | doc/datasheet.rst from the same run, the views and the plots |
@@ -173,12 +201,12 @@ Longer records are make targets outside CI:
 
 | Path | Contents |
 |---|---|
-| circuits/ | hand-written SPICE, one block a file: fraku (top level, the four coils, wire loads between blocks), lna_core, lna_load, lna_pd, coil |
-| layout/ | draw.py (the shared drawing helpers), lna_core.py, lna_load.py and lna_pd.py (draw the cells from the kit's PCells), rules.py (own LU.b and wide-line space measurement), plot.py |
-| benches/ | ngspice decks on the whole of fraku (noise, sparam, stability, dc, tran, sparam_off, linearity) and their post scripts; model.py, the command bench of the noise-parameter model; core_noise on lna_core alone; load_s22 on lna_load alone; pd_mirror on lna_pd alone |
+| circuits/ | hand-written SPICE, one block a file: fraku (top level, the four coils, wire loads between blocks), lna_core, lna_load, lna_pd, lna_pad, coil |
+| layout/ | draw.py (the shared drawing helpers), lna_core.py, lna_load.py, lna_pd.py and lna_pad.py (draw the cells from the kit's PCells), lna_pad_pex.py (lna_pad's extracted netlist), rules.py (own LU.b and wide-line space measurement), plot.py |
+| benches/ | ngspice decks on the whole of fraku (noise, sparam, stability, dc, tran, sparam_off, linearity, esd) and their post scripts; model.py, the command bench of the noise-parameter model; core_noise on lna_core alone; load_s22 on lna_load alone; pd_mirror on lna_pd alone; pad_cap on lna_pad alone |
 | fraku/ | measurement code: NF from ngspice noise output, Touchstone reading and writing, band worst values, K and delta, tone DFT, wake-up figures, compression, Vce window and intercept (linearity.py); the noise-parameter model (noise_model.py) and its source-pull decks (source_pull.py) |
 | tests/ | pytest tests with known answers; tests/cases holds their decks, tests/faults the planted faults |
-| signoff/ | fraku.toml (every locked row and the project's own, the three drawn cells extracted), lna_core.toml, lna_load.toml and lna_pd.toml (DRC, LVS, own rows of each drawn cell), the locked fraku.limits.toml and the open items in pending |
+| signoff/ | fraku.toml (every locked row and the project's own, the four drawn cells extracted), lna_core.toml, lna_load.toml, lna_pad.toml and lna_pd.toml (DRC, LVS, own rows of each drawn cell), the locked fraku.limits.toml and the open items in pending |
 | scripts/ | the recorded sweeps, the crossings, bias-range and gain-temperature configurations, and the generators of the views, plots and datasheet |
 | views/ | Touchstone files per corner, 0.1 to 40 GHz, active with noise parameters in band and in power-down without (generated by scripts/views.py) |
-| doc/ | datasheet (generated by scripts/datasheet.py from doc/datasheet.rst.in), design notes, design review, bias_range.md (generated by scripts/bias_range.py), gain_temperature.md and its plot (generated by scripts/gain_temperature.py), the layout plots of the three drawn cells (layout/plot.py) and doc/plots (generated by scripts/plots.py) |
+| doc/ | datasheet (generated by scripts/datasheet.py from doc/datasheet.rst.in), design notes, design review, bias_range.md (generated by scripts/bias_range.py), gain_temperature.md and its plot (generated by scripts/gain_temperature.py), the layout plots of the four drawn cells (layout/plot.py) and doc/plots (generated by scripts/plots.py) |

@@ -2,7 +2,7 @@
 
 Written by scripts/gain_temperature.py (make gain-temperature); do not edit.
 
-From make gain-temperature (scripts/gain_temperature.toml): the sparam bench on fraku at tt and 1.8 V, coil Q 10, where lna_core, lna_load and lna_pd are extracted layouts, while lna_pad is a schematic. Each row is one temperature, and the ripple is the peak-to-peak S21 over the band.
+From make gain-temperature (scripts/gain_temperature.toml): the sparam bench on fraku at tt and 1.8 V, coil Q 10, where lna_core, lna_load, lna_pd and lna_pad are extracted layouts. Each row is one temperature, and the ripple is the peak-to-peak S21 over the band.
 
 | Temperature (C) | S21 at 11.7 GHz (dB) | S21 min (dB) | S21 max (dB) | Ripple (dB) |
 |---|---|---|---|---|
