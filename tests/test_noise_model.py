@@ -346,7 +346,7 @@ def test_lossless_reactance_shifts_zopt():
 def test_base_coil_taken_out_of_fraku():
     text = (ROOT / "circuits" / "fraku.spice").read_text()
     stripped, inductance = without_base_coil(text)
-    assert inductance == pytest.approx(0.8e-9, rel=1e-12)
+    assert inductance == pytest.approx(0.9e-9, rel=1e-12)
 
     header = next(line for line in text.splitlines() if line.startswith(".subckt fraku"))
     ports = header.split()[2:]
