@@ -57,13 +57,13 @@ def figures_of(folder):
     return values
 
 
-def run(bench, corners, config=CONFIG, out=OUT, jobs=None):
-    """One signoff sim of a bench at every corner; figures per corner and the failures."""
+def run(bench, corners, config=CONFIG, out=OUT, jobs=None, cwd=None):
+    """One signoff sim of a bench at every corner, from the project at cwd; figures per corner and the failures."""
     sim = out / "sim" / bench
     command = ["signoff", "sim", str(config), bench, "--corner", ",".join(corners), "-j", str(jobs or len(corners)),
                "--out", str(sim)]
     print(f"{out.name.replace('_', '-')}:", " ".join(command), flush=True)
-    done = subprocess.run(command, capture_output=True, text=True)
+    done = subprocess.run(command, capture_output=True, text=True, cwd=cwd)
     (out / "logs").mkdir(parents=True, exist_ok=True)
     (out / "logs" / f"{bench}.txt").write_text(done.stdout + done.stderr)
     # every row of fraku is judged at these corners too, so a missed row (exit 1) is a result
@@ -112,14 +112,20 @@ def main():
                 failures.append(f"{name}: dc {figure} is {value:.3f} V, outside {VCE_LOW_V} to {VCE_HIGH_V} V")
         lines.append(f"| {corner['params']['iref_ma']:g} | " + " | ".join(cells) + " |")
 
-    lines += ["", "## Failures and figures out of range", ""]
+    finish("bias-range", OUT, lines, failures, "Failures and figures out of range")
+
+
+def finish(target, out, lines, failures, heading="Failures", logs=True):
+    """The table with its failures into out/table.md, printed; exits non-zero on any failure."""
+    lines = lines + ["", f"## {heading}", ""]
     lines += [f"- {item}" for item in failures] or ["None."]
-    lines += ["", f"signoff sim's output is in {OUT}/logs, each run's deck and logs in {OUT}/sim."]
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "table.md").write_text("\n".join(lines) + "\n")
+    if logs:
+        lines += ["", f"signoff sim's output is in {out}/logs, each run's deck and logs in {out}/sim."]
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "table.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if failures:
-        sys.exit(f"bias-range: {len(failures)} failures, see {OUT}/table.md")
+        sys.exit(f"{target}: {len(failures)} failures, see {out}/table.md")
 
 
 if __name__ == "__main__":

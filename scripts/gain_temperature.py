@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """make gain-temperature: S21 across the band at tt and 1.8 V from -40 to 85 C."""
-import sys
 import tomllib
 from pathlib import Path
 
-from bias_range import run
+from bias_range import finish, run
 from datasheet import GAIN_COLUMNS, GAIN_DIGITS, TEMPERATURE_HEADING
 from plots import colors, figure, save, sources
 
@@ -72,14 +71,7 @@ def main():
         except MeasurementError as error:
             failures.append(f"plot: {error}")
 
-    lines += ["", "## Failures", ""]
-    lines += [f"- {item}" for item in failures] or ["None."]
-    lines += ["", f"signoff sim's output is in {OUT}/logs, each run's deck and logs in {OUT}/sim."]
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "table.md").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    if failures:
-        sys.exit(f"gain-temperature: {len(failures)} failures, see {OUT}/table.md")
+    finish("gain-temperature", OUT, lines, failures)
 
 
 if __name__ == "__main__":

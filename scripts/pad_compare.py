@@ -12,7 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from bias_range import figures_of
+from bias_range import finish, run
 
 ROOT = Path.cwd()
 OUT = ROOT / "build" / "pad_compare"
@@ -50,15 +50,8 @@ def padless_tree():
 def simulate(tree, state, corners):
     results, failures = {}, []
     for bench in BENCHES:
-        sim = OUT / state / bench
-        command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(len(corners)),
-                   "--out", str(sim)]
-        print(f"pad-compare ({state}):", " ".join(command), flush=True)
-        done = subprocess.run(command, cwd=tree, capture_output=True, text=True)
-        (OUT / f"{state}.{bench}.txt").write_text(done.stdout + done.stderr)
-        if done.returncode not in (0, 1):
-            failures.append(f"{state} {bench}: signoff sim exited with {done.returncode}")
-        results[bench] = {corner: figures_of(sim / "spec" / bench / corner) for corner in corners}
+        results[bench], failed = run(bench, corners, CONFIG, OUT / state, cwd=tree)
+        failures += failed
     return results, failures
 
 
@@ -85,12 +78,7 @@ def main():
                     cells.append(f"{value:.{digits}f}")
             lines.append(f"| {corner} | {state.split()[0]} | " + " | ".join(cells) + " |")
 
-    lines += ["", "## Failures", ""]
-    lines += [f"- {item}" for item in failures] or ["None."]
-    (OUT / "table.md").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    if failures:
-        sys.exit(f"pad-compare: {len(failures)} failures, see {OUT}/table.md")
+    finish("pad-compare", OUT, lines, failures, logs=False)
 
 
 if __name__ == "__main__":
