@@ -14,6 +14,9 @@ from pathlib import Path
 
 from bias_range import finish, run
 
+from fraku.errors import MeasurementError
+from fraku.source_pull import without_pad
+
 ROOT = Path.cwd()
 OUT = ROOT / "build" / "pad_compare"
 CONFIG = "signoff/fraku.toml"
@@ -39,11 +42,10 @@ def padless_tree():
     os.symlink(ROOT / "build" / "gds", tree / "build" / "gds")
 
     top = tree / "circuits" / "fraku.spice"
-    lines = top.read_text().splitlines()
-    kept = [line for line in lines if line.split()[:1] != ["xpad"]]
-    if len(lines) - len(kept) != 1:
-        sys.exit(f"pad-compare: expected one xpad line in circuits/fraku.spice, found {len(lines) - len(kept)}")
-    top.write_text("\n".join(kept) + "\n")
+    try:
+        top.write_text(without_pad(top.read_text())[0])
+    except MeasurementError as error:
+        sys.exit(f"pad-compare: circuits/fraku.spice: {error}")
     return tree
 
 
