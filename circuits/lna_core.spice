@@ -32,10 +32,14 @@ xq2c col vcb c1 gnd npn13G2 Nx=5
 xq2d col vcb c1 gnd npn13G2 Nx=5
 
 * Q1 COLLECTOR BLEED
-* 480 kohm. With Q1 off, c1 floats up to vcb less Q2's Vbe at leakage current, 0.3 V at -40 C,
-* and Q1 reached 1.45 V on wake-up from a long power-down. About 2 uA holds Q2's Vbe near
-* 0.75 V while Q1 waits for its base, and costs 2 uA in power-down.
-xrbl c1 gnd gnd rhigh w=0.5u l=148u b=0
+* 480 kohm as four 37 um segments, which fold into the layout above the Q1 row. With Q1 off,
+* c1 floats up to vcb less Q2's Vbe at leakage current, 0.3 V at -40 C, and Q1 reached 1.45 V
+* on wake-up from a long power-down. About 2 uA holds Q2's Vbe near 0.75 V while Q1 waits for
+* its base, and costs 2 uA in power-down.
+xrbl1 c1 bleed1 gnd rhigh w=0.5u l=37u b=0
+xrbl2 bleed1 bleed2 gnd rhigh w=0.5u l=37u b=0
+xrbl3 bleed2 bleed3 gnd rhigh w=0.5u l=37u b=0
+xrbl4 bleed3 gnd gnd rhigh w=0.5u l=37u b=0
 
 * cascode base bypass, 3.9 pF (3.5 ohm at 11.7 GHz)
 * With Rcb it also sets how fast vcb rises on wake-up. No series damping resistor: 65 ohm

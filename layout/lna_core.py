@@ -245,4 +245,22 @@ riser = q1[3] + 3.2
 stack("Metal1", "Metal4", riser, rer[1] + 1.98, riser + 1.0, rer[1] + 2.28)
 box("Metal4", riser, EREF[0], riser + 1.0, rer[1] + 2.28)
 
+# Q1 COLLECTOR BLEED
+# 148 um of rhigh fits nowhere inside the ring in one piece, so it is four 37 um segments in
+# series, folded into the free band above the left Qref group, Q1a and Q1b. c1 reaches the bottom
+# row on a 3 um Metal2 riser from the c1 bar, on the side of the row away from b1, and the top row
+# ends on the ring.
+bleed_end = q2[0] - 5.0  # right ends of the bodies, clear of Q2's pSD ring
+bleed_rows = [5.2 + 1.6 * index for index in range(4)]
+for bottom in bleed_rows:
+    place("rhigh", bleed_end, bottom, 90, w="0.5u", l="37u", b=0)
+right_end, left_end = (bleed_end + 0.15, bleed_end + 0.6), (bleed_end - 37.6, bleed_end - 37.15)
+
+stack("Metal1", "Metal2", right_end[0], bleed_rows[0] + 0.02, right_end[1] + 0.25, bleed_rows[0] + 0.48)
+box("Metal2", right_end[0], 1.55, right_end[1] + 0.25, bleed_rows[0] + 0.48)
+box("Metal1", left_end[0], bleed_rows[0] + 0.02, left_end[1], bleed_rows[1] + 0.48)
+box("Metal1", right_end[0], bleed_rows[1] + 0.02, right_end[1], bleed_rows[2] + 0.48)
+box("Metal1", left_end[0], bleed_rows[2] + 0.02, left_end[1], bleed_rows[3] + 0.48)
+box("Metal1", right_end[0], bleed_rows[3] + 0.02, right_end[1], ring_top + 1.0)
+
 write(OUTPUT)
