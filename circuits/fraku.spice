@@ -25,3 +25,10 @@ xwout rfout gnd cparasitic c=10f
 xwiref iref gnd cparasitic c=5f
 xwvcb vcb gnd cparasitic c=5f
 .ends fraku
+
+* SELF-BIASED MODE
+* fraku with the on-chip reference's iout on iref, so that it runs from vcc, gnd and pd alone.
+.subckt fraku_sb rfin rfout vcc pd gnd
+xref vcc gnd pd iref lna_ref
+xlna rfin rfout vcc iref pd gnd fraku
+.ends fraku_sb

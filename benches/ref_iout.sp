@@ -1,0 +1,38 @@
+lna_ref output current into the mirror node, supply sensitivity, power-down and wake-up
+.include circuits/lna_ref.spice
+
+* TIMING
+* The run starts in power-down and releases pd at 10 ns, so every sample wakes through its own
+* start-up. iout is read at the corner's supply, then after slow ramps to 1.65 V and to 1.95 V.
+.param trel=10n
+vsup vcc 0 pwl(0 {vdd} 100n {vdd} 120n 1.65 160n 1.65 200n 1.95 240n 1.95)
+vpd pd 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
+
+* MIRROR NODE
+* fraku's iref sits at 0.79 to 0.95 V over the corners, 0.87 V at tt
+vsink sink 0 0.87
+vout iout sink 0
+xdut vcc 0 pd iout lna_ref
+
+* Gear integration: the trapezoidal rule stalled at the start-up kick in a few fast_hot samples
+.option method=gear
+.tran 100p 240n
+
+.control
+run
+let iout_t = i(vout)*1e3
+meas tran pd_a avg i(vsup) from=2n to=9n
+meas tran iout_ma avg iout_t from=90n to=100n
+meas tran low_ma avg iout_t from=150n to=160n
+meas tran high_ma avg iout_t from=230n to=240n
+meas tran peak_ma max iout_t from=10n to=100n
+let half_ma = iout_ma/2
+meas tran half_s when iout_t=half_ma rise=1
+let pd_ua = -pd_a*1e6
+let half_ns = (half_s - 10n)*1e9
+let supply_pct = 100*(max(iout_ma, max(low_ma, high_ma)) - min(iout_ma, min(low_ma, high_ma)))/iout_ma
+echo "pd_ua = $&pd_ua"
+echo "half_ns = $&half_ns"
+echo "supply_pct = $&supply_pct"
+.endc
+.end

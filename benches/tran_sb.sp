@@ -1,0 +1,41 @@
+fraku_sb wake-up from power-down, 11.7 GHz gain and power-down entry, self-biased mode
+.include circuits/fraku.spice
+.param qcoil=10
+
+* TIMING
+* The run starts in power-down, where the operating point finds the reference at zero current.
+* pd is released at trel, the tone starts once the bias has settled, and pd is asserted again
+* at tasr, so that the record holds both edges.
+.param trel=20n settle=100n
+.param ton={trel+settle} tasr={trel+settle+300/11.7g+2n} tend={tasr+40n}
+.param vtone=6.325m ; -40 dBm available from 50 ohm
+
+* HOST: the supply and pd alone
+vsup sup 0 {vdd}
+lsup sup vcc 0.5n
+vipin vcc vccip 0
+vpdsrc pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0 {tasr} 0 {tasr+100p} {vdd})
+rpd pdsrc pd 1k
+
+* SOURCE AND LOAD
+vsrc emf 0 sin(0 {vtone} 11.7g {ton})
+rsrc emf rfin 50
+xdut rfin rfout vccip pd 0 fraku_sb
+rload rfout 0 50
+
+.save v(rfout) v(emf) v(pd) v(xdut.iref) v(xdut.xlna.xcore.eref) i(vipin) v(xdut.xlna.e1) v(xdut.xlna.xcore.c1) v(xdut.xlna.col) v(xdut.xlna.vcb) l.xdut.xlna.xle.l1#branch
+
+.tran 2p {tend} 0 2p
+
+.control
+run
+* Le carries Ic1 + Ib1, about 0.13% above Ic1; Q1's eight instances lose their names once extracted
+let ic1 = i(l.xdut.xlna.xle.l1)
+let ivcc = i(vipin)
+let vce_ref = v(xdut.iref) - v(xdut.xlna.xcore.eref)
+let vce1 = v(xdut.xlna.xcore.c1) - v(xdut.xlna.e1)
+let vce2 = v(xdut.xlna.col) - v(xdut.xlna.xcore.c1)
+wrdata tran.dat v(rfout) v(emf)
+wrdata bias.dat ic1 ivcc v(pd) vce_ref vce1 vce2
+.endc
+.end

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Figures of the self-biased mode's tran bench: the run starts in power-down, wakes at pd's
+release and goes back to power-down at the end."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fraku.errors import MeasurementError  # noqa: E402
+from fraku.post import main  # noqa: E402
+from fraku.tone import transducer_gain_db  # noqa: E402
+from fraku.wake import crossings, settle_time, window_max, window_mean  # noqa: E402
+from fraku.wrdata import read_wrdata  # noqa: E402
+
+SETTLED_SPAN_S = 5e-9  # Ic1 is averaged over this span before the tone for its final value
+CONDUCTING = 0.01  # a device conducts once its current passes this fraction of its final value
+VCE_FLOOR_V = 0.4  # the model's lower Vce, judged only while Q1 conducts
+
+
+def edges(time, pd, source):
+    """Release and assertion of pd in a record that starts in power-down."""
+    rising, falling = crossings(time, pd, 0.5 * pd.max(), source)
+    if len(falling) != 1 or len(rising) != 1 or rising[0] <= falling[0] or pd[0] < 0.5 * pd.max():
+        raise MeasurementError(f"{source}: expected pd high at the start, one release and one "
+                               f"assertion after it; found {len(falling)} falling and {len(rising)} rising edges")
+    return falling[0], rising[0]
+
+
+def measure(folder):
+    path = folder / "bias.dat"
+    time, data = read_wrdata(path, 6)  # ic1 ivcc v(pd) vce_ref vce1 vce2
+    source = str(path)
+    ic1, ivcc, pd, vce_ref, vce1, vce2 = data.T
+    released, asserted = edges(time, pd, source)
+
+    # power-down current from the second half of the opening power-down, clear of the release
+    figures = {"pd_current_ua": 1e6 * window_mean(time, ivcc, 0.5 * released, 0.95 * released, source),
+               "pd_ic1_ua": 1e6 * window_mean(time, ic1, 0.5 * released, 0.95 * released, source)}
+
+    tran_path = folder / "tran.dat"
+    tone_time, tone_data = read_wrdata(tran_path, 2)  # v(rfout) v(emf)
+    output, emf = tone_data.T
+    started = np.abs(emf - emf[0]) > 0.01 * np.ptp(emf)
+    if not started.any():
+        raise MeasurementError(f"{tran_path}: the source holds no tone")
+    tone_start = tone_time[np.argmax(started)]
+    # the tone's last whole cycles end before pd is asserted again
+    before_assert = tone_time <= asserted
+    figures["gain_db"] = transducer_gain_db(tone_time[before_assert], output[before_assert],
+                                            emf[before_assert], source=str(tran_path))
+
+    # wake-up, from pd's release to Ic1 within 1% of the value it holds before the tone
+    before = time <= tone_start
+    final = window_mean(time, ic1, tone_start - SETTLED_SPAN_S, tone_start, source)
+    figures["wake_ns"] = 1e9 * settle_time(time[before], ic1[before], released, final, source=source)
+    half = (time >= released) & before & (ic1 >= 0.5 * final)
+    if not half.any():
+        raise MeasurementError(f"{source}: Ic1 never reaches half of its final value before the tone")
+    figures["half_ic1_ns"] = 1e9 * (time[np.argmax(half)] - released)
+
+    end = time[-1]
+    figures["vce_ref_wake_max_v"] = window_max(time, vce_ref, released, end, source)
+    figures["vce1_wake_max_v"] = window_max(time, vce1, time[0], end, source)
+    figures["vce2_max_v"] = window_max(time, vce2, time[0], end, source)
+
+    # Q1 while it conducts after the release, up to pd's assertion
+    conducting = (time >= released) & (time <= asserted) & (ic1 > CONDUCTING * final)
+    if not conducting.any():
+        raise MeasurementError(f"{source}: Q1 never conducts after the release")
+    figures["vce1_on_wake_max_v"] = float(vce1[conducting].max())
+    figures["vce1_on_min_v"] = float(vce1[conducting].min())
+    figures["vce2_on_min_v"] = float(vce2[conducting].min())
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main("tran_sb_post", measure))
