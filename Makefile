@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch area-step bias-range gain-temperature pad-compare \
+.PHONY: all venv signoff test pending datasheet zopt-sweep mismatch mismatch-sb area-step bias-range gain-temperature pad-compare \
 	crossings views plots gds layout-plot clean
 
 all: signoff
@@ -43,6 +43,11 @@ zopt-sweep: venv
 mismatch: venv
 	signoff sim signoff/fraku.toml dc --corner tt --samples 300 | tee build/mismatch_tt.txt
 	signoff sim signoff/fraku.toml dc --corner fast_hot --samples 300 | tee build/mismatch_fast_hot.txt
+
+# Ic1 of the self-biased mode over 300 samples at the two corners nearest the window's edges
+mismatch-sb: venv gds
+	signoff sim signoff/fraku.toml dc_sb --corner fast_hot --samples 300 | tee build/mismatch_sb_fast_hot.txt
+	signoff sim signoff/fraku.toml dc_sb --corner slow_hot --samples 300 | tee build/mismatch_sb_slow_hot.txt
 
 area-step: venv
 	signoff sim signoff/fraku.toml dc --corner tt --schematic > /dev/null

@@ -25,8 +25,9 @@ from fraku.source_pull import without_base_coil  # noqa: E402
 from fraku.touchstone import read_network, read_s2p  # noqa: E402
 from fraku.views import noise_block, read_touchstone, span_text  # noqa: E402
 
-RUNS = ("fraku", "lna_core", "lna_load", "lna_pd", "lna_pad")  # signoff/NAME.toml, run folder build/signoff/NAME
-DRAWN = ("lna_core", "lna_load", "lna_pd", "lna_pad")  # cells with a run of their own
+# signoff/NAME.toml with its run folder build/signoff/NAME, and the cells with a run of their own
+RUNS = ("fraku", "lna_core", "lna_load", "lna_pd", "lna_pad", "lna_ref")
+DRAWN = ("lna_core", "lna_load", "lna_pd", "lna_pad", "lna_ref")
 TEMPLATE = "doc/datasheet.rst.in"
 OUTPUT = "doc/datasheet.rst"
 BIAS_RANGE = "doc/bias_range.md"  # make bias-range
@@ -138,6 +139,43 @@ TABLES = {
         Line("Q1 on wake-up, conducting (V)", "tran", "vce1_on_wake_max_v", 2, ("vce1_wake_on",)),
         Line("Q2, whole tran record (V)", "tran", "vce2_max_v", 2, ("vce2_record",)),
         Line("Qref on wake-up (V)", "tran", "vce_ref_wake_max_v", 2, ("vce_ref_wake",)),
+    ]),
+    "modes": ("fraku", [
+        Line("Ic1, host reference, no mismatch (mA)", "dc", "ic1_ma", 3, ("ic_input",)),
+        Line("Ic1, host reference, least of the samples (mA)", "dc", "ic1_ma", 3, ("ic_input",), pick=min),
+        Line("Ic1, host reference, greatest of the samples (mA)", "dc", "ic1_ma", 3, ("ic_input",), pick=max),
+        Line("Ic1, on-chip reference, no mismatch (mA)", "dc_sb", "ic1_ma", 3, ("ic_input_sb",)),
+        Line("Ic1, on-chip reference, least of the samples (mA)", "dc_sb", "ic1_ma", 3, ("ic_input_sb",), pick=min),
+        Line("Ic1, on-chip reference, greatest of the samples (mA)", "dc_sb", "ic1_ma", 3, ("ic_input_sb",),
+             pick=max),
+        Line("Supply power, host reference (mW)", "dc", "power_mw", 1, ("power",)),
+        Line("Supply power, on-chip reference (mW)", "dc_sb", "power_mw", 1, ("power_sb",)),
+        Line("NF, worst in band, host reference (dB)", "noise", "nf_max_db", 2, ("nf_max",)),
+        Line("NF, worst in band, on-chip reference (dB)", "noise_sb", "nf_sb_max_db", 2, ("nf_sb_max",)),
+        Line("NF penalty at the same Ic1 (dB)", "noise_sb", "nf_sb_penalty_db", 4, ("nf_sb_penalty",)),
+        Line("Gain at 11.7 GHz after wake-up, on-chip reference (dB)", "tran_sb", "gain_db", 1, ("main_sb",)),
+        Line("Wake-up time, host reference (ns)", "tran", "wake_ns", 0),
+        Line("Wake-up time, on-chip reference (ns)", "tran_sb", "wake_ns", 0),
+        Line("Ic1 at half its final value, on-chip reference (ns)", "tran_sb", "half_ic1_ns", 0),
+        Line("vcc current in power-down, host reference (uA)", "tran", "pd_current_ua", 2, ("pd_current",)),
+        Line("vcc current in power-down, on-chip reference (uA)", "tran_sb", "pd_current_ua", 2, ("pd_current_sb",)),
+    ]),
+    "vce_sb": ("fraku", [
+        Line("Q1, whole tran record (V)", "tran_sb", "vce1_wake_max_v", 2, ("vce1_record_sb",)),
+        Line("Q1 on wake-up, conducting (V)", "tran_sb", "vce1_on_wake_max_v", 2, ("vce1_wake_on_sb",)),
+        Line("Q1 while conducting, lowest (V)", "tran_sb", "vce1_on_min_v", 2, ("vce1_floor_sb",)),
+        Line("Q2, whole tran record (V)", "tran_sb", "vce2_max_v", 2, ("vce2_record_sb",)),
+        Line("Q2 while Q1 conducts, lowest (V)", "tran_sb", "vce2_on_min_v", 2, ("vce2_floor_sb",)),
+        Line("Qref on wake-up (V)", "tran_sb", "vce_ref_wake_max_v", 2, ("vce_ref_wake_sb",)),
+    ]),
+    "ref_iout": ("lna_ref", [
+        Line("iout into 0.87 V, no mismatch (mA)", "ref_iout", "iout_ma", 3, ("iout_window",)),
+        Line("iout, least of the samples (mA)", "ref_iout", "iout_ma", 3, ("iout_window",), pick=min),
+        Line("iout, greatest of the samples (mA)", "ref_iout", "iout_ma", 3, ("iout_window",), pick=max),
+        Line("iout change over 1.65 to 1.95 V (%)", "ref_iout", "supply_pct", 2, ("supply_sensitivity",)),
+        Line("Half of iout after pd's release (ns)", "ref_iout", "half_ns", 2, ("half_iout",)),
+        Line("iout's peak on wake-up (mA)", "ref_iout", "peak_ma", 2),
+        Line("vcc current in power-down (uA)", "ref_iout", "pd_ua", 4, ("pd_current_ref",)),
     ]),
     "core_noise": ("lna_core", [Line("NF at 11.7 GHz (dB)", "core_noise", "nf_db", 2, ("nf_core",))]),
     "load_s22": ("lna_load", [Line("S22 at 11.7 GHz (dB)", "load_s22", "s22_11g7_db", 2, ("s22_load",))]),
