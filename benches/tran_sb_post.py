@@ -16,7 +16,7 @@ from fraku.wrdata import read_wrdata  # noqa: E402
 
 SETTLED_SPAN_S = 5e-9  # Ic1 is averaged over this span before the tone for its final value
 CONDUCTING = 0.01  # a device conducts once its current passes this fraction of its final value
-VCE_FLOOR_V = 0.4  # the model's lower Vce, judged only while Q1 conducts
+AWAKE_A = 1e-3  # Ic1 before the tone that counts as a bias that woke, far under the 4.4 mA row
 
 
 def edges(time, pd, source):
@@ -54,11 +54,15 @@ def measure(folder):
     # wake-up, from pd's release to Ic1 within 1% of the value it holds before the tone
     before = time <= tone_start
     final = window_mean(time, ic1, tone_start - SETTLED_SPAN_S, tone_start, source)
-    figures["wake_ns"] = 1e9 * settle_time(time[before], ic1[before], released, final, source=source)
-    half = (time >= released) & before & (ic1 >= 0.5 * final)
-    if not half.any():
-        raise MeasurementError(f"{source}: Ic1 never reaches half of its final value before the tone")
-    figures["half_ic1_ns"] = 1e9 * (time[np.argmax(half)] - released)
+    awake = final > AWAKE_A
+    if awake:
+        figures["wake_ns"] = 1e9 * settle_time(time[before], ic1[before], released, final, source=source)
+        half = (time >= released) & before & (ic1 >= 0.5 * final)
+        figures["half_ic1_ns"] = 1e9 * (time[np.argmax(half)] - released)
+    else:
+        # the figures of a wake-up that never came are left out, so their rows read unmeasured
+        print(f"tran_sb_post: {source}: Ic1 is {final * 1e3:.4g} mA before the tone, the bias never woke",
+              file=sys.stderr)
 
     end = time[-1]
     figures["vce_ref_wake_max_v"] = window_max(time, vce_ref, released, end, source)
@@ -66,12 +70,11 @@ def measure(folder):
     figures["vce2_max_v"] = window_max(time, vce2, time[0], end, source)
 
     # Q1 while it conducts after the release, up to pd's assertion
-    conducting = (time >= released) & (time <= asserted) & (ic1 > CONDUCTING * final)
-    if not conducting.any():
-        raise MeasurementError(f"{source}: Q1 never conducts after the release")
-    figures["vce1_on_wake_max_v"] = float(vce1[conducting].max())
-    figures["vce1_on_min_v"] = float(vce1[conducting].min())
-    figures["vce2_on_min_v"] = float(vce2[conducting].min())
+    if awake:
+        conducting = (time >= released) & (time <= asserted) & (ic1 > CONDUCTING * final)
+        figures["vce1_on_wake_max_v"] = float(vce1[conducting].max())
+        figures["vce1_on_min_v"] = float(vce1[conducting].min())
+        figures["vce2_on_min_v"] = float(vce2[conducting].min())
     return figures
 
 

@@ -64,10 +64,21 @@ def test_tran_sb_needs_power_down_at_the_start(tmp_path):
     assert_fails("tran_sb_post.py", tmp_path, "pd high at the start")
 
 
-def test_tran_sb_without_wake_up_fails(tmp_path):
+def test_tran_sb_without_wake_up_gives_gain_and_leaves_the_wake_out(tmp_path):
     bias_record(tmp_path, tau=1e-3)
+    tone_record(tmp_path, gain=0.01)
+    code, figures, stderr = run_post("tran_sb_post.py", tmp_path)
+    assert code == 0, stderr
+    assert figures["gain_db"] == pytest.approx(-40.0, abs=0.01)
+    assert "never woke" in stderr
+    for name in ("wake_ns", "half_ic1_ns", "vce1_on_wake_max_v", "vce1_on_min_v", "vce2_on_min_v"):
+        assert name not in figures
+
+
+def test_tran_sb_still_rising_at_the_tone_fails(tmp_path):
+    bias_record(tmp_path, tau=200e-9)
     tone_record(tmp_path)
-    assert_fails("tran_sb_post.py", tmp_path, "never")
+    assert_fails("tran_sb_post.py", tmp_path, "never settles")
 
 
 def test_tran_sb_missing_tone_fails(tmp_path):
