@@ -88,10 +88,11 @@ gds: venv
 	TMPDIR=$(GDS_TMP) $(or $(PYTHON_EXE),python3) layout/lna_load.py
 	TMPDIR=$(GDS_TMP) $(or $(PYTHON_EXE),python3) layout/lna_pd.py
 	TMPDIR=$(GDS_TMP) $(or $(PYTHON_EXE),python3) layout/lna_pad.py
+	TMPDIR=$(GDS_TMP) $(or $(PYTHON_EXE),python3) layout/lna_ref.py
 	$(or $(PYTHON_EXE),python3) layout/lna_pad_pex.py
 
 layout-plot: gds
-	for cell in lna_core lna_load lna_pd lna_pad; do \
+	for cell in lna_core lna_load lna_pd lna_pad lna_ref; do \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
 	    -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
