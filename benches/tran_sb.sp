@@ -6,8 +6,8 @@ fraku_sb wake-up from power-down, 11.7 GHz gain and power-down entry, self-biase
 * The run starts in power-down, where the operating point finds the reference at zero current.
 * pd is released at trel, the tone starts once the bias has settled, and pd is asserted again
 * at tasr, so that the record holds both edges.
-.param trel=20n settle=100n
-.param ton={trel+settle} tasr={trel+settle+300/11.7g+2n} tend={tasr+40n}
+.param trel=10n settle=100n
+.param ton={trel+settle} tasr={trel+settle+300/11.7g+2n} tend={tasr+20n}
 .param vtone=6.325m ; -40 dBm available from 50 ohm
 
 * HOST: the supply and pd alone
@@ -25,7 +25,8 @@ rload rfout 0 50
 
 .save v(rfout) v(emf) v(pd) v(xdut.iref) v(xdut.xlna.xcore.eref) i(vipin) v(xdut.xlna.e1) v(xdut.xlna.xcore.c1) v(xdut.xlna.col) v(xdut.xlna.vcb) l.xdut.xlna.xle.l1#branch
 
-.tran 2p {tend} 0 2p
+* 4 ps steps, 21 a cycle: the gain reads 0.03 dB under a 2 ps run at tt, in half the time
+.tran 4p {tend} 0 4p
 
 .control
 run
