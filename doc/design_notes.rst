@@ -1089,6 +1089,122 @@ Failures met:
   stepping. Fix: the tester's 10 Mohm bleed on rfin, and uic, since every node of the unpowered
   circuit starts at 0 V. The figures moved by at most 20 uV.
 
+Bias reference
+--------------
+
+lna_ref gives fraku a second mode that needs no reference from the host. Its output iout drives
+the mirror node iref, where the host's 1.1 mA goes in the host mode, so Ic1 in this mode is the
+mirror's own ratio times iout.
+
+Core
+~~~~
+
+Two loops share nothing but the supply. The Delta-Vbe loop forces equal currents in QA (eight
+npn13G2 of Nx=1, diode-connected) and QB (eight of Nx=8 over R1) with a 1:1 pmos mirror, so
+about 100 uA flows in each branch at 27 C. The Vbe/R loop holds QG's base-emitter voltage across
+R2 (4.4 kohm). QG pulls its collector g down as its base rises, which turns down xmh and the pgv
+mirror that feeds R2, so that loop's feedback is negative. Its gain stays near 10 because g is
+loaded by the diode xmhd. A loop that fed QG's collector straight into the pgv diode would have a
+positive gain of Vbe/Vt, about 30, and latch.
+
+The output sums 11 pmos fingers on the PTAT line and 36 on the Vbe line. We found the ratio from
+two runs at tt with one finger each (schematic, 27% PTAT current at 27 C), which put iout within
+0.6% from -40 to 85 C. Both terms scale as 1/R of rppd, so iout follows the resistor corners:
+-8.6% at the slow corners and +10.1% at the fast ones against tt (schematic, nominal).
+
+The low supply sets the topology. At slow_cold vcc is 1.65 V, a thick-oxide pmos needs about 1.2 V
+of Vsg, and an npn13G2 has 0.95 V of Vbe. Neither a Vbe-referenced loop with a follower (two Vbe
+stacked) nor a Brokaw cell (1.2 V at the bases) fits, and QB's collector already sits 0.55 V below
+its base there. The HBT card lets that pass with under a nanoampere of base-collector current.
+
+Accuracy
+~~~~~~~~
+
+The kit draws each npn13G2 instance's area on its own with 10% sigma, whatever its Nx. Eight
+instances a side hold the pair's ratio to 5% and Delta-Vbe (54 mV) to 1.3 mV sigma, about 2.4% of
+the PTAT share and 0.65% of iout. The pmos mirrors are sized from the kit's 4.5 mV um Vth
+mismatch. The ref_iout bench over 30 samples at each corner gave 0.93% to 1.09% sigma of iout
+(schematic). Over 1.65 to 1.95 V iout moves at most 0.33% (schematic).
+
+The row's window on lna_ref alone, 0.896 to 1.202 mA, is what the host mode's Ic1 per iref of 4.91
+to 5.49 (5.40 to 6.04 mA at 1.1 mA, 30 samples at each corner, make signoff before lna_ref) leaves
+inside 4.4 to 6.6 mA. iout's nominal of 1.04 mA at tt puts the slow corners about 6% above the
+lower edge and the fast ones about 3% under the upper edge, with 30 samples (schematic). On
+fraku_sb the same centring gave Ic1 from 4.54 to 6.27 mA over 30 samples at each corner
+(schematic).
+
+Start-up and wake-up
+~~~~~~~~~~~~~~~~~~~~
+
+In power-down both gate lines are pulled to vcc, QA, QB and QG's bases to gnd, and su and k to
+gnd, so no branch carries current (50 pA at tt, 1.5 nA at fast_hot, schematic). On release k
+rises through xmk1 and the kick transistors pull pgp and pgv down. Once the PTAT loop runs, xmsus
+lifts su and xmk3 takes k back down. The same kick starts the loops after power-up with pd low.
+
+- First cut without a kick. An injection of current into QA's base started the PTAT loop, but the
+  pgv line (1.4 pF of gates) was discharged by xmh alone. Half of iout arrived 32 ns after the
+  release (lna_ref alone, tt, schematic).
+- Kick sizes. With xmk1 at 1 um and kicks of 2 and 4 um, half of iout came 3.04 ns after the
+  release at slow_hot, over the project's 3 ns, and iout overshot to 4.2 mA at fast_cold. A stronger
+  pgp kick (4 um) lifts su sooner and so ends the kick sooner: 2.56 ns at slow_hot and a 2.15 mA
+  peak at fast_cold (schematic).
+- A second sense on pgv killed the start. With a slice of pgv also lifting su, the kick stopped
+  before the PTAT loop ran, and a 1 V step on pgp, coupled through QB's collector-base capacitance,
+  drove QA's base to -0.4 V. iout settled near 50 uA (fast_cold, scratch run). The sense stays on
+  pgp alone, where it proves that the PTAT loop carries current.
+
+Wake-up of the LNA
+~~~~~~~~~~~~~~~~~~
+
+The first tran_sb run met every row but one: Q1's Vce reached 1.447 V at fast_cold (schematic). The
+reference was not the cause. It gave the mirror node in 2 ns, but Q1's base charges through the
+10 kohm Rfeed with about 15 ns, so Q1 conducted only 22 ns after the release, while vcb rose through
+Rcb. With Q1 off, c1 floats up to vcb less Q2's Vbe at leakage current, only 0.3 V at -40 C.
+
+The host-mode tran bench had not shown it because its power-down lasts 100 ns. From the operating
+point of a long power-down the host mode reached 1.392 V at fast_cold (scratch copy of the tran
+deck of the make signoff before lna_ref, extracted), against 1.248 V after 100 ns.
+
+Three attempts, each a tran_sb run at the five corners (schematic):
+
+1. Ccb from 3.9 to 6.2 pF, to slow vcb: 1.426 V at fast_cold.
+2. Rcb from 5 to 10 kohm: 1.422 V. vcb starts from the clamp's 1.52 V, so a slower rise only delays
+   the same peak.
+3. A 480 kohm bleed from c1 to gnd in lna_core (rhigh, about 2 uA). Q2 then carries the bleed while
+   Q1 waits, and its Vbe stays near 0.75 V. Q1's record falls to 1.09 V at fast_cold and 1.15 V at
+   fast_hot, Q2's peak is 1.23 V, and power-down current rises by about 2 uA. A 200 kohm bleed gave
+   1.08 V but 7.9 uA of power-down current at fast_hot. The bleed is drawn in lna_core as four
+   37 um segments, and the cell's outline is unchanged.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+Over 30 samples at each corner, 1 to 6 runs of 150 found no operating point at slow_cold (a
+singular matrix in the rppd's internal nodes, then a failed step in QA's self-heating), and 3 at
+fast_hot stopped with "timestep too small" during the kick. The fixes are in the benches:
+
+- ref_iout starts in power-down and reaches its operating point through its own start-up, with
+  Gear integration. It runs 240 ns and reads iout after 80 ns.
+- dc_sb and noise_sb set ``.nodeset v(xdut.xref.k)=0`` (the kick is off once the reference runs).
+  A dc_sb run started in power-down instead took about a minute a sample, too long for 30 samples
+  at five corners.
+
+Drawn cell and extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+layout/lna_ref.py draws the PTAT pair as one row of QA and QB instances in the order ABBA four
+times, the twelve rppd segments in one array beside QG, and the pmos in one nwell with the matched
+pairs side by side. The cell is 221 x 34 um (7,547 um2). The start-up is one block of the script, so
+the planted fault no_startup removes it from the schematic and the layout together.
+
+signoff's extraction writes QA's eight instances, which share all three nets, as one npn13G2 of
+nx=8, while QB's eight keep their own devices. The kit draws area mismatch once an instance, so on
+the extracted cell QA loses its averaging and iout reads 1.37% sigma at tt and 1.85% at fast_hot
+against 1.03% and 1.08% on the schematic (30 samples, ref_iout). No row bounds the sigma, and the
+extracted spread is the wider one, so every row judged on it is pessimistic. The schematic run
+stands for the reference's own mismatch. The extracted iout is 0.5% (tt) to 1.4% (slow_hot) under the
+schematic's, from the drawn junction areas and the split fingers.
+
 Design failures
 ---------------
 
@@ -1146,6 +1262,13 @@ Design failures
   7.7 V below e1 without a clamp. Fix: the secondary clamp in lna_core (see Discharge protection).
 - **S22 at two crossings.** With the pad, S22 reads -7.74 dB at fast_wcs_cold and -7.95 dB at
   fast_wcs_hot. Not fixed; open in signoff/pending (see Corner crossings).
+- **Q1 above 1.4 V on wake-up from a long power-down.** With Q1 still off, c1 followed vcb up and
+  Q1 reached 1.447 V at fast_cold in the self-biased mode and 1.392 V in the host mode. Fix: a
+  480 kohm bleed from c1 to gnd in lna_core (see Bias reference, three attempts).
+- **Reference too slow to wake.** Without a kick on the gate lines, half of iout came 32 ns after
+  pd's release. Fix: the kick start-up, 2.6 ns at slow_hot.
+- **Start-up killed by its own sense.** A second sense on pgv ended the kick before the PTAT loop ran,
+  and QB's collector-base capacitance drove QA's base negative. Fix: the sense stays on pgp.
 - **Emitter resistor for the wrong Le.** Qref's emitter resistor was first sized for a 0.1 nH Le while Le
   became 0.15 nH, and Ic1 read 5.417 mA (-1.5%) at tt. Fix: 5.5 ohm, and Ic1 reads 5.520 mA.
 
@@ -1172,6 +1295,9 @@ Layout failures
   fault copies at the same time, and in one make signoff the rref_equal_rfeed copy's ``make gds``
   stopped with FileNotFoundError for that file, which signoff's faults check counts as no catch. Fix:
   make gds gives its scripts a temporary folder inside the checkout (build/gds/tmp).
+- **Open pmos drains in lna_ref.** The first LVS of lna_ref found the drains of xma, xmpu and xme
+  open, because their Metal4 risers had no Via3 onto the Metal3 drain plates. The riser helper now
+  places the cuts.
 - **Blank layout plot.** A headless LayoutView has no viewport to zoom, and the last argument of
   save_image_with_options is monochrome. layout/plot.py passes the cell's box and asks for colour.
 - **Thick oxide of neighbouring nmos.** In lna_pd the ThickGateOx areas of xmcl and xmpd, as each
@@ -1202,3 +1328,14 @@ Bench and measurement traps
 - The power-down current is read clear of the release edge, where the gate drive couples into vcc.
 - A 20 ns power-down pulse left Cin still discharging through Rfeed, and Ic1 read 1.2 uA at slow_hot.
   The pulse is now 100 ns, and Ic1 reads 0.04 uA.
+- After each noise analysis ngspice names the spectrum plot with a counter that the operating points
+  before it also advance, so noise_sb finds it with ``setplot previous``, the plot before the
+  integrated one.
+- A row with samples takes them at tt alone unless it names its corners, so iout_window and
+  ic_input_sb list all five.
+- A figure that meets a lone max only by being negative fails, so nf_sb_penalty is the largest
+  magnitude of the NF difference, and a figure far under its unit (1e-4 dB) needs the bench's
+  as_printed.
+- The start-up fault leaves Ic1 at 0.7 nA, where no wake time can be read. tran_sb_post then prints
+  the gain, the power-down current and the Vce peaks and leaves the wake figures out, because a bench
+  that stops with an error does not count as a caught fault.

@@ -9,7 +9,8 @@ circuit itself showed P1 and P2. M1 and M2 came up while the noise-parameter mod
 review of the plan for the drawn and matched output network added B1, B2, B5 and B8, and its review
 of the plan for the drawn switch, the power-down mode and linearity added B3, B4, B6 and B7. Its
 review of the plan for the input pad numbered its findings P1 to P4 afresh; they are listed as pad
-P1 to pad P4, apart from the first circuit's P1 and P2. Each
+P1 to pad P4, apart from the first circuit's P1 and P2. The same review's findings on the bias
+reference, R1 to R4, are listed as ref R1 to ref R4, apart from the first review's R1 to R9. Each
 finding below held, except B2, whose failing case the simulations did not show, and the plan, the
 circuit or the bench was changed. No limit was eased.
 
@@ -298,6 +299,43 @@ circuit or the bench was changed. No limit was eased.
        the row is at most 100 fF.
      - Row pad_cap of signoff/lna_pad.toml at every corner (make signoff: 93.2 to 99.2 fF, slow_hot
        the worst).
+   * - ref R1 the self-biased Ic1 as a product
+     - Both currents of the reference scale as 1/R of rppd, so iout follows the sheet resistance's
+       spread (+11% at the fast corners). With a 1.1 mA nominal, Ic1 at fast_hot would reach 6.25 mA
+       before mismatch, and the mirror's own spread would take it past 6.6 mA.
+     - serious
+     - iout centred at 1.04 mA (tt, schematic); supply sensitivity at most 1%; eight QA and eight QB
+       instances; lna_ref's own window (0.896 to 1.202 mA) from the host mirror's Ic1 per iref over
+       30 samples at each corner.
+     - Row ic_input_sb with 30 samples at each corner and lna_ref.toml's rows iout_window (30 samples
+       at each corner) and supply_sensitivity in make signoff; make mismatch-sb (300 samples at
+       fast_hot and slow_hot) in the design notes (Bias reference).
+   * - ref R2 wake-up order
+     - vcb rises in about 20 ns after pd's release. A reference that starts after vcb leaves Q1 off
+       while its collector rises.
+     - serious
+     - The kick start-up gives half of iout within 2.6 ns at every corner (row half_iout). The finding
+       held in another form: Q1's base charges through Rfeed for about 20 ns whatever the reference
+       does, and from a long power-down Q1 reached 1.447 V (self-biased) and 1.392 V (host mode) at
+       fast_cold. Fixed by a 480 kohm bleed from c1 to gnd in lna_core.
+     - Rows vce1_record_sb, vce2_record_sb, vce_ref_wake_sb and vce1_wake_on_sb on tran_sb at every
+       corner, which starts from the operating point of power-down, and half_iout of lna_ref.toml, in
+       make signoff; the three attempts in the design notes (Bias reference).
+   * - ref R3 the Vce floor in power-down
+     - Qref's Vce is the mirror node, which lna_pd holds at 0.3 V or less in power-down, so a floor of
+       0.4 V in every state cannot hold.
+     - minor
+     - At most 1.4 V in every state; at least 0.4 V only while the device conducts (Ic1 above 1% of
+       its final value).
+     - Rows vce1_floor_sb and vce2_floor_sb on tran_sb at every corner (make signoff), with
+       tests/test_self_biased.py reading the conducting span of a known record.
+   * - ref R4 the NF penalty
+     - The penalty as planned would have measured the bias shift (iout -9% at the slow corners moves
+       NF by about 0.05 dB), not the reference's noise.
+     - minor
+     - benches/noise_sb.sp runs fraku_sb and a host-mode fraku whose iref is set to give the same Ic1
+       (within 0.01%), and prints the largest NF difference over the band.
+     - Rows nf_sb_penalty and nf_sb_max at every corner (make signoff); tests/test_self_biased.py.
 
 The reviewers also checked and found sound the base-current cancellation with Rref = N Rfeed, the Vce
 of every HBT in active mode, the NF definition at T0 with noiseless port resistors, the lossy base-coil
