@@ -20,17 +20,21 @@ xdut vcc 0 pd iout lna_ref
 
 .control
 run
-let iout_t = i(vout)*1e3
+* meas prints its own lines with the window appended, so the figures are echoed under new names
 meas tran pd_a avg i(vsup) from=2n to=9n
-meas tran iout_ma avg iout_t from=90n to=100n
-meas tran low_ma avg iout_t from=150n to=160n
-meas tran high_ma avg iout_t from=230n to=240n
-meas tran peak_ma max iout_t from=10n to=100n
-let half_ma = iout_ma/2
-meas tran half_s when iout_t=half_ma rise=1
+meas tran iout_a avg i(vout) from=90n to=100n
+meas tran low_a avg i(vout) from=150n to=160n
+meas tran high_a avg i(vout) from=230n to=240n
+meas tran peak_a max i(vout) from=10n to=100n
+let half_a = iout_a/2
+meas tran half_s when i(vout)=half_a rise=1
+let iout_ma = iout_a*1e3
+let peak_ma = peak_a*1e3
 let pd_ua = -pd_a*1e6
 let half_ns = (half_s - 10n)*1e9
-let supply_pct = 100*(max(iout_ma, max(low_ma, high_ma)) - min(iout_ma, min(low_ma, high_ma)))/iout_ma
+let supply_pct = 100*(max(iout_a, max(low_a, high_a)) - min(iout_a, min(low_a, high_a)))/iout_a
+echo "iout_ma = $&iout_ma"
+echo "peak_ma = $&peak_ma"
 echo "pd_ua = $&pd_ua"
 echo "half_ns = $&half_ns"
 echo "supply_pct = $&supply_pct"

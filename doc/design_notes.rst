@@ -1,13 +1,12 @@
 Design notes
 ============
 
-Figures here say which run made them. "make signoff" is ``signoff run`` on signoff/fraku.toml,
-signoff/lna_core.toml and signoff/lna_load.toml. lna_core and lna_load are drawn, so make signoff
-simulates their extracted netlists (capacitance only) with lna_pd as a schematic, and we call such
-figures extracted. Sections written before lna_load was drawn say so, and their extracted figures
-had lna_load as a schematic. Figures marked schematic come from the same benches with
-``--schematic`` or from runs made before the core was drawn, with estimated wire loads on the nets
-between blocks.
+Figures here say which run made them. "make signoff" is ``signoff run`` on every configuration in
+signoff/. Every cell is drawn now, so make signoff simulates their extracted netlists (capacitance
+only), and we call such figures extracted. Sections written before a cell was drawn say so, and
+their extracted figures had that cell as a schematic. Figures marked schematic come from the same
+benches with ``--schematic`` or from runs made before the core was drawn, with estimated wire loads
+on the nets between blocks.
 
 Input device
 ------------
@@ -1188,6 +1187,42 @@ fast_hot stopped with "timestep too small" during the kick. The fixes are in the
 - dc_sb and noise_sb set ``.nodeset v(xdut.xref.k)=0`` (the kick is off once the reference runs).
   A dc_sb run started in power-down instead took about a minute a sample, too long for 30 samples
   at five corners.
+
+Results
+~~~~~~~
+
+From make signoff, extracted, with lna_ref drawn:
+
+=================================================  ========  =========  ========  =========  ========
+figure                                             tt        slow_cold  slow_hot  fast_cold  fast_hot
+=================================================  ========  =========  ========  =========  ========
+lna_ref's iout into 0.87 V (mA)                    1.036     0.954      0.937     1.147      1.126
+iout sigma, 30 samples (%)                         1.37      1.43       1.78      1.39       1.85
+half of iout after pd's release (ns)               1.61      2.07       2.61      1.04       1.32
+fraku_sb Ic1, no mismatch (mA)                     5.25      4.81       4.70      5.89       5.85
+fraku_sb Ic1 wake-up time (ns)                     66        88         68        72         57
+host mode Ic1 wake-up time (ns)                    76        77         59        72         56
+=================================================  ========  =========  ========  =========  ========
+
+Over 30 samples at each corner Ic1 in the self-biased mode spans 4.54 to 6.19 mA, the supply power
+10.1 to 14.9 mW and NF at most 2.40 dB (slow_hot, where iout is 9% under tt). Against the host mode
+at the same Ic1 the NF differs by at most 0.0002 dB: the reference's noise reaches Q1's base
+through Cx and the 10 kohm Rfeed. The power-down current is at most 5.69 uA (fast_hot), of which
+the bleed is about 2 uA and lna_ref 1.5 nA. The start-up fault no_startup leaves the gain at -33.3
+to -31.9 dB and is caught by main_sb.
+
+make mismatch-sb, 300 samples of dc_sb (extracted):
+
+=========  ===============  ============  ==============
+corner     Ic1 (mA)         sigma (mA)    margin to row
+=========  ===============  ============  ==============
+fast_hot   5.420 to 6.283   0.151         4.8% under 6.6
+slow_hot   4.445 to 4.971   0.098         1.0% over 4.4
+=========  ===============  ============  ==============
+
+The low end is the tighter one, because the extracted QA is a single device (below) and its draw
+widens iout's spread to about 1.8% sigma at slow_hot. Raising iout by 1% would leave 2% at slow_hot
+but bring lna_ref's own row within 1% of its upper edge at fast_cold, so the nominal stays.
 
 Drawn cell and extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,6 +1,8 @@
 # fraku
 
-fraku is a Ku-band (10.7 to 12.75 GHz) low-noise amplifier IP for the first stage of a satellite LNB receiver on IHP SG13G2. It is a cascode of two npn13G2 HBTs with inductive emitter degeneration, a 1:5 mirrored bias, a double-tuned output (the collector tank coupled by a cap_cmim tap to a shunt resonator at rfout), rfin's bond pad with the kit's 2 kV ESD diodes designed into the input match, and a thick-oxide power-down switch that also cuts and clamps the cascode base. It drives the 50 ohm input of an image-reject mixer.
+fraku is a Ku-band (10.7 to 12.75 GHz) low-noise amplifier IP for the first stage of a satellite LNB receiver on IHP SG13G2. It is a cascode of two npn13G2 HBTs with inductive emitter degeneration, a 1:5 mirrored bias, a double-tuned output (the collector tank coupled by a cap_cmim tap to a shunt resonator at rfout), rfin's bond pad with the kit's 2 kV ESD diodes designed into the input match, a thick-oxide power-down switch that also cuts and clamps the cascode base, and an on-chip bias reference for a second mode. It drives the 50 ohm input of an image-reject mixer.
+
+fraku runs in one of two modes. In the host-reference mode (top level `fraku`) the host feeds 1.1 mA into iref, and every row of the specification judges this mode. In the self-biased mode (top level `fraku_sb`, ports rfin, rfout, vcc, pd and gnd) the drawn reference lna_ref drives iref on the chip, so the LNA runs from vcc, gnd and pd alone. The project's own rows judge that mode at every corner.
 
 We use power-constrained simultaneous noise and input match. The input device is 40 emitters (eight npn13G2 of Nx=5), which puts Re(Zopt) at 51 ohm at 5.5 mA and 11.7 GHz. A 0.12 nH emitter coil then sets Re(Zin) a little under 50 ohm, and a 0.9 nH base coil, which with the pad's 96 fF forms an L-section, tunes out the reactance of both Zin and Zopt and steps the resistance up to the feed. A single 10-emitter device would need about 2 nH of base coil, whose Q-10 loss alone costs about 1 dB.
 
@@ -20,6 +22,7 @@ We use power-constrained simultaneous noise and input match. The input device is
                                gnd    +---| lna_pd |<------------------- pd
                                       |   +--------+
   iref (host, 1.1 mA) ----------------+
+       or lna_ref's iout (fraku_sb) --+
 ```
 
 The coils (Lb, Le, Lc, Lo) are lumped models with Q of 10 at 11.7 GHz in fraku.spice, outside every
@@ -32,7 +35,10 @@ power-down so that no HBT sees more than 1.4 V, and is drawn (layout/lna_pd.py).
 rfin's 50 um TopMetal2 bond pad with diodevss_2kv to gnd and diodevdd_2kv to vcc, and is drawn
 (layout/lna_pad.py). A secondary clamp in lna_core (an npn13G2 of Nx=5 as a diode from Q1's base to
 gnd) keeps a negative discharge off Q1's base, and a 15 ohm, 8 pF leg in lna_load damps the supply
-resonance that the pad's diode to vcc would otherwise couple into rfin.
+resonance that the pad's diode to vcc would otherwise couple into rfin. lna_ref sums a PTAT current
+(eight npn13G2 of Nx=1 against eight of Nx=8) and a Vbe/R current in thick-oxide pmos mirrors, for
+1.04 mA at tt that moves 0.6% from -40 to 85 C, has a kick start-up and cuts every branch in
+power-down; it is drawn (layout/lna_ref.py).
 
 ## Ports
 
@@ -42,12 +48,13 @@ resonance that the pad's diode to vcc would otherwise couple into rfin.
 | rfout | output | RF output into 50 ohm, at DC ground through Lo (0.34 nH, about 2.5 ohm), so the mixer input must not carry a DC bias of its own |
 | vcc | supply | 1.65 to 1.95 V; at most 0.5 nH of wiring to the host's decoupling, since the tank current returns through the local 9.7 pF |
 | gnd | supply | ground and substrate |
-| iref | input | 1.1 mA (Ic1/5) from vcc, switched off with pd; the node sits at 0.79 to 0.95 V, at least 0.70 V below vcc |
+| iref | input | host-reference mode (`fraku`): 1.1 mA (Ic1/5) from vcc, switched off with pd; the node sits at 0.79 to 0.95 V, at least 0.70 V below vcc. Self-biased mode (`fraku_sb`): no port, lna_ref drives the node on the chip |
 | pd | input | power-down, active high, CMOS levels 0 and vcc |
 
 The drawn core lna_core has the ports in, e1, col, iref, vcb and gnd, the drawn load lna_load
 the ports col, rfout, vcc and gnd, the drawn switch lna_pd the ports pd, iref, vcb, vcc and gnd, and
-the drawn pad lna_pad the ports rfin, vcc and gnd. The external coils are Lb 0.9 nH from rfin to in,
+the drawn pad lna_pad the ports rfin, vcc and gnd, and the drawn reference lna_ref the ports vcc, gnd,
+pd and iout. The external coils are Lb 0.9 nH from rfin to in,
 Le from e1 to gnd, Lc 1.03 nH from vcc to col and Lo 0.34 nH from rfout to gnd, each with Q 10 in the
 benches. The core's emitter strap adds at most 16.6 pH to e1 (printed by `make gds`), so the
 external emitter coil is 0.103 nH for the 0.12 nH that the benches simulate as Le.
@@ -55,8 +62,8 @@ external emitter coil is 0.103 nH for the 0.12 nH that the benches simulate as L
 ## Results
 
 Every figure below is from `make signoff` (`signoff run` on signoff/fraku.toml, signoff/lna_core.toml,
-signoff/lna_load.toml, signoff/lna_pad.toml and signoff/lna_pd.toml), with lna_core, lna_load,
-lna_pd and lna_pad as their extracted layouts (capacitance only), which is what "extracted" means
+signoff/lna_load.toml, signoff/lna_pad.toml, signoff/lna_pd.toml and signoff/lna_ref.toml), with
+lna_core, lna_load, lna_pd, lna_pad and lna_ref as their extracted layouts (capacitance only), which is what "extracted" means
 here. lna_pad's extracted netlist is Magic's capacitance of its GDS with the schematic's two ESD
 diodes put back (`make gds`), because Magic cannot extract the kit's ESD devices. The model rows
 compare the noise-parameter model with .noise runs of the same netlists. doc/datasheet.rst gives
@@ -76,27 +83,56 @@ figures, the Touchstone views, the bias range and the gain against temperature.
 | Rollett K, 0.1 to 40 GHz, Q 10 and 30 | above 1 | 2.04 | fast_hot, Q 30 | extracted |
 | abs(delta), 0.1 to 40 GHz, Q 10 and 30 | below 1 | 0.962 | fast_cold, Q 30 | extracted |
 | Supply power with the bias branch | at most 22 mW | 12.0 mW | tt | extracted |
-| Ic1 over 30 mismatch samples at each of the five corners | 4.4 to 6.6 mA | 6.04 mA | fast_cold, sample 7 | extracted |
+| Ic1 over 30 mismatch samples at each of the five corners | 4.4 to 6.6 mA | 6.01 mA | fast_cold, sample 6 | extracted |
 | Largest HBT Vce, active | at most 1.4 V | 1.15 V | fast_hot | extracted |
 | 11.7 GHz gain in transient after power-down (main_tt) | at least 12 dB | 19.7 dB | tt | extracted |
 | 11.7 GHz gain in transient after power-down (main) | at least 12 dB | 17.6 dB | slow_hot | extracted |
-| Qref Vce on wake-up (own row) | at most 1.4 V | 1.10 V | fast_cold | extracted |
+| Qref Vce on wake-up (own row) | at most 1.4 V | 1.11 V | fast_cold | extracted |
 | Q1 Vce on wake-up while conducting (own row) | at most 1.4 V | 1.15 V | fast_hot | extracted |
-| Q1 Vce over the whole tran record (own row) | at most 1.4 V | 1.25 V | fast_cold | extracted |
-| Q2 Vce over the whole tran record (own row) | at most 1.4 V | 1.09 V | fast_hot | extracted |
+| Q1 Vce over the whole tran record (own row) | at most 1.4 V | 1.15 V | fast_hot | extracted |
+| Q2 Vce over the whole tran record (own row) | at most 1.4 V | 1.21 V | fast_hot | extracted |
 | Usable IP1dB at 11.7 GHz, the lower of the 1 dB point and the level where an HBT's Vce leaves 0.4 to 1.4 V (own row, **open**) | at least -25 dBm | -29.1 dBm | fast_hot | extracted |
 | IIP3, two tones at 11.65 and 11.75 GHz (own row) | at least -15 dBm | -9.5 dBm | fast_hot | extracted |
-| Supply current in power-down, reference off (own row) | at most 10 uA | 3.36 uA | fast_hot | extracted |
-| S21 in power-down, 10.7 to 12.75 GHz (own row) | at most -25 dB | -30.9 dB | fast_hot | extracted |
-| Power-down operating point against a 2 us transient: vcb, iref node, Ic1 (own rows) | at most 10 mV, 100 uV, 10 nA | 0.46 mV, 0.20 uV, 0.21 nA | slow_cold, slow_hot, fast_hot | extracted |
+| Supply current in power-down, reference off (own row) | at most 10 uA | 5.62 uA | fast_hot | extracted |
+| S21 in power-down, 10.7 to 12.75 GHz (own row) | at most -25 dB | -31.0 dB | fast_cold | extracted |
+| Power-down operating point against a 2 us transient: vcb, iref node, Ic1 (own rows) | at most 10 mV, 100 uV, 10 nA | 0.40 mV, 0.009 uV, 0.016 nA | slow_cold | extracted |
 | Q1 reverse Vbe under a 2 kV human-body-model discharge into rfin, unpowered, both pin pairs and signs (own row) | at most 1.6 V | 1.15 V | slow_cold | extracted |
 | iref node in power-down with the full 1.1 mA flowing, lna_pd alone (own row of lna_pd.toml) | at most 0.3 V | 0.251 V | slow_hot | extracted |
 | lna_pad's capacitance at 11.7 GHz, rfin at 0 V, lna_pad alone (own row of lna_pad.toml) | at most 100 fF | 99.2 fF | slow_hot | extracted |
-| LU.b tie distance, own script (own rows) | at most 20 um | lna_core 2.1 um, lna_load 0 um (no N+), lna_pd 4.1 um, lna_pad 1.6 um, 0 violations | | drawn GDS |
-| Space beside wide lines, own script (own rows) | 0 violations | 0 in all four cells | | drawn GDS |
-| DRC, LVS of lna_core, lna_load, lna_pd and lna_pad (their configurations, SIGNOFF PASS) | 0 errors, match | 0, match | | drawn GDS |
+| LU.b tie distance, own script (own rows) | at most 20 um | lna_core 2.1 um, lna_load 0 um (no N+), lna_pd 4.1 um, lna_pad 1.6 um, lna_ref 8.7 um, 0 violations | | drawn GDS |
+| Space beside wide lines, own script (own rows) | 0 violations | 0 in all five cells | | drawn GDS |
+| DRC, LVS of lna_core, lna_load, lna_pd, lna_pad and lna_ref (their configurations, SIGNOFF PASS) | 0 errors, match | 0, match | | drawn GDS |
 | NF of the model against the transistors, 50 ohm through the pad and the Q-10 base coil | at most 0.3 dB | 0.003 dB | slow_hot | model against extracted |
-| The same, 50 ohm straight at the core input, far from Zopt (own row) | at most 0.3 dB | 1.1e-9 dB | fast_hot | model against extracted |
+| The same, 50 ohm straight at the core input, far from Zopt (own row) | at most 0.3 dB | 1.4e-9 dB | slow_hot | model against extracted |
+
+The self-biased mode, fraku_sb, is judged by the project's own rows at every corner (make signoff,
+extracted, lna_ref included):
+
+| Row | Limit | Worst | Corner | From |
+|---|---|---|---|---|
+| Ic1 over 30 mismatch samples at each of the five corners (ic_input_sb) | 4.4 to 6.6 mA | 4.54 mA (greatest 6.19 mA) | slow_hot, sample 6 | extracted |
+| Supply power, lna_ref included (power_sb) | at most 22 mW | 14.9 mW | fast_hot | extracted |
+| NF, 10.7 to 12.75 GHz (nf_sb_max) | at most 3.5 dB | 2.40 dB | slow_hot | extracted |
+| NF against the host mode at the same Ic1, largest difference in band (nf_sb_penalty) | at most 0.05 dB | 0.0002 dB | fast_hot | extracted |
+| Supply current in power-down (pd_current_sb) | at most 10 uA | 5.69 uA | fast_hot | extracted |
+| 11.7 GHz gain in transient after waking from a power-down at zero current (main_sb) | at least 12 dB | 16.9 dB | slow_hot | extracted |
+| Qref Vce on wake-up (vce_ref_wake_sb) | at most 1.4 V | 1.12 V | fast_cold | extracted |
+| Q1 Vce on wake-up while conducting (vce1_wake_on_sb) | at most 1.4 V | 1.15 V | fast_hot | extracted |
+| Q1 and Q2 Vce over the whole tran record (vce1_record_sb, vce2_record_sb) | at most 1.4 V | 1.15 V, 1.23 V | fast_hot | extracted |
+| Q1 and Q2 Vce while Q1 conducts, least (vce1_floor_sb, vce2_floor_sb) | at least 0.4 V | 0.72 V, 0.65 V | slow_cold, fast_hot | extracted |
+| lna_ref's iout into 0.87 V, 30 samples at each corner (own row of lna_ref.toml) | 0.896 to 1.202 mA | 0.916 mA (greatest 1.180 mA) | slow_hot, sample 24 | extracted |
+| lna_ref's iout over 1.65 to 1.95 V (own row) | at most 1% | 0.38% | fast_hot | extracted |
+| lna_ref's supply current in power-down (own row) | at most 1 uA | 0.0015 uA | fast_hot | extracted |
+| Half of iout after pd's release (own row) | at most 3 ns | 2.61 ns | slow_hot | extracted |
+
+Both of lna_ref's currents scale as 1/R of rppd, so iout follows the resistor corners (about -9% at
+the slow corners and +10% at the fast ones), and Ic1 in this mode is the mirror's ratio times iout.
+Over 300 samples Ic1 spans 5.42 to 6.28 mA at fast_hot and 4.44 to 4.97 mA at slow_hot (`make
+mismatch-sb`). signoff's extraction merges QA's eight npn13G2 instances into one device, so the
+extracted reference loses their mismatch averaging: iout reads 1.4 to 1.9% sigma there against 0.9 to
+1.1% on the schematic (30 samples a corner), and the extracted spreads above are the wider ones. The
+wake-up time of both modes is set by Q1's base charging through the 10 kohm feed (66 ns self-biased,
+76 ns host at tt), and a 480 kohm bleed on Q1's collector holds every Vce below 1.4 V while Q1 waits.
 
 S21, its ripple and S22 at each corner, in band (make signoff, extracted):
 
@@ -122,7 +158,7 @@ everywhere:
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | 1 dB point (dBm) | -18.8 | -17.9 | -16.6 | -20.5 | -20.0 |
-| Vce limit = usable IP1dB (dBm) | -26.5 | -24.7 | -22.7 | -28.9 | -29.1 |
+| Vce limit = usable IP1dB (dBm) | -26.4 | -24.7 | -22.7 | -28.9 | -29.1 |
 | IIP3 (dBm) | -5.8 | -4.2 | -4.3 | -6.3 | -9.5 |
 
 In power-down the output is not an open: the tank and tap stay at rfout, whose S22 is about -9 dB in
@@ -136,24 +172,26 @@ kit's compact models have no snapback and no failure current. With that stand-in
 3.47 V and Q2 sees up to 3.45 V from collector to emitter for the pulse, which no row judges.
 
 lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2), lna_load 186 x 76 um (14,161 um2,
-lna_load.area_um2), lna_pd 102 x 9 um (926 um2, lna_pd.area_um2) and lna_pad 106 x 50 um
-(5,303 um2, lna_pad.area_um2). Open items, with their reasons, are kept in signoff/pending, which
+lna_load.area_um2), lna_pd 102 x 9 um (926 um2, lna_pd.area_um2), lna_pad 106 x 50 um
+(5,303 um2, lna_pad.area_um2) and lna_ref 221 x 34 um (7,547 um2, lna_ref.area_um2). Open items, with their reasons, are kept in signoff/pending, which
 `make signoff` prints. It holds two rows. ip1db_min is missed at every corner but slow_hot, after
 three recorded attempts (doc/design_notes.rst, section Linearity), so fraku ends SIGNOFF OPEN.
 s22_max is missed at two corner crossings outside CI (`make crossings`, fast HBTs with +10%
 capacitors, -7.74 dB at worst). Every planted fault is caught: the circuit faults rref_equal_rfeed
-and coil_loss, the layout fault qref_strap and the power-down fault pd_gate_low (mirror switch gate
-tied low in lna_pd's schematic and layout, caught by pd_current at 66 to 115 uA).
+and coil_loss, the layout fault qref_strap, the power-down fault pd_gate_low (mirror switch gate
+tied low in lna_pd's schematic and layout, caught by pd_current at 68 to 116 uA) and the start-up
+fault no_startup (lna_ref's start-up removed from its schematic and layout, caught by main_sb at
+-33.3 to -31.9 dB).
 
 ## Release
 
 No release run was made in this state: `signoff run --release` admits no open item, and
-signoff/pending holds ip1db_min. `make signoff` ended SIGNOFF OPEN for fraku (lock passed, spec 24
-of 25 items with ip1db_min open, faults 3 of 3) and SIGNOFF PASS for lna_core, lna_load, lna_pad and
-lna_pd (lock, pex, lvs, spec, drc, and for lna_core the faults check). The checks that do not apply to a
+signoff/pending holds ip1db_min. `make signoff` ended SIGNOFF OPEN for fraku (lock passed, spec 36
+of 37 items with ip1db_min open, faults 4 of 4) and SIGNOFF PASS for lna_core, lna_load, lna_pad,
+lna_pd and lna_ref (lock, pex, lvs, spec, drc, and for lna_core the faults check). The checks that do not apply to a
 design with no Liberty view or logic (logic, liberty, arcs, reference, rebuilt, goals, lef) were
-reported N/A with their reasons, and the faults check of lna_load, lna_pad and lna_pd too, because their
-planted faults are judged in fraku. The committed views, plots and datasheet were made from that
+reported N/A with their reasons, and the faults check of lna_load, lna_pad, lna_pd and lna_ref too,
+because their planted faults are judged in fraku. The committed views, plots and datasheet were made from that
 run (make views, make plots, make datasheet).
 
 ![lna_core](doc/lna_core.png)
@@ -163,6 +201,8 @@ run (make views, make plots, make datasheet).
 ![lna_pd](doc/lna_pd.png)
 
 ![lna_pad](doc/lna_pad.png)
+
+![lna_ref](doc/lna_ref.png)
 
 ## Running it
 
@@ -178,7 +218,8 @@ make test       # the measurement code's and the rule script's tests (pytest)
 
 Both commands first build a Python venv in build/venv from requirements.txt (numpy, scipy,
 scikit-rf, matplotlib, pillow, pytest, klayout), so they work on a fresh clone with an empty HOME.
-`make signoff` also draws build/gds/lna_core.gds, build/gds/lna_load.gds, build/gds/lna_pd.gds and build/gds/lna_pad.gds, and writes lna_pad's extracted netlist (`make gds`). `.ci/run`
+`make signoff` also draws build/gds/lna_core.gds, build/gds/lna_load.gds, build/gds/lna_pd.gds,
+build/gds/lna_pad.gds and build/gds/lna_ref.gds, and writes lna_pad's extracted netlist (`make gds`). `.ci/run`
 checks the tools, then runs `make test` and `make signoff`.
 
 Longer records are make targets outside CI:
@@ -187,12 +228,13 @@ Longer records are make targets outside CI:
 |---|---|
 | `make zopt-sweep` | noise parameters of the bare input device against emitter count |
 | `make mismatch` | 300 mismatch samples of the dc bench at tt and fast_hot |
+| `make mismatch-sb` | 300 mismatch samples of the self-biased dc_sb bench at fast_hot and slow_hot |
 | `make area-step` | one instance's area moved by 10%, on the schematic |
 | `make bias-range` | NF, S-parameters, linearity and power at tt for a reference current of 0.55, 0.8, 1.1, 1.4 and 1.65 mA (scripts/bias_range.toml), written to doc/bias_range.md, which the datasheet prints |
 | `make gain-temperature` | S21 at 11.7 GHz, its least and greatest in band and the ripple at tt and 1.8 V for -40, 0, 27, 55 and 85 C (scripts/gain_temperature.toml), written to doc/gain_temperature.md with a plot of S21 at each temperature (doc/gain_temperature.png), which the datasheet prints with the gain slope |
 | `make pad-compare` | NF, S11 and S21 at every corner with lna_pad in place and taken out of fraku, table in build/pad_compare/table.md |
 | `make crossings` | every bench at the corner crossings (scripts/crossings.toml), table in build/crossings/table.md |
-| `make layout-plot` | doc/lna_core.png, doc/lna_load.png, doc/lna_pd.png and doc/lna_pad.png from the GDS |
+| `make layout-plot` | doc/lna_core.png, doc/lna_load.png, doc/lna_pd.png, doc/lna_pad.png and doc/lna_ref.png from the GDS |
 | `make views` | views/fraku_CORNER.s2p, S-parameters from 0.1 to 40 GHz from the stability bench at coil Q 10, with the noise-parameter block over the band from the sparam bench; views/fraku_off_CORNER.s2p, the power-down S-parameters from 0.1 to 40 GHz from the sparam_off bench; both from the last whole sign-off run in build/signoff |
 | `make plots` | doc/plots/*.png (NF, S-parameters in band and from 0.1 to 40 GHz, NF circles, NF against base-coil Q), from the same run |
 | `make datasheet` | doc/datasheet.rst from the same run, the views and the plots |
@@ -201,12 +243,12 @@ Longer records are make targets outside CI:
 
 | Path | Contents |
 |---|---|
-| circuits/ | hand-written SPICE, one block a file: fraku (top level, the four coils, wire loads between blocks), lna_core, lna_load, lna_pd, lna_pad, coil |
-| layout/ | draw.py (the shared drawing helpers), lna_core.py, lna_load.py, lna_pd.py and lna_pad.py (draw the cells from the kit's PCells), lna_pad_pex.py (lna_pad's extracted netlist), rules.py (own LU.b and wide-line space measurement), plot.py |
-| benches/ | ngspice decks on the whole of fraku (noise, sparam, stability, dc, tran, sparam_off, linearity, esd) and their post scripts; model.py, the command bench of the noise-parameter model; core_noise on lna_core alone; load_s22 on lna_load alone; pd_mirror on lna_pd alone; pad_cap on lna_pad alone |
+| circuits/ | hand-written SPICE, one block a file: fraku (the host-reference top level, the four coils, wire loads between blocks, and fraku_sb, the self-biased top level), lna_core, lna_load, lna_pd, lna_pad, lna_ref, coil |
+| layout/ | draw.py (the shared drawing helpers), lna_core.py, lna_load.py, lna_pd.py, lna_pad.py and lna_ref.py (draw the cells from the kit's PCells), lna_pad_pex.py (lna_pad's extracted netlist), rules.py (own LU.b and wide-line space measurement), plot.py |
+| benches/ | ngspice decks on the whole of fraku (noise, sparam, stability, dc, tran, sparam_off, linearity, esd) and of fraku_sb (dc_sb, tran_sb, noise_sb) and their post scripts; ref_iout on lna_ref alone; model.py, the command bench of the noise-parameter model; core_noise on lna_core alone; load_s22 on lna_load alone; pd_mirror on lna_pd alone; pad_cap on lna_pad alone |
 | fraku/ | measurement code: NF from ngspice noise output, Touchstone reading and writing, band worst values, K and delta, tone DFT, wake-up figures, compression, Vce window and intercept (linearity.py); the noise-parameter model (noise_model.py) and its source-pull decks (source_pull.py) |
 | tests/ | pytest tests with known answers; tests/cases holds their decks, tests/faults the planted faults |
-| signoff/ | fraku.toml (every locked row and the project's own, the four drawn cells extracted), lna_core.toml, lna_load.toml, lna_pad.toml and lna_pd.toml (DRC, LVS, own rows of each drawn cell), the locked fraku.limits.toml and the open items in pending |
+| signoff/ | fraku.toml (every locked row and the project's own, the five drawn cells extracted), lna_core.toml, lna_load.toml, lna_pad.toml, lna_pd.toml and lna_ref.toml (DRC, LVS, own rows of each drawn cell), the locked fraku.limits.toml and the open items in pending |
 | scripts/ | the recorded sweeps, the crossings, bias-range and gain-temperature configurations, and the generators of the views, plots and datasheet |
 | views/ | Touchstone files per corner, 0.1 to 40 GHz, active with noise parameters in band and in power-down without (generated by scripts/views.py) |
-| doc/ | datasheet (generated by scripts/datasheet.py from doc/datasheet.rst.in), design notes, design review, bias_range.md (generated by scripts/bias_range.py), gain_temperature.md and its plot (generated by scripts/gain_temperature.py), the layout plots of the four drawn cells (layout/plot.py) and doc/plots (generated by scripts/plots.py) |
+| doc/ | datasheet (generated by scripts/datasheet.py from doc/datasheet.rst.in), design notes, design review, bias_range.md (generated by scripts/bias_range.py), gain_temperature.md and its plot (generated by scripts/gain_temperature.py), the layout plots of the five drawn cells (layout/plot.py) and doc/plots (generated by scripts/plots.py) |
