@@ -2,12 +2,10 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fraku.post import main  # noqa: E402
-from fraku.tone import transducer_gain_db  # noqa: E402
+from fraku.tone import tone_start, transducer_gain_db  # noqa: E402
 from fraku.wake import pulse_edges, settle_time, window_max, window_mean  # noqa: E402
 from fraku.wrdata import read_wrdata  # noqa: E402
 
@@ -19,7 +17,7 @@ def measure(folder):
     time, data = read_wrdata(path, 2)  # v(rfout) v(emf)
     output, emf = data.T
     figures = {"gain_db": transducer_gain_db(time, output, emf, source=str(path))}
-    tone_start = time[np.argmax(np.abs(emf - emf[0]) > 0.01 * np.ptp(emf))]
+    started = tone_start(time, emf, str(path))
 
     path = folder / "bias.dat"
     time, data = read_wrdata(path, 6)  # ic1 ivcc v(pd) vce_ref vce1 vce2
@@ -34,8 +32,8 @@ def measure(folder):
     figures["pd_ic1_ua"] = 1e6 * window_mean(time, ic1, settled, stop, source)
 
     # wake-up, before the tone, which modulates Ic1 by more than the 1% band
-    before = time <= tone_start
-    final = window_mean(time, ic1, tone_start - SETTLED_SPAN_S, tone_start, source)
+    before = time <= started
+    final = window_mean(time, ic1, started - SETTLED_SPAN_S, started, source)
     figures["wake_ns"] = 1e9 * settle_time(time[before], ic1[before], released, final, source=source)
     end = time[-1]
     figures["vce_ref_wake_max_v"] = window_max(time, vce_ref, released, end, source)

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fraku.errors import MeasurementError  # noqa: E402
 from fraku.post import main  # noqa: E402
-from fraku.tone import transducer_gain_db  # noqa: E402
+from fraku.tone import tone_start, transducer_gain_db  # noqa: E402
 from fraku.wake import crossings, settle_time, window_max, window_mean  # noqa: E402
 from fraku.wrdata import read_wrdata  # noqa: E402
 
@@ -42,39 +42,35 @@ def measure(folder):
     tran_path = folder / "tran.dat"
     tone_time, tone_data = read_wrdata(tran_path, 2)  # v(rfout) v(emf)
     output, emf = tone_data.T
-    started = np.abs(emf - emf[0]) > 0.01 * np.ptp(emf)
-    if not started.any():
-        raise MeasurementError(f"{tran_path}: the source holds no tone")
-    tone_start = tone_time[np.argmax(started)]
+    started = tone_start(tone_time, emf, str(tran_path))
     # the tone's last whole cycles end before pd is asserted again
     before_assert = tone_time <= asserted
     figures["gain_db"] = transducer_gain_db(tone_time[before_assert], output[before_assert],
                                             emf[before_assert], source=str(tran_path))
 
-    # wake-up, from pd's release to Ic1 within 1% of the value it holds before the tone
-    before = time <= tone_start
-    final = window_mean(time, ic1, tone_start - SETTLED_SPAN_S, tone_start, source)
-    awake = final > AWAKE_A
-    if awake:
-        figures["wake_ns"] = 1e9 * settle_time(time[before], ic1[before], released, final, source=source)
-        half = (time >= released) & before & (ic1 >= 0.5 * final)
-        figures["half_ic1_ns"] = 1e9 * (time[np.argmax(half)] - released)
-    else:
-        # the figures of a wake-up that never came are left out, so their rows read unmeasured
-        print(f"tran_sb_post: {source}: Ic1 is {final * 1e3:.4g} mA before the tone, the bias never woke",
-              file=sys.stderr)
-
+    # the whole record, power-down and both edges included
     end = time[-1]
     figures["vce_ref_wake_max_v"] = window_max(time, vce_ref, released, end, source)
     figures["vce1_wake_max_v"] = window_max(time, vce1, time[0], end, source)
     figures["vce2_max_v"] = window_max(time, vce2, time[0], end, source)
 
+    # wake-up, from pd's release to Ic1 within 1% of the value it holds before the tone
+    before = time <= started
+    final = window_mean(time, ic1, started - SETTLED_SPAN_S, started, source)
+    if final <= AWAKE_A:
+        # the figures of a wake-up that never came are left out, so their rows read unmeasured
+        print(f"tran_sb_post: {source}: Ic1 is {final * 1e3:.4g} mA before the tone, the bias never woke",
+              file=sys.stderr)
+        return figures
+    figures["wake_ns"] = 1e9 * settle_time(time[before], ic1[before], released, final, source=source)
+    half = (time >= released) & before & (ic1 >= 0.5 * final)
+    figures["half_ic1_ns"] = 1e9 * (time[np.argmax(half)] - released)
+
     # Q1 while it conducts after the release, up to pd's assertion
-    if awake:
-        conducting = (time >= released) & (time <= asserted) & (ic1 > CONDUCTING * final)
-        figures["vce1_on_wake_max_v"] = float(vce1[conducting].max())
-        figures["vce1_on_min_v"] = float(vce1[conducting].min())
-        figures["vce2_on_min_v"] = float(vce2[conducting].min())
+    conducting = (time >= released) & (time <= asserted) & (ic1 > CONDUCTING * final)
+    figures["vce1_on_wake_max_v"] = float(vce1[conducting].max())
+    figures["vce1_on_min_v"] = float(vce1[conducting].min())
+    figures["vce2_on_min_v"] = float(vce2[conducting].min())
     return figures
 
 

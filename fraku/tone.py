@@ -53,6 +53,15 @@ def tone_phasor(time, values, frequency=CENTER_HZ, cycles=TONE_CYCLES, source="r
     return complex(2.0 / count * np.sum(samples * np.exp(-2j * np.pi * frequency * grid)))
 
 
+def tone_start(time, emf, source="record"):
+    """First time at which a source EMF leaves its starting value by 1% of its swing."""
+    emf = np.asarray(emf, dtype=float)
+    started = np.abs(emf - emf[0]) > 0.01 * np.ptp(emf)
+    if not started.any():
+        raise MeasurementError(f"{source}: the source holds no tone")
+    return float(np.asarray(time, dtype=float)[np.argmax(started)])
+
+
 def tone_amplitude(time, values, frequency=CENTER_HZ, cycles=TONE_CYCLES, source="record"):
     return abs(tone_phasor(time, values, frequency, cycles, source))
 

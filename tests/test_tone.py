@@ -6,6 +6,7 @@ import pytest
 from conftest import deck_resistor, run_deck, run_post
 from fraku import MeasurementError, read_wrdata, tone_amplitude, tone_phasor, transducer_gain_db
 from fraku.constants import CENTER_HZ, TONE_CYCLES
+from fraku.tone import tone_start
 
 AMPLITUDE = 0.1
 PHASE = 0.4
@@ -99,3 +100,17 @@ def test_single_scale_wrdata_is_read(tmp_path):
     scale, data = read_wrdata(path, 2)
     assert data.shape == (len(time), 2)
     assert transducer_gain_db(scale, data[:, 0], data[:, 1]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_tone_start_is_the_first_point_off_the_rest_value():
+    time = np.linspace(0, 10e-9, 10001)
+    emf = np.where(time >= 4e-9, 0.2 + 0.1 * np.sin(2 * np.pi * 11.7e9 * (time - 4e-9)), 0.2)
+    assert tone_start(time, emf) == pytest.approx(4e-9, abs=2e-12)
+    assert tone_start(time, -emf) == pytest.approx(4e-9, abs=2e-12)
+
+
+def test_tone_start_without_a_tone_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError, match="holds no tone"):
+        tone_start(time, np.full(101, 0.2), "emf record")
+
