@@ -5,18 +5,18 @@ fraku DC operating point and supply power
 rsrc rfin 0 50
 rload rfout 0 50
 
-.save i(vsup) v(sup) v(vcc) v(iref) v(xdut.e1) v(xdut.col) v(xdut.xcore.c1) v(xdut.xcore.b1) v(xdut.vcb) l.xdut.xle.l1#branch v(xdut.xcore.eref)
+.save i(vsup) v(sup) v(vcc) v(iref) v(xdut.xlna.e1) v(xdut.xlna.col) v(xdut.xlna.xcore.c1) v(xdut.xlna.xcore.b1) v(xdut.xlna.vcb) l.xdut.xlna.xle.l1#branch v(xdut.xlna.xcore.eref)
 
 .control
 * a transient, not the operating point alone, so that self-heating has settled
 tran 0.1n 200n
 linearize
 * Le carries Ic1 + Ib1, about 0.13% above Ic1; Q1's eight instances lose their names once extracted
-let ic1 = i(l.xdut.xle.l1)
+let ic1 = i(l.xdut.xlna.xle.l1)
 let psup = -v(sup)*i(vsup)
-let vce1 = v(xdut.xcore.c1) - v(xdut.e1)
-let vce2 = v(xdut.col) - v(xdut.xcore.c1)
-let vceref = v(iref) - v(xdut.xcore.eref)
+let vce1 = v(xdut.xlna.xcore.c1) - v(xdut.xlna.e1)
+let vce2 = v(xdut.xlna.col) - v(xdut.xlna.xcore.c1)
+let vceref = v(iref) - v(xdut.xlna.xcore.eref)
 let headroom = v(vcc) - v(iref)
 
 * last 10% of a 0.1 ns grid: points 1800 to 2000

@@ -20,7 +20,7 @@ vupper upper 0 sin(0 {vpair} 11.75g)
 rsrc emf rfin 50
 rload rfout 0 50
 
-.save v(rfout) v(emf) v(xdut.e1) v(xdut.xcore.c1) v(xdut.col) v(iref) v(xdut.xcore.eref)
+.save v(rfout) v(emf) v(xdut.xlna.e1) v(xdut.xlna.xcore.c1) v(xdut.xlna.col) v(iref) v(xdut.xlna.xcore.eref)
 
 .control
 * SINGLE TONE
@@ -30,9 +30,9 @@ foreach level -40 -30 -27 -24 -21 -18 -15
   alterparam tone_dbm = $level
   reset
   tran 2p 110n 99.99n 2p
-  let vce1 = v(xdut.xcore.c1) - v(xdut.e1)
-  let vce2 = v(xdut.col) - v(xdut.xcore.c1)
-  let vce_ref = v(iref) - v(xdut.xcore.eref)
+  let vce1 = v(xdut.xlna.xcore.c1) - v(xdut.xlna.e1)
+  let vce2 = v(xdut.xlna.col) - v(xdut.xlna.xcore.c1)
+  let vce_ref = v(iref) - v(xdut.xlna.xcore.eref)
   wrdata tone{$level}.dat v(rfout) v(emf) vce1 vce2 vce_ref
 end
 
@@ -43,9 +43,9 @@ foreach level -40 -35
   alterparam pair_dbm = $level
   reset
   tran 2p 120n 99.99n 2p
-  let vce1 = v(xdut.xcore.c1) - v(xdut.e1)
-  let vce2 = v(xdut.col) - v(xdut.xcore.c1)
-  let vce_ref = v(iref) - v(xdut.xcore.eref)
+  let vce1 = v(xdut.xlna.xcore.c1) - v(xdut.xlna.e1)
+  let vce2 = v(xdut.xlna.col) - v(xdut.xlna.xcore.c1)
+  let vce_ref = v(iref) - v(xdut.xlna.xcore.eref)
   wrdata pair{$level}.dat v(rfout) v(emf) vce1 vce2 vce_ref
 end
 .endc

@@ -21,9 +21,9 @@ vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 op
-let vcb_op = v(xdut.vcb)
+let vcb_op = v(xdut.xlna.vcb)
 let mirror_op = v(iref)
-let ic1_op = i(l.xdut.xle.l1)
+let ic1_op = i(l.xdut.xlna.xle.l1)
 let ic1_op_na = 1e9*ic1_op
 echo "vcb_op_v = $&vcb_op"
 echo "mirror_op_v = $&mirror_op"
@@ -47,10 +47,10 @@ wrs2p sparam_off_wide.s2p
 * The pulse runs on past the 100 ns of the tran bench, because vcb falls onto its clamp
 * diodes with a logarithmic tail and is still 20 to 75 mV high at 100 ns.
 tran 1n 2u
-meas tran vcb_100n find v(xdut.vcb) at=100n
-meas tran vcb_tran avg v(xdut.vcb) from=1.9u to=2u
+meas tran vcb_100n find v(xdut.xlna.vcb) at=100n
+meas tran vcb_tran avg v(xdut.xlna.vcb) from=1.9u to=2u
 meas tran mirror_tran avg v(iref) from=1.9u to=2u
-meas tran ic1_tran avg i(l.xdut.xle.l1) from=1.9u to=2u
+meas tran ic1_tran avg i(l.xdut.xlna.xle.l1) from=1.9u to=2u
 let vcb_delta = 1000*abs($vcb_op - vcb_tran)
 let mirror_delta = 1e6*abs($mirror_op - mirror_tran)
 let ic1_delta = 1e9*abs($ic1_op - ic1_tran)

@@ -23,7 +23,7 @@ rsrc emf rfin 50
 xdut rfin rfout vccip iref pd 0 fraku
 rload rfout 0 50
 
-.save v(rfout) v(emf) v(pd) v(iref) v(xdut.xcore.eref) i(vipin) v(xdut.e1) v(xdut.xcore.c1) v(xdut.col) v(xdut.vcb) l.xdut.xle.l1#branch
+.save v(rfout) v(emf) v(pd) v(iref) v(xdut.xlna.xcore.eref) i(vipin) v(xdut.xlna.e1) v(xdut.xlna.xcore.c1) v(xdut.xlna.col) v(xdut.xlna.vcb) l.xdut.xlna.xle.l1#branch
 
 * starts from the active operating point, so the HBTs never sit at zero current
 .tran 2p {tend} 0 2p
@@ -31,11 +31,11 @@ rload rfout 0 50
 .control
 run
 * Le carries Ic1 + Ib1, about 0.13% above Ic1; Q1's eight instances lose their names once extracted
-let ic1 = i(l.xdut.xle.l1)
+let ic1 = i(l.xdut.xlna.xle.l1)
 let ivcc = i(vipin)
-let vce_ref = v(iref) - v(xdut.xcore.eref)
-let vce1 = v(xdut.xcore.c1) - v(xdut.e1)
-let vce2 = v(xdut.col) - v(xdut.xcore.c1)
+let vce_ref = v(iref) - v(xdut.xlna.xcore.eref)
+let vce1 = v(xdut.xlna.xcore.c1) - v(xdut.xlna.e1)
+let vce2 = v(xdut.xlna.col) - v(xdut.xlna.xcore.c1)
 wrdata tran.dat v(rfout) v(emf)
 wrdata bias.dat ic1 ivcc v(pd) vce_ref vce1 vce2
 .endc

@@ -1,7 +1,7 @@
 * Ku-band LNA, top level
 .include coil.spice
 
-.subckt fraku rfin rfout vcc iref pd gnd
+.subckt fraku_lna rfin rfout vcc iref pd pdi gnd
 
 * PAD
 xpad rfin vcc gnd lna_pad
@@ -15,7 +15,7 @@ xlo rfout gnd coil l=0.34n q={qcoil} ; output resonator with C2, also rfout's DC
 * BLOCKS
 xcore in e1 col iref vcb gnd lna_core
 xload col rfout vcc gnd lna_load
-xpd pd iref vcb vcc gnd lna_pd
+xpd pd iref vcb vcc gnd pdi lna_pd
 
 * WIRE LOADS
 xwin in gnd cparasitic c=10f
@@ -24,11 +24,17 @@ xwcol col gnd cparasitic c=10f
 xwout rfout gnd cparasitic c=10f
 xwiref iref gnd cparasitic c=5f
 xwvcb vcb gnd cparasitic c=5f
+.ends fraku_lna
+
+* HOST-REFERENCE MODE
+.subckt fraku rfin rfout vcc iref pd gnd
+xlna rfin rfout vcc iref pd pdi gnd fraku_lna
 .ends fraku
 
 * SELF-BIASED MODE
-* fraku with the on-chip reference's iout on iref, so that it runs from vcc, gnd and pd alone.
+* The on-chip reference's iout on iref, so that the LNA runs from vcc, gnd and pd alone. lna_pd's
+* pdi powers the reference down with the rest, also when the supply guard fires.
 .subckt fraku_sb rfin rfout vcc pd gnd
-xref vcc gnd pd iref lna_ref
-xlna rfin rfout vcc iref pd gnd fraku
+xref vcc gnd pdi iref lna_ref
+xlna rfin rfout vcc iref pd pdi gnd fraku_lna
 .ends fraku_sb

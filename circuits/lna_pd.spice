@@ -1,5 +1,12 @@
 * power-down switch and cascode base enable
-.subckt lna_pd pd iref vcb vcc gnd
+.subckt lna_pd pd iref vcb vcc gnd pdi
+
+* REFERENCE POWER-DOWN
+* pd buffered for lna_ref in the self-biased mode
+xmbp pdn pd vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbn pdn pd gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmop pdi pdn vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmon pdi pdn gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MIRROR SWITCH
 * 20 um thick-oxide switch, about 120 ohm at slow_cold and 225 ohm at slow_hot

@@ -11,8 +11,8 @@ CORNER = sys.argv[1] if len(sys.argv) > 1 else "tt"
 SOURCE = Path(f"build/signoff/fraku.sim.dc/spec/dc/{CORNER}")
 RUN = Path(f"build/area_step/{CORNER}")
 DEVICES = {
-    "q1a": "@q.xdut.xcore.xq1a.qnpn13g2[area]",
-    "qrefa": "@q.xdut.xcore.xqra.qnpn13g2[area]",
+    "q1a": "@q.xdut.xlna.xcore.xq1a.qnpn13g2[area]",
+    "qrefa": "@q.xdut.xlna.xcore.xqra.qnpn13g2[area]",
 }
 
 
