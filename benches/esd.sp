@@ -9,7 +9,7 @@ fraku 2 kV human-body-model discharge into rfin, unpowered, two pin pairs and bo
 * a 2 ns rise from 10 to 90%, the fastest that HBM allows, because the current that Cin couples into
 * Q1's base grows with the edge rate.
 .param vhbm=2k chbm=100p rhbm=1.5k
-.param tzap=1n trise=2.5n
+.param tzap=1n trise=2.5n tstop=3u
 
 * HOST SUPPLY CLAMP
 * The host's rail clamp as a stated I-V. It holds at 2.2 V, above the 1.95 V supply maximum, so it
@@ -24,12 +24,12 @@ bclamp vcc gnd i = (vknee*ln(1 + exp((v(vcc, gnd) - vhold)/vknee))
 
 * HOST, UNPOWERED
 * No supply and the reference source off. The host's 1 nF decoupling and the clamp sit at the
-* far end of the 0.5 nH supply wiring, pd is held low and 100 kohm stays across the reference.
-.subckt host sup vcc iref pd gnd
+* far end of the 0.5 nH supply wiring, and pd is held low. In the host-reference mode 100 kohm
+* stays across the reference.
+.subckt host sup vcc pd gnd
 lsup sup vcc 0.5n
 cdec sup gnd 1n
 xclamp sup gnd supply_clamp
-rirefp vcc iref 100k
 rpd pd gnd 1k
 .ends host
 
@@ -39,14 +39,16 @@ vzgp zgp 0 pwl(0 0 {tzap} 0 {tzap+trise} {vhbm})
 cgp zgp hgp {chbm}
 rgp hgp rfin_gp {rhbm}
 rbgp rfin_gp 0 10meg
-xhgp sup_gp vcc_gp iref_gp pd_gp 0 host
+xhgp sup_gp vcc_gp pd_gp 0 host
+rigp vcc_gp iref_gp 100k
 xgp rfin_gp rfout_gp vcc_gp iref_gp pd_gp 0 fraku
 
 vzgn zgn 0 pwl(0 0 {tzap} 0 {tzap+trise} {-vhbm})
 cgn zgn hgn {chbm}
 rgn hgn rfin_gn {rhbm}
 rbgn rfin_gn 0 10meg
-xhgn sup_gn vcc_gn iref_gn pd_gn 0 host
+xhgn sup_gn vcc_gn pd_gn 0 host
+rign vcc_gn iref_gn 100k
 xgn rfin_gn rfout_gn vcc_gn iref_gn pd_gn 0 fraku
 
 * RFIN AGAINST VCC
@@ -56,41 +58,62 @@ vzvp zvp sup_vp pwl(0 0 {tzap} 0 {tzap+trise} {vhbm})
 cvp zvp hvp {chbm}
 rvp hvp rfin_vp {rhbm}
 rbvp rfin_vp sup_vp 10meg
-xhvp sup_vp vcc_vp iref_vp pd_vp 0 host
+xhvp sup_vp vcc_vp pd_vp 0 host
+rivp vcc_vp iref_vp 100k
 xvp rfin_vp rfout_vp vcc_vp iref_vp pd_vp 0 fraku
 
 vzvn zvn sup_vn pwl(0 0 {tzap} 0 {tzap+trise} {-vhbm})
 cvn zvn hvn {chbm}
 rvn hvn rfin_vn {rhbm}
 rbvn rfin_vn sup_vn 10meg
-xhvn sup_vn vcc_vn iref_vn pd_vn 0 host
+xhvn sup_vn vcc_vn pd_vn 0 host
+rivn vcc_vn iref_vn 100k
 xvn rfin_vn rfout_vn vcc_vn iref_vn pd_vn 0 fraku
 
-.save v(rfin_gp) v(vcc_gp) v(sup_gp) i(vzgp) i(l.xgp.xlna.xlb.l1) v(xgp.xlna.xcore.b1) v(xgp.xlna.e1) v(xgp.xlna.xcore.c1) v(xgp.xlna.col) v(xgp.xlna.vcb) v(iref_gp) v(xgp.xlna.xcore.eref) v(xgp.xlna.xcore.bref) @q.xgp.xlna.xcore.xqcl.qnpn13g2[ie]
-.save v(rfin_gn) v(vcc_gn) v(sup_gn) i(vzgn) i(l.xgn.xlna.xlb.l1) v(xgn.xlna.xcore.b1) v(xgn.xlna.e1) v(xgn.xlna.xcore.c1) v(xgn.xlna.col) v(xgn.xlna.vcb) v(iref_gn) v(xgn.xlna.xcore.eref) v(xgn.xlna.xcore.bref) @q.xgn.xlna.xcore.xqcl.qnpn13g2[ie]
-.save v(rfin_vp) v(vcc_vp) v(sup_vp) i(vzvp) i(l.xvp.xlna.xlb.l1) v(xvp.xlna.xcore.b1) v(xvp.xlna.e1) v(xvp.xlna.xcore.c1) v(xvp.xlna.col) v(xvp.xlna.vcb) v(iref_vp) v(xvp.xlna.xcore.eref) v(xvp.xlna.xcore.bref) @q.xvp.xlna.xcore.xqcl.qnpn13g2[ie]
-.save v(rfin_vn) v(vcc_vn) v(sup_vn) i(vzvn) i(l.xvn.xlna.xlb.l1) v(xvn.xlna.xcore.b1) v(xvn.xlna.e1) v(xvn.xlna.xcore.c1) v(xvn.xlna.col) v(xvn.xlna.vcb) v(iref_vn) v(xvn.xlna.xcore.eref) v(xvn.xlna.xcore.bref) @q.xvn.xlna.xcore.xqcl.qnpn13g2[ie]
+* SELF-BIASED MODE
+* The two cases in which the host's clamp holds vcc up, so that lna_ref can start from the edge
+vzsp zsp 0 pwl(0 0 {tzap} 0 {tzap+trise} {vhbm})
+csp zsp hsp {chbm}
+rsp hsp rfin_sp {rhbm}
+rbsp rfin_sp 0 10meg
+xhsp sup_sp vcc_sp pd_sp 0 host
+xsp rfin_sp rfout_sp vcc_sp pd_sp 0 fraku_sb
+
+vzsn zsn sup_sn pwl(0 0 {tzap} 0 {tzap+trise} {-vhbm})
+csn zsn hsn {chbm}
+rsn hsn rfin_sn {rhbm}
+rbsn rfin_sn sup_sn 10meg
+xhsn sup_sn vcc_sn pd_sn 0 host
+xsn rfin_sn rfout_sn vcc_sn pd_sn 0 fraku_sb
 
 .option method=gear reltol=1e-4
 * Every node starts at 0 V, which is the unpowered state, so uic skips the operating point. Solved,
 * it sent NaN into the HBTs' self-heating and needed gmin stepping.
-.tran 0.1n 1u 0 0.1n uic
+* The record runs until the host's 1 nF has let vcc fall below the supply's 1.95 V maximum.
+.tran 0.1n {tstop} 0 0.1n uic
 
 .control
 run
-* the zapper's current into rfin, and the emitter current of the clamp on Q1's base, negative
-* while it conducts
-let zap_gp = -i(vzgp)
-let clamp_gp = @q.xgp.xlna.xcore.xqcl.qnpn13g2[ie]
-wrdata esd_gnd_pos.dat v(rfin_gp) v(vcc_gp) v(sup_gp) zap_gp i(l.xgp.xlna.xlb.l1) v(xgp.xlna.xcore.b1) v(xgp.xlna.e1) v(xgp.xlna.xcore.c1) v(xgp.xlna.col) v(xgp.xlna.vcb) v(iref_gp) v(xgp.xlna.xcore.eref) v(xgp.xlna.xcore.bref) clamp_gp
-let zap_gn = -i(vzgn)
-let clamp_gn = @q.xgn.xlna.xcore.xqcl.qnpn13g2[ie]
-wrdata esd_gnd_neg.dat v(rfin_gn) v(vcc_gn) v(sup_gn) zap_gn i(l.xgn.xlna.xlb.l1) v(xgn.xlna.xcore.b1) v(xgn.xlna.e1) v(xgn.xlna.xcore.c1) v(xgn.xlna.col) v(xgn.xlna.vcb) v(iref_gn) v(xgn.xlna.xcore.eref) v(xgn.xlna.xcore.bref) clamp_gn
-let zap_vp = -i(vzvp)
-let clamp_vp = @q.xvp.xlna.xcore.xqcl.qnpn13g2[ie]
-wrdata esd_vcc_pos.dat v(rfin_vp) v(vcc_vp) v(sup_vp) zap_vp i(l.xvp.xlna.xlb.l1) v(xvp.xlna.xcore.b1) v(xvp.xlna.e1) v(xvp.xlna.xcore.c1) v(xvp.xlna.col) v(xvp.xlna.vcb) v(iref_vp) v(xvp.xlna.xcore.eref) v(xvp.xlna.xcore.bref) clamp_vp
-let zap_vn = -i(vzvn)
-let clamp_vn = @q.xvn.xlna.xcore.xqcl.qnpn13g2[ie]
-wrdata esd_vcc_neg.dat v(rfin_vn) v(vcc_vn) v(sup_vn) zap_vn i(l.xvn.xlna.xlb.l1) v(xvn.xlna.xcore.b1) v(xvn.xlna.e1) v(xvn.xlna.xcore.c1) v(xvn.xlna.col) v(xvn.xlna.vcb) v(iref_vn) v(xvn.xlna.xcore.eref) v(xvn.xlna.xcore.bref) clamp_vn
+set wr_vecnames
+set wr_singlescale
+* zap is the zapper's current into rfin and clamp the current of the diode on Q1's base
+foreach case gp gn vp vn sp sn
+  let zap = -i(vz{$case})
+  let clamp = @q.x{$case}.xlna.xcore.xqcl.qnpn13g2[ie]
+  wrdata esd_{$case}.dat v(rfin_{$case}) v(vcc_{$case}) v(sup_{$case}) zap i(l.x{$case}.xlna.xlb.l1) clamp
+  + i(l.x{$case}.xlna.xle.l1) v(x{$case}.xlna.in) v(x{$case}.xlna.e1) v(x{$case}.xlna.col) v(x{$case}.xlna.vcb)
+  + v(pd_{$case}) v(x{$case}.xlna.xcore.b1) v(x{$case}.xlna.xcore.c1) v(x{$case}.xlna.xcore.eref)
+  + v(x{$case}.xlna.xcore.bref) v(x{$case}.pdi) v(x{$case}.xlna.xpd.pdn) v(x{$case}.xlna.xpd.cbf)
+  + v(x{$case}.xlna.xpd.dm) v(x{$case}.xlna.xpd.dn)
+end
+* the mirror node is the host's iref pin in one mode and lna_ref's output in the other
+foreach case gp gn vp vn
+  wrdata esd_{$case}_bias.dat v(iref_{$case})
+end
+foreach case sp sn
+  wrdata esd_{$case}_bias.dat v(x{$case}.iref) v(x{$case}.xref.pdb) v(x{$case}.xref.x) v(x{$case}.xref.pgp)
+  + v(x{$case}.xref.eb) v(x{$case}.xref.r1m) v(x{$case}.xref.g) v(x{$case}.xref.e) v(x{$case}.xref.pgv)
+  + v(x{$case}.xref.su) v(x{$case}.xref.k)
+end
 .endc
 .end

@@ -24,6 +24,7 @@ xdut rfin rfout vccip iref pd 0 fraku
 rload rfout 0 50
 
 .save v(rfout) v(emf) v(pd) v(iref) v(xdut.xlna.xcore.eref) i(vipin) v(xdut.xlna.e1) v(xdut.xlna.xcore.c1) v(xdut.xlna.col) v(xdut.xlna.vcb) l.xdut.xlna.xle.l1#branch
+.save v(vccip) v(xdut.xlna.in) v(xdut.xlna.xcore.b1) v(xdut.xlna.xcore.bref) v(xdut.pdi) v(xdut.xlna.xpd.pdn) v(xdut.xlna.xpd.cbf) v(xdut.xlna.xpd.dm) v(xdut.xlna.xpd.dn)
 
 * starts from the active operating point, so the HBTs never sit at zero current
 .tran 2p {tend} 0 2p
@@ -38,5 +39,10 @@ let vce1 = v(xdut.xlna.xcore.c1) - v(xdut.xlna.e1)
 let vce2 = v(xdut.xlna.col) - v(xdut.xlna.xcore.c1)
 wrdata tran.dat v(rfout) v(emf)
 wrdata bias.dat ic1 ivcc v(pd) vce_ref vce1 vce2
+* every HBT's terminals, by name
+set wr_vecnames
+set wr_singlescale
+wrdata hbt.dat v(pd) v(iref) v(xdut.xlna.e1) v(xdut.xlna.xcore.c1) v(xdut.xlna.col) v(xdut.xlna.vcb)
++ v(xdut.xlna.xcore.eref) v(vccip) v(xdut.xlna.in) v(xdut.xlna.xcore.b1) v(xdut.xlna.xcore.bref) v(xdut.pdi) v(xdut.xlna.xpd.pdn) v(xdut.xlna.xpd.cbf) v(xdut.xlna.xpd.dm) v(xdut.xlna.xpd.dn)
 .endc
 .end

@@ -2,8 +2,11 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
+from fraku.breakdown import record_figures  # noqa: E402
+from fraku.netlist import circuit_files, read_subckts  # noqa: E402
 from fraku.post import main  # noqa: E402
 from fraku.tone import tone_start, transducer_gain_db  # noqa: E402
 from fraku.wake import pulse_edges, settle_time, window_max, window_mean  # noqa: E402
@@ -17,6 +20,10 @@ def measure(folder):
     time, data = read_wrdata(path, 2)  # v(rfout) v(emf)
     output, emf = data.T
     figures = {"gain_db": transducer_gain_db(time, output, emf, source=str(path))}
+
+    # every HBT of every cell in every state of the record
+    subckts = read_subckts(circuit_files(ROOT))
+    figures.update(record_figures(folder / "hbt.dat", subckts, "fraku", ["rfin", "rfout", "vccip", "iref", "pd", "0"]))
     started = tone_start(time, emf, str(path))
 
     path = folder / "bias.dat"

@@ -6,9 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
+from fraku.breakdown import record_figures  # noqa: E402
 from fraku.errors import MeasurementError  # noqa: E402
+from fraku.netlist import circuit_files, read_subckts  # noqa: E402
 from fraku.post import main  # noqa: E402
 from fraku.tone import tone_start, transducer_gain_db  # noqa: E402
 from fraku.wake import crossings, settle_time, window_max, window_mean  # noqa: E402
@@ -47,6 +50,10 @@ def measure(folder):
     before_assert = tone_time <= asserted
     figures["gain_db"] = transducer_gain_db(tone_time[before_assert], output[before_assert],
                                             emf[before_assert], source=str(tran_path))
+
+    # every HBT of every cell in every state of the record
+    subckts = read_subckts(circuit_files(ROOT))
+    figures.update(record_figures(folder / "hbt.dat", subckts, "fraku_sb", ["rfin", "rfout", "vccip", "pd", "0"]))
 
     # the whole record, power-down and both edges included
     end = time[-1]
