@@ -95,6 +95,7 @@ gds: venv
 	TMPDIR=$(GDS_TMP) $(or $(PYTHON_EXE),python3) layout/lna_pad.py
 	TMPDIR=$(GDS_TMP) $(or $(PYTHON_EXE),python3) layout/lna_ref.py
 	$(or $(PYTHON_EXE),python3) layout/lna_pad_pex.py
+	$(or $(PYTHON_EXE),python3) layout/lna_core_pex.py
 
 layout-plot: gds
 	for cell in lna_core lna_load lna_pd lna_pad lna_ref; do \

@@ -66,10 +66,10 @@ rbvn rfin_vn sup_vn 10meg
 xhvn sup_vn vcc_vn iref_vn pd_vn 0 host
 xvn rfin_vn rfout_vn vcc_vn iref_vn pd_vn 0 fraku
 
-.save v(rfin_gp) v(vcc_gp) v(sup_gp) i(vzgp) i(l.xgp.xlb.l1) v(xgp.xcore.b1) v(xgp.e1) v(xgp.xcore.c1) v(xgp.col) v(xgp.vcb) v(iref_gp) v(xgp.xcore.eref) v(xgp.xcore.bref) @q.xgp.xcore.xqcl.qnpn13g2[ie]
-.save v(rfin_gn) v(vcc_gn) v(sup_gn) i(vzgn) i(l.xgn.xlb.l1) v(xgn.xcore.b1) v(xgn.e1) v(xgn.xcore.c1) v(xgn.col) v(xgn.vcb) v(iref_gn) v(xgn.xcore.eref) v(xgn.xcore.bref) @q.xgn.xcore.xqcl.qnpn13g2[ie]
-.save v(rfin_vp) v(vcc_vp) v(sup_vp) i(vzvp) i(l.xvp.xlb.l1) v(xvp.xcore.b1) v(xvp.e1) v(xvp.xcore.c1) v(xvp.col) v(xvp.vcb) v(iref_vp) v(xvp.xcore.eref) v(xvp.xcore.bref) @q.xvp.xcore.xqcl.qnpn13g2[ie]
-.save v(rfin_vn) v(vcc_vn) v(sup_vn) i(vzvn) i(l.xvn.xlb.l1) v(xvn.xcore.b1) v(xvn.e1) v(xvn.xcore.c1) v(xvn.col) v(xvn.vcb) v(iref_vn) v(xvn.xcore.eref) v(xvn.xcore.bref) @q.xvn.xcore.xqcl.qnpn13g2[ie]
+.save v(rfin_gp) v(vcc_gp) v(sup_gp) i(vzgp) i(l.xgp.xlb.l1) v(xgp.xcore.b1) v(xgp.e1) v(xgp.xcore.c1) v(xgp.col) v(xgp.vcb) v(iref_gp) v(xgp.xcore.eref) v(xgp.xcore.bref) @d.xgp.xcore.xdcl.dmain[id]
+.save v(rfin_gn) v(vcc_gn) v(sup_gn) i(vzgn) i(l.xgn.xlb.l1) v(xgn.xcore.b1) v(xgn.e1) v(xgn.xcore.c1) v(xgn.col) v(xgn.vcb) v(iref_gn) v(xgn.xcore.eref) v(xgn.xcore.bref) @d.xgn.xcore.xdcl.dmain[id]
+.save v(rfin_vp) v(vcc_vp) v(sup_vp) i(vzvp) i(l.xvp.xlb.l1) v(xvp.xcore.b1) v(xvp.e1) v(xvp.xcore.c1) v(xvp.col) v(xvp.vcb) v(iref_vp) v(xvp.xcore.eref) v(xvp.xcore.bref) @d.xvp.xcore.xdcl.dmain[id]
+.save v(rfin_vn) v(vcc_vn) v(sup_vn) i(vzvn) i(l.xvn.xlb.l1) v(xvn.xcore.b1) v(xvn.e1) v(xvn.xcore.c1) v(xvn.col) v(xvn.vcb) v(iref_vn) v(xvn.xcore.eref) v(xvn.xcore.bref) @d.xvn.xcore.xdcl.dmain[id]
 
 .option method=gear reltol=1e-4
 * Every node starts at 0 V, which is the unpowered state, so uic skips the operating point. Solved,
@@ -81,16 +81,16 @@ run
 * the zapper's current into rfin, and the emitter current of the clamp on Q1's base, negative
 * while it conducts
 let zap_gp = -i(vzgp)
-let clamp_gp = @q.xgp.xcore.xqcl.qnpn13g2[ie]
+let clamp_gp = -@d.xgp.xcore.xdcl.dmain[id]
 wrdata esd_gnd_pos.dat v(rfin_gp) v(vcc_gp) v(sup_gp) zap_gp i(l.xgp.xlb.l1) v(xgp.xcore.b1) v(xgp.e1) v(xgp.xcore.c1) v(xgp.col) v(xgp.vcb) v(iref_gp) v(xgp.xcore.eref) v(xgp.xcore.bref) clamp_gp
 let zap_gn = -i(vzgn)
-let clamp_gn = @q.xgn.xcore.xqcl.qnpn13g2[ie]
+let clamp_gn = -@d.xgn.xcore.xdcl.dmain[id]
 wrdata esd_gnd_neg.dat v(rfin_gn) v(vcc_gn) v(sup_gn) zap_gn i(l.xgn.xlb.l1) v(xgn.xcore.b1) v(xgn.e1) v(xgn.xcore.c1) v(xgn.col) v(xgn.vcb) v(iref_gn) v(xgn.xcore.eref) v(xgn.xcore.bref) clamp_gn
 let zap_vp = -i(vzvp)
-let clamp_vp = @q.xvp.xcore.xqcl.qnpn13g2[ie]
+let clamp_vp = -@d.xvp.xcore.xdcl.dmain[id]
 wrdata esd_vcc_pos.dat v(rfin_vp) v(vcc_vp) v(sup_vp) zap_vp i(l.xvp.xlb.l1) v(xvp.xcore.b1) v(xvp.e1) v(xvp.xcore.c1) v(xvp.col) v(xvp.vcb) v(iref_vp) v(xvp.xcore.eref) v(xvp.xcore.bref) clamp_vp
 let zap_vn = -i(vzvn)
-let clamp_vn = @q.xvn.xcore.xqcl.qnpn13g2[ie]
+let clamp_vn = -@d.xvn.xcore.xdcl.dmain[id]
 wrdata esd_vcc_neg.dat v(rfin_vn) v(vcc_vn) v(sup_vn) zap_vn i(l.xvn.xlb.l1) v(xvn.xcore.b1) v(xvn.e1) v(xvn.xcore.c1) v(xvn.col) v(xvn.vcb) v(iref_vn) v(xvn.xcore.eref) v(xvn.xcore.bref) clamp_vn
 .endc
 .end

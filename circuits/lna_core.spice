@@ -2,15 +2,25 @@
 .subckt lna_core in e1 col iref vcb gnd
 
 * INPUT
-* DC block, 1.84 pF, 7.4 ohm at 11.7 GHz, absorbed by Lb
-xcin in b1 cap_cmim w=35u l=35u
+* DC block, 1.18 pF, 11.5 ohm at 11.7 GHz, absorbed by Lb
+* With the clamp's loss on b1, a smaller Cin helps S11 at slow_hot and a larger one at the fast
+* corners. 28 um puts the worst in-band S11 at -10.4 dB (fast_cold) and -11.1 dB (slow_hot).
+xcin in b1 cap_cmim w=28u l=28u
 
 * SECONDARY CLAMP
-* A negative discharge at rfin passes Cin, and without this diode Q1's base fell 7.7 V below its
-* emitter (esd bench, slow_cold). In operation its emitter junction is reverse biased by Q1's
-* Vbe, 0.74 to 0.88 V. Nx=5 holds the discharge's 13 mA peak to 2.6 mA an emitter, inside the
-* card's 3 mA, for 10.7 fF and 16 uS on b1 at 11.7 GHz and 0.03 dB of NF at tt.
-xqcl gnd gnd b1 gnd npn13G2 Nx=5
+* A negative discharge at rfin passes Cin, and without a clamp Q1's base fell 7.7 V below its
+* emitter (esd bench, slow_cold). BVEBO is 1.0 V at minimum, which an npn13G2 clamp would meet only
+* at about 100 times the area of Nx=5, so the clamp is the kit's Schottky, anode at gnd. 20 units
+* hold Q1's reverse Vbe to 0.92 V with an 8.4 mA peak (slow_cold); the model's 1360 ohm a unit in
+* series sets the size. In operation Q1's Vbe, 0.73 to 0.87 V, reverse biases it, and the Process
+* Specification (section 2.10) gives it no breakdown voltage but measures its reverse current at
+* 2.5 V.
+* It is drawn as one device of 5 x 4 units. The LVS compares the count of units alone and reads it
+* from Nx, so the schematic writes 20 x 1, which the model takes for a strip with about 15% more
+* substrate junction than the square. One device rather than several, because the model adds a
+* 10 kohm substrate leg and a parasitic pnp once a device: five devices of four units each cost
+* 0.36 dB more NF at tt than one of 20 (noise bench, schematic).
+xdcl gnd b1 gnd schottky_nbl1 Nx=20
 
 * Q1, 8 x Nx=5: 40 emitters put Re(Zopt) at 51 ohm at 5.5 mA and 11.7 GHz
 xq1a c1 b1 e1 gnd npn13G2 Nx=5
@@ -61,6 +71,12 @@ xqrh iref bref eref gnd npn13G2 Nx=1
 * 5.5 ohm, five times the 1.1 ohm DC resistance of the 0.15 nH Le. A wide rppd is used
 * instead of rsil because its TC is close to that of the coil model, which has none.
 xrer eref gnd gnd rppd w=100u l=1.85u b=0
+
+* CLAMP REPLICA
+* A fifth of the clamp on bref. Qref's Vbe reverse biases it as Q1's does the clamp, so its leakage
+* drops the same voltage in Rref as the clamp's does in Rfeed. Without it the clamp's leakage,
+* 0.12 to 0.19 uA at 85 C, took 0.03 mA off Ic1 at slow_hot and 0.11 mA at fast_hot (dc bench).
+xdrep gnd bref gnd schottky_nbl1 Nx=4
 
 * RFEED
 * One 10 kohm segment. Rfeed/beta (13 ohm at tt) degenerates the mirror, and its

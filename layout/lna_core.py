@@ -147,12 +147,13 @@ def end(side, first, last=None, reach=0.6):
 
 
 b1_end = end("right", 0, reach=1.0)
-end("right", 1, 2)
-end("right", 3, 4)
-end("left", 2, 3)
-end("left", 4, 5)
+joints = [end("right", 1, 2), end("left", 2, 3), end("right", 3, 4), end("left", 4, 5)]
 iref_end = end("left", 0, 1)
 bref_end = end("right", 5, reach=1.0)
+
+# The joints of Rref are labelled so that lna_core_pex.py can name their nets as the schematic does.
+for index, joint in enumerate(joints):
+    label("Metal1", f"bref{index + 1}", sum(joint) / 2, rows[index + 1] + 1.0)
 
 stack("Metal1", "Metal2", b1_end[1] - 0.85, rows[0] + 0.1, b1_end[1], rows[0] + 1.9)
 box("Metal2", b1_end[1] - 0.85, rows[0] + 0.1, b1_end[1], -1.5)
@@ -169,18 +170,19 @@ box("Metal5", gaps[1] - 0.5, rows[5] + 0.1, gaps[1] + 0.5, BREF[1])
 stack("Metal3", "Metal5", gaps[1] - 0.5, BREF[0], gaps[1] + 0.5, BREF[1])
 
 # CIN
-cin = (centre - 17.5, -40.1)
-place("cmim", *cin, w="35u", l="35u")
-stack("Metal2", "Metal4", cin[0] - 0.6, -3.2, cin[0] + 35.6, -1.5)
-box("Metal5", cin[0] - 0.6, -4.6, cin[0] + 35.6, -1.5)
-cuts("Metal4", cin[0] - 0.55, -3.15, cin[0] + 35.55, -1.55)
-label("TopMetal1", "in", centre, cin[1] + 17.5)
+CIN = 28.0  # side, um
+cin = (centre - CIN / 2, -5.1 - CIN)
+place("cmim", *cin, w=f"{CIN}u", l=f"{CIN}u")
+stack("Metal2", "Metal4", cin[0] - 0.6, -3.2, cin[0] + CIN + 0.6, -1.5)
+box("Metal5", cin[0] - 0.6, -4.6, cin[0] + CIN + 0.6, -1.5)
+cuts("Metal4", cin[0] - 0.55, -3.15, cin[0] + CIN + 0.55, -1.55)
+label("TopMetal1", "in", centre, cin[1] + CIN / 2)
 
 # CREF AND CX
 # Cref sits under the right group of Qref and Cx beside it under Q1. Their top plates (iref) are
 # joined on TopMetal1, which comes down to the iref line between the first two devices of the group.
 cref = (qref_right[1] - 3.35, -19.2)
-cx = (cref[0] - 42.0, -31.4)
+cx = (cref[0] - 46.5, -31.4)  # as close to Cin as the rules allow, to leave room for the clamp
 place("cmim", *cref, w="14u", l="14u")
 place("cmim", *cx, w="26u", l="26u")
 link = cref[0] + 0.4
@@ -193,23 +195,49 @@ bref_link = qref_right[1] + 3.15
 box("Metal5", bref_link, cref[1] + 14.0, bref_link + 1.0, BREF[1])
 stack("Metal3", "Metal5", bref_link, BREF[0], bref_link + 1.0, BREF[1])
 
-# SECONDARY CLAMP
-# It sits under the right end of the b1 bar, between Cx and Cref. Its emitter climbs to the bar on
-# Metal2, and its base and collector go to gnd on a Metal1 strip that joins Cx's bottom plate and
-# a ptap1 of its own.
-clamp = (q1[-1] + 7.1, -7.8)
-place("npn13G2", *clamp, Nx=5)
-box("Metal2", clamp[0] - 0.745, clamp[1] + EMITTER[0], row_right, -1.5)
-strap = (clamp[0] - 3.0, clamp[0] - 2.0)
-tie = (strap[0], clamp[1] - 6.2)
-place("ptap1", *tie, w="2u", l="2u")
-box("Metal1", strap[0], tie[1] + 0.15, strap[1], clamp[1] + COLLECTOR[1])
-# The links run 0.6 um into the pins. The collector pin starts 0.05 um inside the base pin's end,
-# and links that stopped there left a notch that failed M1.b and stalled Magic's extraction.
-box("Metal1", strap[0], clamp[1] + BASE[0], clamp[0] - 0.6, clamp[1] + BASE[1])
-box("Metal1", strap[0], clamp[1] + COLLECTOR[0], clamp[0] - 0.6, clamp[1] + COLLECTOR[1])
-stack("Metal1", "Metal5", strap[0], clamp[1] + BASE[0], strap[1], clamp[1] + COLLECTOR[1])
-box("Metal5", cx[0] + 26.0, clamp[1] + BASE[0], strap[1], clamp[1] + COLLECTOR[1])
+# SCHOTTKY PINS
+# y extents of the anode bar (Metal2) and of the cathode bar (Metal1) of one row, and x extent of the
+# left ring tie (Metal1), from the PCell's origin; its columns repeat every 2.3 um and rows every 2.7 um
+ANODE, CATHODE, RING_TIE = (-1.815, -0.695), (2.3, 3.355), (-2.3, -2.0)
+RING_LOW, RING_HIGH = (-2.38, -2.08), (3.62, 3.92)  # bottom and top sides of the ring
+COLUMN_PITCH, ROW_PITCH = 2.3, 2.7
+
+
+def schottky(x, y, columns, rows):
+    """A Schottky with its anode and ring tied to gnd on Metal5 at its left side. Returns the x and y
+    extents of its cathode bar."""
+    place("schottky", x, y, Nx=columns, Ny=rows)
+    box("Metal2", x - 3.9, y + ANODE[0], x, y + ANODE[1])
+    box("Metal1", x - 3.9, y + ANODE[0], x + RING_TIE[1], y + ANODE[1])
+    stack("Metal1", "Metal5", x - 3.9, y + ANODE[0], x - 2.45, y + ANODE[1])
+    box("Metal5", cx[0] + 26.0, y + ANODE[0], x - 2.45, y + ANODE[1])
+    across, up = COLUMN_PITCH * (columns - 1), ROW_PITCH * (rows - 1)
+
+    # The PCell contacts its ring on the left and right sides only, which leaves the middle of the
+    # top and bottom sides more than 6 um from a contact (LU.d1).
+    middle = 0.6 + across / 2
+    for low, high in (RING_LOW, (RING_HIGH[0] + up, RING_HIGH[1] + up)):
+        height = (low + high) / 2
+        box("Cont", x + middle - 0.08, y + height - 0.08, x + middle + 0.08, y + height + 0.08)
+        box("Metal1", x + middle - 0.2, y + low, x + middle + 0.2, y + high)
+    return (x - 0.55, x + 1.75 + across), (y + CATHODE[0] + up, y + CATHODE[1] + up)
+
+
+# SECONDARY CLAMP AND ITS REPLICA
+# Both sit between Cx and Cref, the clamp right under the end of the b1 bar and the replica below it,
+# so that they share a temperature. Their anodes go to gnd through Cx's bottom plate.
+clamp = (cref[0] - 15.0, -18.3)
+replica = (clamp[0], -26.7)
+_, (bottom, _) = schottky(*clamp, 5, 4)
+box("Metal2", clamp[0] + 0.4, bottom, clamp[0] + 3.4, -1.5)
+cuts("Metal1", clamp[0] + 0.45, bottom + 0.2, clamp[0] + 3.35, bottom + 0.8)
+
+# The replica's cathode climbs to Metal5 and joins Cref's bottom plate (bref).
+(_, right), (bottom, _) = schottky(*replica, 4, 1)
+stack("Metal2", "Metal5", right - 4.45, bottom, right - 0.05, bottom + 1.0)
+cuts("Metal1", right - 4.4, bottom + 0.2, right - 0.1, bottom + 0.8)
+box("Metal5", right - 4.45, bottom, cref[0] + 2.9, bottom + 1.0)
+box("Metal5", cref[0] + 1.4, bottom, cref[0] + 2.9, cref[1] - 0.3)
 
 # CCB
 ccb = (qref[-1] + 4.95, -34.5)
@@ -223,7 +251,13 @@ label("TopMetal1", "vcb", q1[6] + 3.7, sum(VCB) / 2)
 ring_left, ring_bottom, ring_right, ring_top = -16.0, -44.0, ccb[0] + 55.0, 12.0
 across, height = f"{ring_right - ring_left:.2f}u", f"{ring_top - ring_bottom - 2.0:.2f}u"
 place("ptap1", ring_left, ring_top, w=across, l="2u")
-place("ptap1", ring_left, ring_bottom, w=across, l="2u")
+# The bottom side is open for 1 um, because the kit's DRC deck takes the hole of a closed ptap ring
+# around a Schottky for the Schottky's own ring, and then holds every ContBar inside it (the HBTs'
+# too) to the Schottky's rules.
+opening = ring_left + 30.0
+place("ptap1", ring_left, ring_bottom, w=f"{opening - ring_left:.2f}u", l="2u")
+place("ptap1", opening + 1.0, ring_bottom, w=f"{ring_right - opening - 1.0:.2f}u", l="2u")
+box("Metal1", opening - 0.5, ring_bottom + 0.2, opening + 1.5, ring_bottom + 1.8)
 place("ptap1", ring_left, ring_bottom + 2.0, w="2u", l=height)
 place("ptap1", ring_right - 2.0, ring_bottom + 2.0, w="2u", l=height)
 for side in (ring_left, ring_right - 2.0):  # joins the Metal1 of the sides at the corners
@@ -262,5 +296,9 @@ box("Metal1", left_end[0], bleed_rows[0] + 0.02, left_end[1], bleed_rows[1] + 0.
 box("Metal1", right_end[0], bleed_rows[1] + 0.02, right_end[1], bleed_rows[2] + 0.48)
 box("Metal1", left_end[0], bleed_rows[2] + 0.02, left_end[1], bleed_rows[3] + 0.48)
 box("Metal1", right_end[0], bleed_rows[3] + 0.02, right_end[1], ring_top + 1.0)
+# joints, named for lna_core_pex.py
+label("Metal1", "bleed1", sum(left_end) / 2, bleed_rows[1])
+label("Metal1", "bleed2", sum(right_end) / 2, bleed_rows[2])
+label("Metal1", "bleed3", sum(left_end) / 2, bleed_rows[3])
 
 write(OUTPUT)
