@@ -147,9 +147,9 @@ def end(side, first, last=None, reach=0.6):
 
 
 b1_end = end("right", 0, reach=1.0)
-joints = [end("right", 1, 2), end("left", 2, 3), end("right", 3, 4), end("left", 4, 5)]
 iref_end = end("left", 0, 1)
-bref_end = end("right", 5, reach=1.0)
+joints = [end("right" if index % 2 else "left", index, index + 1) for index in range(1, len(rows) - 1)]
+bref_end = end("right", len(rows) - 1, reach=1.0)
 
 # The joints of Rref are labelled so that lna_core_pex.py can name their nets as the schematic does.
 for index, joint in enumerate(joints):
@@ -164,9 +164,9 @@ box("Metal3", iref_end[0], IREF[0], lines_right, IREF[1])
 label("Metal3", "iref", qref_left[1] + 3.65, sum(IREF) / 2)
 
 # bref leaves the far end of Rref on Metal5 and climbs to its line in the space left of Q1c
-stack("Metal1", "Metal5", bref_end[1] - 0.85, rows[5] + 0.1, bref_end[1], rows[5] + 1.9)
-box("Metal5", gaps[1] - 0.5, rows[5] + 0.1, bref_end[1], rows[5] + 1.9)
-box("Metal5", gaps[1] - 0.5, rows[5] + 0.1, gaps[1] + 0.5, BREF[1])
+stack("Metal1", "Metal5", bref_end[1] - 0.85, rows[-1] + 0.1, bref_end[1], rows[-1] + 1.9)
+box("Metal5", gaps[1] - 0.5, rows[-1] + 0.1, bref_end[1], rows[-1] + 1.9)
+box("Metal5", gaps[1] - 0.5, rows[-1] + 0.1, gaps[1] + 0.5, BREF[1])
 stack("Metal3", "Metal5", gaps[1] - 0.5, BREF[0], gaps[1] + 0.5, BREF[1])
 
 # CIN
