@@ -9,7 +9,7 @@ OUTPUT = Path("build/gds/lna_core.gds")
 # NPN13G2 PINS
 # x extent of the emitter and collector metal of an Nx=5 from its origin, and of an Nx=1
 FINGERS, SINGLE = (-0.925, 8.325), (-0.925, 0.925)
-COLLECTOR, BASE, EMITTER = (1.02, 1.46), (-1.26, -1.02), (-0.785, 0.77)  # y extent of the pins
+COLLECTOR, BASE = (1.02, 1.46), (-1.26, -1.02)  # y extent of the pins
 
 start("lna_core")
 
