@@ -96,10 +96,10 @@ xsn rfin_sn rfout_sn vcc_sn pd_sn 0 fraku_sb
 run
 set wr_vecnames
 set wr_singlescale
-* zap is the zapper's current into rfin and clamp the current of the diode on Q1's base
+* zap is the zapper's current into rfin and clamp the Schottky's current on Q1's base, negative while it conducts
 foreach case gp gn vp vn sp sn
   let zap = -i(vz{$case})
-  let clamp = @q.x{$case}.xlna.xcore.xqcl.qnpn13g2[ie]
+  let clamp = -@d.x{$case}.xlna.xcore.xdcl.dmain[id]
   wrdata esd_{$case}.dat v(rfin_{$case}) v(vcc_{$case}) v(sup_{$case}) zap i(l.x{$case}.xlna.xlb.l1) clamp
   + i(l.x{$case}.xlna.xle.l1) v(x{$case}.xlna.in) v(x{$case}.xlna.e1) v(x{$case}.xlna.col) v(x{$case}.xlna.vcb)
   + v(pd_{$case}) v(x{$case}.xlna.xcore.b1) v(x{$case}.xlna.xcore.c1) v(x{$case}.xlna.xcore.eref)
