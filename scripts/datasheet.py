@@ -181,8 +181,18 @@ TABLES = {
     "load_s22": ("lna_load", [Line("S22 at 11.7 GHz (dB)", "load_s22", "s22_11g7_db", 2, ("s22_load",))]),
     "pd_mirror": ("lna_pd", [Line("iref node in power-down at 1.1 mA (V)", "pd_mirror", "mirror_v", 3,
                                   ("pd_mirror_low",))]),
-    "esd_row": ("fraku", [Line("Q1 reverse Vbe, largest of the four cases (V)", "esd", "q1_reverse_vbe_max_v", 3,
-                               ("q1_reverse_vbe",))]),
+    "esd_row": ("fraku", [
+        Line("Q1 reverse Vbe, largest of the six cases (V)", "esd", "q1_reverse_vbe_max_v", 3, ("q1_reverse_vbe",)),
+        Line("Any HBT's Vce while it conducts (V)", "esd", "hbt_vce_on_max_v", 3, ("esd_hbt_vce_on_max",)),
+        Line("Any HBT's Vcb (V)", "esd", "hbt_vcb_max_v", 3, ("esd_hbt_vcb_max",)),
+        Line("Any HBT's reverse Vbe (V)", "esd", "hbt_reverse_vbe_max_v", 3, ("esd_hbt_reverse_vbe_max",)),
+        Line("Any MOS's gate voltage (V)", "esd", "mos_gate_max_v", 3, ("esd_mos_gate_max",)),
+    ]),
+    "hbt_records": ("fraku", [
+        Line(f"{label}, {quantity} (V)", bench, f"hbt_{figure}_max_v", 3, (f"{bench}_hbt_{figure}_max",))
+        for bench, label in (("tran", "Host-reference mode"), ("tran_sb", "Self-biased mode"))
+        for quantity, figure in (("Vce", "vce"), ("Vcb", "vcb"), ("reverse Vbe", "reverse_vbe"))
+    ]),
     **{f"esd_{case}": ("fraku", [
         Line("rfin against the zapper's return, peak (V)", "esd", f"rfin_peak_v_{case}", 2),
         Line("vcc, peak (V)", "esd", f"vcc_peak_v_{case}", 2),
@@ -197,7 +207,7 @@ TABLES = {
         Line("Q2 Vcb, peak (V)", "esd", f"q2_vcb_v_{case}", 2),
         Line("Qref Vce, peak (V)", "esd", f"qref_vce_v_{case}", 2),
         Line("Qref Vcb, peak (V)", "esd", f"qref_vcb_v_{case}", 2),
-    ]) for case in ("gnd_pos", "gnd_neg", "vcc_pos", "vcc_neg")},
+    ]) for case in ("gnd_pos", "gnd_neg", "vcc_pos", "vcc_neg", "gnd_pos_sb", "vcc_neg_sb")},
     "pad_cap": ("lna_pad", [
         Line("Capacitance at 11.7 GHz, rfin at 0 V (fF)", "pad_cap", "pad_cap_ff", 1, ("pad_cap",)),
         Line("Conductance at 11.7 GHz, rfin at 0 V (mS)", "pad_cap", "pad_g_ms", 3),
