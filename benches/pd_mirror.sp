@@ -29,7 +29,7 @@ xq1f c1 0 0 0 npn13G2 Nx=5
 xq1g c1 0 0 0 npn13G2 Nx=5
 xq1h c1 0 0 0 npn13G2 Nx=5
 
-xdut pd iref vcb vcc 0 lna_pd
+xdut pd iref vcb vcc 0 pdi lna_pd
 
 .save v(iref) v(pd) v(vcb)
 .tran 10p 20n

@@ -4,55 +4,67 @@ from draw import box, cuts, db, label, layout, pcells, place, stack, start, writ
 
 OUTPUT = Path("build/gds/lna_pd.gds")
 
-# MOS PCELL GEOMETRY
-# Contact stripes sit at 0.07 to 0.23 um from the PCell origin and repeat at the finger pitch of a
-# 0.45 um gate, which starts 0.34 um from the origin.
-PITCH = 0.83
-STRIPE = 0.15  # stripe centre from the origin
-GATE = (0.34, 0.79)
-WIDE = 0.145  # half width of a stripe widened for Via1
-
-# ROW
-# MOS diffusion starts at Y, the HBTs are centred on it, and rhigh lies along the bottom.
-Y = 2.6
-NPN_Y = Y + 2.5
-RAIL = (Y + 5.3, Y + 5.8)  # pd on Metal2, level with the gate bar of xmpd
-VCB_LINE = (0.9, 1.4)  # Metal1 under the row, from qd1 to the far end of the keeper
+# FLOOR PLAN
+# One row of devices above a ptap rail (gnd), from the left: pmos over an ntap rail (vcc) in one
+# well, nmos, HBTs, then the resistors standing upright. Above the row runs a channel of Metal3
+# tracks, one a net, and every pin climbs to its track on its own Metal2 riser, so the row itself
+# is wired on Metal1 alone.
+RAIL = (0.0, 1.5)  # ptap rail
+NTAP = (3.0, 4.0)  # ntap rail under the pmos
+Y = 5.0  # bottom of every MOS diffusion
+YQ = RAIL[1] + 0.6 + 3.33  # HBT origins, 0.6 um of pSD space above the rail
+YR = 3.0  # bottom of every resistor body
+CHANNEL = 30.0  # lowest track
+PITCH = 0.9  # of the tracks
+TRACK = 0.4  # track width
+RISER = 0.3  # riser width
+GAP = 1.6  # between MOS diffusions
 
 start("lna_pd")
 
-
-def mos(name, x, width, fingers):
-    """A thick-oxide MOS with its diffusion at (x, Y); stripe centres and diffusion height."""
-    place(name, x, Y, w=f"{width}u", l="0.45u", ng=fingers)
-    return [x + STRIPE + PITCH * index for index in range(fingers + 1)], width / fingers
-
-
-def stripe(centre, y1, y2):
-    """A contact stripe widened and strapped up to Metal2 over y1 to y2."""
-    stack("Metal1", "Metal2", centre - WIDE, y1, centre + WIDE, y2)
+# MOS PCELL GEOMETRY
+# Contact stripes at 0.07 to 0.23 um from the origin repeat at the gate length plus 0.38 um; the
+# first gate starts 0.34 um from the origin.
+STRIPE = 0.15
+GATE_START = 0.34
+WIDE = 0.145  # half width of a stripe widened for Via1
 
 
-def gate_head(x, fingers, top):
-    """Poly bar over the gate ends with a contact on each finger, Metal1 and Metal2 above."""
-    left, right = x + GATE[0], x + GATE[1] + PITCH * (fingers - 1)
-    box("GatPoly", left, top + 0.18, right, top + 0.66)
-    for index in range(fingers):
-        middle = x + sum(GATE) / 2 + PITCH * index
-        box("Cont", middle - 0.08, top + 0.34, middle + 0.08, top + 0.5)
-    stack("Metal1", "Metal2", left, top + 0.29, right, top + 0.8)
-    return left, right
+# CHANNEL
+# Tracks in the order of the list, from the bottom. iref carries the host's full 1.1 mA in
+# power-down, so its track is wider.
+NETS = ["iref", "pd", "pdi", "vcb", "vcc", "pdp", "cbf", "dv", "dvm", "dvn", "en", "dm", "dn",
+        "gtop", "cas", "sense", "hyst", "tail", "eb", "ca", "cb", "mir", "out", "tripb", "tn",
+        "tp", "trip", "pu"]
+WIDTHS = {"iref": 1.2}
+tracks = {}
+level = CHANNEL
+for net in NETS:
+    width = WIDTHS.get(net, TRACK)
+    tracks[net] = (level, level + width)
+    level += width + PITCH - TRACK
+TOP = level
+taps = {net: [] for net in NETS}
+columns = []  # x spans of every riser, checked for space at the end
 
 
-def riser(head, top):
-    """Metal2 from a gate head up to the pd rail."""
-    box("Metal2", head[0], top + 0.29, head[1], RAIL[1])
+def riser(net, x, y, width=RISER, vias=1):
+    """Metal2 from a Metal1 pin at (x, y) up to the track of net."""
+    bottom, top = tracks[net]
+    half = width / 2
+    box("Metal2", x - half, y - 0.2, x + half, top)
+    box("Metal1", x - half, y - 0.2, x + half, y + 0.2 + 0.41 * (vias - 1))
+    cuts("Metal1", x - half + 0.05, y - 0.15, x + half - 0.05, y + 0.15 + 0.41 * (vias - 1))
+    cuts("Metal2", x - half + 0.05, bottom + 0.05, x + half - 0.05, top - 0.05)
+    taps[net].append(x)
+    columns.append((x - half, x + half, net))
 
 
-def junctions(name, width, fingers):
+def junctions(name, width, length, fingers):
     """(source area um2, drain area um2, source perimeter um, drain perimeter um) of a PCell's
     diffusion, the outer stripes being source."""
-    cell = pcells[(name, tuple(sorted({"w": f"{width}u", "l": "0.45u", "ng": fingers}.items())))]
+    key = (name, tuple(sorted({"w": f"{width}u", "l": f"{length}u", "ng": fingers}.items())))
+    cell = pcells[key]
     diffusion = db.Region(cell.begin_shapes_rec(layout.layer(1, 0)))
     diffusion -= db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
     parts = sorted(diffusion.merged().each(), key=lambda polygon: polygon.bbox().left)
@@ -65,113 +77,194 @@ def junctions(name, width, fingers):
     return figures
 
 
-# XMCB AND ITS WELL
-# The ntap is 1 um wide, since a wider one draws nBuLay that fails NBL.a.
-NTAP_X, PMOS_X = 1.0, 3.2
-place("ntap1", NTAP_X, Y, w="1u", l="4u")
-pmos, height = mos("pmosHV", PMOS_X, 4, 1)
-box("NWell", NTAP_X - 0.62, Y - 0.62, pmos[1] + 1.6, Y + height + 0.62)
-box("Metal1", NTAP_X + 0.2, Y + 0.15, pmos[0] + 0.08, Y + height - 0.15)  # source to the tie
-label("Metal1", "vcc", NTAP_X + 0.5, Y + 2.0)
-pmos_gate = gate_head(PMOS_X, 1, Y + height)
-riser(pmos_gate, Y + height)
+# MOS
+# Every MOS has its gate bar on top, on Metal1 only, widened to the left where the gate's riser
+# leaves. Stripes on a rail go down to it on Metal1; the others rise to their tracks.
+devices = {}
 
-# RCB
-# Laid along the row, cbf at the left end next to the pmos drain, vcb at the right.
-RCB_END = 44.2
-RCB_Y = Y + 1.0
-place("rppd", RCB_END, RCB_Y, 90, w="2u", l="37u", b=0)
-box("Metal1", pmos[1] - 0.08, RCB_Y + 0.02, RCB_END - 37.13, RCB_Y + 1.98)
 
-# CLAMP DIODES
-# Collector and base of each HBT meet in a Metal1 bar on its left side, clear of the emitter. A
-# ptap column between the two keeps their collector contacts close to a tie.
-RING = 3.35  # half width of an Nx=1 pSD ring
-QD1 = 48.9
-DIODE_TIE = QD1 + RING + 0.8
-QD2 = DIODE_TIE + 1.0 + 0.8 + RING
-BAR = (-1.8, -0.6)
-COLLECTOR_TOP, BASE_BOTTOM = 1.25, -1.26
-EMITTER = (NPN_Y - 0.6, NPN_Y + 0.6)  # y of the emitter straps on Metal2
-for origin in (QD1, QD2):
-    place("npn13G2", origin, NPN_Y, Nx=1)
-box("Metal1", QD1 + BAR[0], VCB_LINE[0], QD1 + BAR[1], NPN_Y + COLLECTOR_TOP)
-box("Metal1", QD2 + BAR[0], NPN_Y + BASE_BOTTOM, QD2 + BAR[1], NPN_Y + COLLECTOR_TOP)
-box("Metal1", RCB_END + 0.13, RCB_Y + 0.02, QD1 + BAR[1], RCB_Y + 1.98)
-label("Metal1", "vcb", QD1 - 1.2, NPN_Y)
-place("ptap1", DIODE_TIE, Y, w="1u", l="6u")
-stack("Metal1", "Metal3", DIODE_TIE + 0.2, Y + 0.15, DIODE_TIE + 0.8, EMITTER[0] - 0.4)
+def mos(device, kind, x, width, length, fingers, drain, gate, source, rail):
+    place(kind, x, Y, w=f"{width}u", l=f"{length}u", ng=fingers)
+    step = length + 0.38
+    top = Y + width / fingers
+    stripes = [x + STRIPE + step * index for index in range(fingers + 1)]
+    for index, centre in enumerate(stripes):
+        net = source if index % 2 == 0 else drain
+        box("Metal1", centre - WIDE, Y, centre + WIDE, top)
+        if net == rail:
+            box("Metal1", centre - WIDE, rail_y[rail], centre + WIDE, Y)
+        else:
+            vias = max(1, int((top - Y - 0.6) / 0.41)) if net == "iref" else 1
+            riser(net, centre, top - 0.3 - 0.41 * (vias - 1), 0.5 if net == "iref" else RISER, vias)
+    left, right = x + GATE_START, x + GATE_START + step * (fingers - 1) + length
+    box("GatPoly", left, top + 0.18, right, top + 0.66)
+    for index in range(fingers):
+        middle = x + GATE_START + step * index + length / 2
+        box("Cont", middle - 0.08, top + 0.34, middle + 0.08, top + 0.5)
+    box("Metal1", x - 0.7, top + 0.29, right, top + 0.8)
+    riser(gate, x - 0.45, top + 0.545)
+    devices[device] = (kind, width, length, fingers)
+    return x + fingers * step + 0.3 + GAP
 
-# dm, emitter of qd1 to the bar of qd2
-box("Metal2", QD1 + 0.9, EMITTER[0], QD2 + BAR[0] + 0.6, EMITTER[1])
-stack("Metal1", "Metal2", QD2 + BAR[0], EMITTER[0], QD2 + BAR[0] + 0.6, EMITTER[1])
 
-# XMCL
-# Its left stripe is the drain (dn), which meets the emitter of qd2.
-XMCL_X = QD2 + RING + 1.0
-clamp, height = mos("nmosHV", XMCL_X, 4, 1)
-stripe(clamp[0], Y, Y + height)
-stripe(clamp[1], Y, Y + height)
-box("Metal2", QD2 + 0.9, EMITTER[0], clamp[0], EMITTER[1])
-clamp_gate = gate_head(XMCL_X, 1, Y + height)
-riser(clamp_gate, Y + height)
-box("Metal2", pmos_gate[0], RAIL[0], clamp_gate[1], RAIL[1])
-label("Metal2", "pd", RCB_END - 18.5, sum(RAIL) / 2)
+rail_y = {"gnd": RAIL[0] + 0.5, "vcc": NTAP[0] + 0.5}
 
-# XMPD
-# Source stripes go to the gnd plate over the lower part on Metal3, drain stripes to the iref plate
-# over the upper part. Both plates take the full 1.1 mA.
-XMPD_X = clamp[-1] + STRIPE + 1.2
-switch, height = mos("nmosHV", XMPD_X, 20, 4)
-for centre in switch:
-    stripe(centre, Y, Y + height)
-LOWER, UPPER = (Y, Y + 2.3), (Y + 2.7, Y + height)
-for centre in switch[0::2] + [clamp[1]]:
-    cuts("Metal2", centre - 0.095, LOWER[0] + 0.05, centre + 0.095, LOWER[1] - 0.05)
-for centre in switch[1::2]:
-    cuts("Metal2", centre - 0.095, UPPER[0] + 0.05, centre + 0.095, UPPER[1] - 0.05)
-box("Metal3", XMPD_X - 0.2, UPPER[0], switch[-1] + 0.3, UPPER[1])
-label("Metal3", "iref", XMPD_X + 1.8, sum(UPPER) / 2)
-switch_gate = gate_head(XMPD_X, 4, Y + height)
+# PMOS
+# Sources on the ntap rail. xmct is the gate capacitor on tripb, its diffusion on vcc.
+PMOS_LEFT = 3.0
+x = PMOS_LEFT
+x = mos("xmcb", "pmosHV", x, 8, 0.5, 1, "cbf", "pdp", "vcc", "vcc")
+x = mos("xmgd", "pmosHV", x, 2, 0.5, 1, "gtop", "pdp", "vcc", "vcc")
+x = mos("xmpa", "pmosHV", x, 2, 1, 1, "mir", "mir", "vcc", "vcc")
+x = mos("xmpb", "pmosHV", x, 2, 1, 1, "out", "mir", "vcc", "vcc")
+x = mos("xmhp", "pmosHV", x, 2, 0.5, 1, "tripb", "out", "vcc", "vcc")
+x = mos("xmct", "pmosHV", x, 4, 2, 1, "vcc", "tripb", "vcc", "vcc")
+x = mos("xmtp", "pmosHV", x, 2, 0.5, 1, "tp", "tripb", "vcc", "vcc")
+x = mos("xmip", "pmosHV", x, 16, 0.5, 2, "pu", "tripb", "vcc", "vcc")
+PMOS_RIGHT = x - GAP
 
-# one thick-oxide area over both nmos, whose own areas would be closer than TGO.e
-box("ThickGateOx", XMCL_X - 0.27, Y - 0.52, switch[-1] + STRIPE + 0.27, Y + height + 0.52)
+# one well over every pmos and the ntap rail, which is 1 um wide, since a wider one draws nBuLay
+# that fails NBL.a
+WELL = (PMOS_LEFT - 2.0, PMOS_RIGHT + 0.9)
+place("ntap1", WELL[1] - 0.5, NTAP[0], 90, w="1u", l=f"{WELL[1] - WELL[0] - 1.0:.2f}u")
+box("Metal1", WELL[0] + 0.5, NTAP[0] + 0.08, WELL[1] - 0.5, NTAP[1] - 0.08)
+box("NWell", WELL[0], NTAP[0] - 0.4, WELL[1], Y + 8 + 0.62)
+box("ThickGateOx", WELL[0] + 0.1, Y - 0.62, WELL[1] - 0.1, Y + 8 + 0.62)
+label("Metal1", "vcc", WELL[0] + 1.0, sum(NTAP) / 2)
+riser("vcc", WELL[0] + 0.6, NTAP[1] - 0.3)
+
+# NMOS
+NMOS_LEFT = WELL[1] + 3.0
+x = NMOS_LEFT
+x = mos("xmpd", "nmosHV", x, 32, 0.6, 4, "iref", "pd", "gnd", "gnd")
+x = mos("xmgi", "nmosHV", x, 4, 0.6, 1, "iref", "trip", "gnd", "gnd")
+x = mos("xmcl", "nmosHV", x, 4, 0.6, 1, "dn", "pd", "gnd", "gnd")
+x = mos("xmcr", "nmosHV", x, 0.5, 0.6, 1, "cb", "pd", "gnd", "gnd")
+x = mos("xmcd", "nmosHV", x, 4, 0.6, 1, "dvn", "en", "gnd", "gnd")
+x = mos("xmgh", "nmosHV", x, 2, 0.6, 1, "hyst", "tripb", "gnd", "gnd")
+x = mos("xmhn", "nmosHV", x, 20, 0.6, 2, "tn", "cb", "gnd", "gnd")
+x = mos("xmna", "nmosHV", x, 4, 1, 1, "mir", "cas", "ca", "gnd")
+x = mos("xmnb", "nmosHV", x, 4, 1, 1, "out", "cas", "cb", "gnd")
+NMOS_RIGHT = x - GAP
+
+# one thick-oxide area over every nmos, whose own areas would be closer than TGO.e
+box("ThickGateOx", NMOS_LEFT - 0.97, Y - 0.52, NMOS_RIGHT + 0.27, Y + 10 + 0.52)
+
+# HBTS
+# Diodes join collector and base in a Metal1 bar at their left. A base that is not joined leaves
+# on a Metal1 column at the left instead, and every emitter on Metal2 past the right end of its
+# collector bar.
+RING = {1: 6.7, 5: 14.1, 8: 19.65}  # width of the pSD ring
+COLLECTOR_TOP = {1: 1.25, 5: 1.46, 8: 1.46}
+
+
+def hbt(device, x, nx, collector, base, emitter):
+    origin = x + 3.35
+    place("npn13G2", origin, YQ, Nx=nx)
+    end = origin + 1.85 * (nx - 1)  # last emitter
+    if collector == base:
+        box("Metal1", origin - 1.8, YQ - 1.26, origin - 0.6, YQ + COLLECTOR_TOP[nx])
+    else:
+        box("Metal1", origin - 1.8, YQ - 1.26, origin - 0.6, YQ - 1.02)
+        box("Metal1", origin - 1.8, YQ - 1.26, origin - 1.5, YQ + 2.2)
+        riser(base, origin - 1.65, YQ + 2.2)
+    riser(collector, origin, YQ + 1.2)
+    box("Metal2", end, YQ - 0.6, end + 1.5, YQ + 0.6)
+    riser(emitter, end + 1.35, YQ + 0.3)
+    devices[device] = ("npn13G2", nx)
+    return x + RING[nx] + 0.6
+
+
+x = NMOS_RIGHT + 2.5
+HBT_LEFT = x
+x = hbt("xqv1", x, 5, "dv", "dv", "dvm")
+x = hbt("xqv2", x, 5, "dvm", "dvm", "dvn")
+x = hbt("xqd1", x, 1, "vcb", "vcb", "dm")
+x = hbt("xqd2", x, 1, "dm", "dm", "dn")
+x = hbt("xqga1", x, 1, "ca", "sense", "tail")
+x = hbt("xqgb1", x, 8, "cb", "sense", "eb")
+x = hbt("xqgb2", x, 8, "cb", "sense", "eb")
+x = hbt("xqga2", x, 1, "ca", "sense", "tail")
+HBT_RIGHT = x - 0.6
+
+# RESISTORS
+# Upright bars from YR, each string of equal segments joined at alternate ends on Metal1. An end
+# at the top rises from its contact, an end at the bottom on a column beside its bar; an end on
+# gnd goes down to the rail.
+SPACING = {"rhigh": 2.0, "rppd": 3.6}
+WIDTH = {"rhigh": 0.5, "rppd": 2.0}
+HEAD = {"rhigh": (0.15, 0.41), "rppd": (0.13, 0.43)}  # contact pad from the body's end
+
+
+def resistor(device, x, kind, length, count, first, last):
+    """count segments of length from first (bottom of the first bar) to last."""
+    width = WIDTH[kind]
+    head = HEAD[kind]
+    for index in range(count):
+        left = x + SPACING[kind] * index
+        place(kind, left, YR, w=f"{width}u", l=f"{length}u", b=0)
+        if index + 1 < count:
+            y = (YR + length + head[0], YR + length + head[1]) if index % 2 == 0 else (YR - head[1], YR - head[0])
+            box("Metal1", left + 0.02, y[0], left + SPACING[kind] + width - 0.02, y[1])
+    for net, index, at_top in ((first, 0, False), (last, count - 1, count % 2 == 1)):
+        left = x + SPACING[kind] * index
+        if at_top:
+            riser(net, left + width / 2, YR + length + sum(head) / 2)
+        elif net == "gnd":
+            box("Metal1", left + 0.02, RAIL[0] + 0.5, left + width - 0.02, YR - head[0])
+        else:
+            box("Metal1", left + 0.02, YR - head[1], left + width + 0.75, YR - head[0])
+            box("Metal1", left + width + 0.3, YR - head[1] - 0.3, left + width + 0.75, YR - head[0])
+            riser(net, left + width + 0.55, YR - head[1] - 0.1)
+    devices[device] = (kind, width, length, count)
+    return x + SPACING[kind] * count + (1.0 if kind == "rhigh" else 0.4)
+
+
+x = HBT_RIGHT + 2.0
+RES_LEFT = x
+x = resistor("xrh1", x, "rhigh", 25, 6, "tripb", "vcc")
+x = resistor("xrkeep", x, "rhigh", 25, 4, "vcb", "vcc")
+x = resistor("xrpg1", x, "rhigh", 20, 4, "pdp", "vcc")
+x = resistor("xrpg2", x, "rhigh", 11, 1, "pd", "pdp")
+x = resistor("xrga", x, "rhigh", 12, 1, "en", "gtop")
+x = resistor("xrgb", x, "rhigh", 9, 1, "cas", "en")
+x = resistor("xrgc", x, "rhigh", 16.5, 2, "cas", "sense")
+x = resistor("xrgd", x, "rhigh", 23, 2, "sense", "hyst")
+x = resistor("xrgh", x, "rhigh", 4, 1, "gnd", "hyst")
+x = resistor("xrg1", x, "rhigh", 4, 1, "tail", "eb")
+x = resistor("xrg2", x, "rhigh", 13, 1, "gnd", "tail")
+x = resistor("xrh2", x, "rhigh", 13.5, 2, "tn", "tripb")
+x = resistor("xrt1", x, "rhigh", 4, 1, "trip", "tp")
+x = resistor("xrt2", x, "rhigh", 15, 2, "gnd", "trip")
+x = resistor("xrcb", x, "rppd", 15, 2, "vcb", "cbf")
+x = resistor("xrcd", x, "rppd", 15, 2, "dv", "vcb")
+x = resistor("xrpu", x, "rppd", 8, 1, "pdi", "pu")
+x = resistor("xrpdi", x, "rppd", 19.25, 4, "pd", "pdi")
+WIDTH_UM = x + 1.0
 
 # SUBSTRATE TIE
-# A ptap column beside xmpd, strapped up to Metal3 over its whole height and joined there to the
-# sources and the diode tie
-PTAP_X = switch[-1] + STRIPE + 1.0
-place("ptap1", PTAP_X, Y, w="2u", l="6u")
-stack("Metal1", "Metal3", PTAP_X + 0.2, Y + 0.15, PTAP_X + 1.8, Y + 5.85)
-box("Metal3", DIODE_TIE + 0.2, LOWER[0], PTAP_X + 1.8, LOWER[1])
-label("Metal3", "gnd", PTAP_X + 1.0, sum(LOWER) / 2)
+# The ptap rail runs under the whole row and carries gnd.
+place("ptap1", 0.0, RAIL[0], w=f"{WIDTH_UM:.2f}u", l=f"{RAIL[1] - RAIL[0]:.2f}u")
+box("Metal1", 0.2, RAIL[0] + 0.15, WIDTH_UM - 0.2, RAIL[1] - 0.15)
+label("Metal1", "gnd", WIDTH_UM / 2, sum(RAIL) / 2)
 
-# PD TO THE SWITCH GATE
-# One Metal2 strap at rail height from the gate bar of xmpd to PD_TAP on the riser of xmcl's gate.
-XMPD_GATE = (sum(switch_gate) / 2, sum(RAIL) / 2)
-PD_TAP = (sum(clamp_gate) / 2, sum(RAIL) / 2)
+# TRACKS
+for net, xs in taps.items():
+    assert xs, f"net {net} has no pin"
+    bottom, top = tracks[net]
+    box("Metal3", min(xs) - 0.35, bottom, max(xs) + 0.35, top)
+    label("Metal3", net, min(xs), (bottom + top) / 2)
 
-
-def strap(start, end):
-    box("Metal2", min(start[0], end[0]), RAIL[0], max(start[0], end[0]), RAIL[1])
-
-
-strap(XMPD_GATE, PD_TAP)
-
-# KEEPER
-# xrkeep along the bottom, vcc at its left end under the ntap, vcb at its right end
-KEEP_END = NTAP_X + 100.78  # puts the left contact under the ntap
-place("rhigh", KEEP_END, 0.0, 90, w="0.5u", l="100u", b=0)
-box("Metal1", KEEP_END - 100.7, 0.02, KEEP_END - 100.15, Y + 0.5)
-box("Metal1", QD1 + BAR[0], VCB_LINE[0], KEEP_END + 0.6, VCB_LINE[1])
-box("Metal1", KEEP_END + 0.15, 0.02, KEEP_END + 0.6, VCB_LINE[1])
+# risers must keep the Metal2 space of 0.21 um, except those of one net
+columns.sort()
+for (left, right, net), (next_left, _, next_net) in zip(columns, columns[1:]):
+    assert next_left - right >= 0.21 or net == next_net, f"risers of {net} and {next_net} at {right:.2f} um"
 
 # JUNCTIONS
 # Areas and perimeters of the drawn diffusion, as circuits/lna_pd.spice gives them
-for device, name, width, fingers in (("xmpd", "nmosHV", 20, 4), ("xmcl", "nmosHV", 4, 1),
-                                     ("xmcb", "pmosHV", 4, 1)):
-    figures = junctions(name, width, fingers)
-    for key, value in zip(("as_um2", "ad_um2", "ps_um", "pd_um"), figures):
-        print(f"{device}_{key} = {value:.4g}")
+for device, (kind, *size) in devices.items():
+    if kind in ("nmosHV", "pmosHV"):
+        figures = junctions(kind, *size)
+        print(f"{device}_junctions = " + " ".join(f"{value:.4g}" for value in figures))
 
 write(OUTPUT)
