@@ -103,17 +103,22 @@ foreach case gp gn vp vn sp sn
   wrdata esd_{$case}.dat v(rfin_{$case}) v(vcc_{$case}) v(sup_{$case}) zap i(l.x{$case}.xlna.xlb.l1) clamp
   + i(l.x{$case}.xlna.xle.l1) v(x{$case}.xlna.in) v(x{$case}.xlna.e1) v(x{$case}.xlna.col) v(x{$case}.xlna.vcb)
   + v(pd_{$case}) v(x{$case}.xlna.xcore.b1) v(x{$case}.xlna.xcore.c1) v(x{$case}.xlna.xcore.eref)
-  + v(x{$case}.xlna.xcore.bref) v(x{$case}.pdi) v(x{$case}.xlna.xpd.pdn) v(x{$case}.xlna.xpd.cbf)
-  + v(x{$case}.xlna.xpd.dm) v(x{$case}.xlna.xpd.dn)
+  + v(x{$case}.xlna.xcore.bref) v(x{$case}.pdi)
+  + v(x{$case}.xlna.xpd.pdp) v(x{$case}.xlna.xpd.cbf) v(x{$case}.xlna.xpd.dv) v(x{$case}.xlna.xpd.dvm) v(x{$case}.xlna.xpd.dvn)
+  + v(x{$case}.xlna.xpd.en) v(x{$case}.xlna.xpd.dm) v(x{$case}.xlna.xpd.dn) v(x{$case}.xlna.xpd.gtop) v(x{$case}.xlna.xpd.cas)
+  + v(x{$case}.xlna.xpd.sense) v(x{$case}.xlna.xpd.hyst) v(x{$case}.xlna.xpd.tail) v(x{$case}.xlna.xpd.eb) v(x{$case}.xlna.xpd.ca)
+  + v(x{$case}.xlna.xpd.cb) v(x{$case}.xlna.xpd.mir) v(x{$case}.xlna.xpd.out) v(x{$case}.xlna.xpd.tripb) v(x{$case}.xlna.xpd.tn)
+  + v(x{$case}.xlna.xpd.tp) v(x{$case}.xlna.xpd.trip) v(x{$case}.xlna.xpd.pu)
 end
 * the mirror node is the host's iref pin in one mode and lna_ref's output in the other
 foreach case gp gn vp vn
   wrdata esd_{$case}_bias.dat v(iref_{$case})
 end
 foreach case sp sn
-  wrdata esd_{$case}_bias.dat v(x{$case}.iref) v(x{$case}.xref.pdb) v(x{$case}.xref.x) v(x{$case}.xref.pgp)
-  + v(x{$case}.xref.eb) v(x{$case}.xref.r1m) v(x{$case}.xref.g) v(x{$case}.xref.e) v(x{$case}.xref.pgv)
-  + v(x{$case}.xref.su) v(x{$case}.xref.k)
+  wrdata esd_{$case}_bias.dat v(x{$case}.iref)
+  + v(x{$case}.xref.pdb) v(x{$case}.xref.x) v(x{$case}.xref.pgp) v(x{$case}.xref.cb) v(x{$case}.xref.eb)
+  + v(x{$case}.xref.g) v(x{$case}.xref.e) v(x{$case}.xref.pgv) v(x{$case}.xref.su) v(x{$case}.xref.k)
+  + v(x{$case}.xref.kn)
 end
 .endc
 .end

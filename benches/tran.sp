@@ -24,7 +24,7 @@ xdut rfin rfout vccip iref pd 0 fraku
 rload rfout 0 50
 
 .save v(rfout) v(emf) v(pd) v(iref) v(xdut.xlna.xcore.eref) i(vipin) v(xdut.xlna.e1) v(xdut.xlna.xcore.c1) v(xdut.xlna.col) v(xdut.xlna.vcb) l.xdut.xlna.xle.l1#branch
-.save v(vccip) v(xdut.xlna.in) v(xdut.xlna.xcore.b1) v(xdut.xlna.xcore.bref) v(xdut.pdi) v(xdut.xlna.xpd.pdn) v(xdut.xlna.xpd.cbf) v(xdut.xlna.xpd.dm) v(xdut.xlna.xpd.dn)
+.save v(vccip) v(xdut.xlna.in) v(xdut.xlna.xcore.b1) v(xdut.xlna.xcore.bref) v(xdut.pdi) v(xdut.xlna.xpd.pdp) v(xdut.xlna.xpd.cbf) v(xdut.xlna.xpd.dv) v(xdut.xlna.xpd.dvm) v(xdut.xlna.xpd.dvn) v(xdut.xlna.xpd.en) v(xdut.xlna.xpd.dm) v(xdut.xlna.xpd.dn) v(xdut.xlna.xpd.gtop) v(xdut.xlna.xpd.cas) v(xdut.xlna.xpd.sense) v(xdut.xlna.xpd.hyst) v(xdut.xlna.xpd.tail) v(xdut.xlna.xpd.eb) v(xdut.xlna.xpd.ca) v(xdut.xlna.xpd.cb) v(xdut.xlna.xpd.mir) v(xdut.xlna.xpd.out) v(xdut.xlna.xpd.tripb) v(xdut.xlna.xpd.tn) v(xdut.xlna.xpd.tp) v(xdut.xlna.xpd.trip) v(xdut.xlna.xpd.pu)
 
 * starts from the active operating point, so the HBTs never sit at zero current
 .tran 2p {tend} 0 2p
@@ -43,6 +43,6 @@ wrdata bias.dat ic1 ivcc v(pd) vce_ref vce1 vce2
 set wr_vecnames
 set wr_singlescale
 wrdata hbt.dat v(pd) v(iref) v(xdut.xlna.e1) v(xdut.xlna.xcore.c1) v(xdut.xlna.col) v(xdut.xlna.vcb)
-+ v(xdut.xlna.xcore.eref) v(vccip) v(xdut.xlna.in) v(xdut.xlna.xcore.b1) v(xdut.xlna.xcore.bref) v(xdut.pdi) v(xdut.xlna.xpd.pdn) v(xdut.xlna.xpd.cbf) v(xdut.xlna.xpd.dm) v(xdut.xlna.xpd.dn)
++ v(xdut.xlna.xcore.eref) v(vccip) v(xdut.xlna.in) v(xdut.xlna.xcore.b1) v(xdut.xlna.xcore.bref) v(xdut.pdi) v(xdut.xlna.xpd.pdp) v(xdut.xlna.xpd.cbf) v(xdut.xlna.xpd.dv) v(xdut.xlna.xpd.dvm) v(xdut.xlna.xpd.dvn) v(xdut.xlna.xpd.en) v(xdut.xlna.xpd.dm) v(xdut.xlna.xpd.dn) v(xdut.xlna.xpd.gtop) v(xdut.xlna.xpd.cas) v(xdut.xlna.xpd.sense) v(xdut.xlna.xpd.hyst) v(xdut.xlna.xpd.tail) v(xdut.xlna.xpd.eb) v(xdut.xlna.xpd.ca) v(xdut.xlna.xpd.cb) v(xdut.xlna.xpd.mir) v(xdut.xlna.xpd.out) v(xdut.xlna.xpd.tripb) v(xdut.xlna.xpd.tn) v(xdut.xlna.xpd.tp) v(xdut.xlna.xpd.trip) v(xdut.xlna.xpd.pu)
 .endc
 .end
