@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from .errors import MeasurementError, read_text
@@ -14,7 +16,7 @@ CONDUCTING = 0.01  # a device conducts above 1% of its active current
 
 def read_named(path):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale, as {name: array}."""
-    text = read_text(path)
+    text = read_text(Path(path))
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) < 3:
         raise MeasurementError(f"{path}: {max(len(lines) - 1, 0)} data lines, at least 2 are needed")
