@@ -97,10 +97,12 @@ def sweep_figures(time, vcc, devices, start, low, high, count, source):
     for name, device in devices.items():
         for key, value in device_figures(device, swept).items():
             figures[f"{name}_{key}"] = value
-        flags = outside(device).astype(float)
-        bad |= flags > 0
+        bad |= outside(device)
         for number, indices in enumerate((rising, falling)):
-            bad_points[number * count:(number + 1) * count] |= at_points(vcc, flags, indices, points) > 0
+            sampled = Device(*(None if values is None else at_points(vcc, values, indices, points)
+                               for values in (device.vce, device.vcb, device.vbe, device.current)),
+                             active=device.active)
+            bad_points[number * count:(number + 1) * count] |= outside(sampled)
     above = swept[vcc[swept] >= low]
     failed = above[bad[above]]
     figures["safe_vcc_v"] = float(vcc[failed].min()) if failed.size else float(high)

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from draw import box, cuts, db, label, layout, pcells, place, stack, start, write
+from draw import box, cuts, db, label, layout, pcells, place, start, write
 
 OUTPUT = Path("build/gds/lna_pd.gds")
 
