@@ -14,8 +14,9 @@ vsink sink 0 0.87
 vout iout sink 0
 xdut vcc 0 pd iout lna_ref
 
-* Gear integration: the trapezoidal rule stalled at the start-up kick in a few fast_hot samples
-.option method=gear
+* Gear integration with a tighter reltol: the default stalled in QG's self-heating at the end
+* of the start-up kick at fast_hot, where e overshoots and QG saturates
+.option method=gear reltol=1e-4
 .tran 100p 240n
 
 .control

@@ -19,10 +19,10 @@ RISER = 0.2  # half width of a riser to the channel
 WIDTH = 221.0
 Y = 6.2
 LOW_TIE = 1.5  # ptap along the bottom
-RHIGH_Y = 2.4
+SINK_Y = 2.4  # xmsk along the bottom, under the pmos row
 NTAP_Y = Y - 2.0
 CHANNEL = Y + 9.4
-LINES = ["pd", "pdb", "k", "su", "g", "e", "pgv", "pgp", "x"]
+LINES = ["pd", "pdb", "k", "su", "g", "e", "pgv", "pgp", "cb", "x"]
 HIGH_TIE = CHANNEL + len(LINES) + 0.3
 YQ = HIGH_TIE + 1.5 + 0.6 + 3.33  # HBT origins, 0.6 um of pSD space above the tie
 GAP = 0.8  # between the diffusions of neighbouring MOS
@@ -31,11 +31,11 @@ start("lna_ref")
 
 
 class Mos:
-    def __init__(self, kind, x, width, length, fingers):
-        place(kind, x, Y, w=f"{width}u", l=f"{length}u", ng=fingers)
+    def __init__(self, kind, x, width, length, fingers, y=Y):
+        place(kind, x, y, w=f"{width}u", l=f"{length}u", ng=fingers)
         step = length + 0.38
         self.right = x + fingers * step + 0.3
-        self.top = Y + width / fingers
+        self.top = y + width / fingers
         self.stripes = [x + STRIPE + step * index for index in range(fingers + 1)]
         self.gates = [(x + GATE_START + step * index, x + GATE_START + step * index + length)
                       for index in range(fingers)]
@@ -85,13 +85,22 @@ def riser(metal, net, x, y):
     taps[net].append(x)
 
 
-def small(kind, x, width, length, tie, drain_net, gate_net):
-    """A one-finger MOS: source down to the tie on Metal1, drain and gate up to the channel."""
+def up(net, x, device):
+    """A stripe up to the channel on Metal4."""
+    stack("Metal1", "Metal4", x - RISER, device.top - 0.7, x + RISER, device.top)
+    riser("Metal4", net, x, device.top - 0.7)
+
+
+def small(kind, x, width, length, tie, drain_net, gate_net, source_net=None):
+    """A one-finger MOS: source down to the tie on Metal1 (or up to the channel when it has a net
+    of its own), drain and gate up to the channel."""
     device = Mos(kind, x, width, length, 1)
     source, drain = device.stripes
-    box("Metal1", source - WIDE, tie, source + WIDE, device.top)
-    stack("Metal1", "Metal4", drain - RISER, device.top - 0.7, drain + RISER, device.top)
-    riser("Metal4", drain_net, drain, device.top - 0.7)
+    if source_net is None:
+        box("Metal1", source - WIDE, tie, source + WIDE, device.top)
+    else:
+        up(source_net, source, device)
+    up(drain_net, drain, device)
     device.head()
     riser("Metal2", gate_net, device.gate_middle(), device.top + 0.29)
     return device
@@ -106,10 +115,10 @@ NMOS_TIE = 0.5
 # are joined on Metal2.
 LOWER = (Y, Y + 3.6)
 UPPER = (Y + 4.0, Y + 8.0)
-NWELL = (0.4, 112.0)
-(XMPGP, XMB, XMA, XMPU, XMOP, XMOV, XME, XMD, XMPGV, XMINP, XMSUS, XMK1) = row(NWELL[0] + 1.0, [
-    span(0.45, 1), span(1, 4), span(1, 4), span(1, 2), span(1, 11), span(1, 36), span(1, 8),
-    span(1, 2), span(0.45, 1), span(0.45, 1), span(1, 1), span(0.45, 1)])
+PMOS_SPANS = [span(0.5, 1), span(1, 4), span(1, 4), span(1, 2), span(1, 6), span(1, 38), span(1, 8),
+              span(1, 2), span(1, 3), span(0.5, 1), span(0.5, 1), span(0.5, 1), span(0.5, 1)]
+(XMPGP, XMB, XMA, XMPU, XMOP, XMOV, XME, XMD, XMSUS, XMPGV, XMINP, XMK1, XMK4) = row(1.4, PMOS_SPANS)
+NWELL = (0.4, XMK4 + PMOS_SPANS[-1] + 1.0)
 
 
 def wide_pmos(x, width, fingers):
@@ -136,19 +145,20 @@ def plate_riser(net, x):
 xmb, xmb_drain = wide_pmos(XMB, 32, 4)
 xma, xma_drain = wide_pmos(XMA, 32, 4)
 xmpu, xmpu_drain = wide_pmos(XMPU, 16, 2)
-xmop, xmop_drain = wide_pmos(XMOP, 88, 11)
-xmov, xmov_drain = wide_pmos(XMOV, 288, 36)
+xmop, xmop_drain = wide_pmos(XMOP, 48, 6)
+xmov, xmov_drain = wide_pmos(XMOV, 304, 38)
 xme, xme_drain = wide_pmos(XME, 64, 8)
 xmd, xmd_drain = wide_pmos(XMD, 16, 2)
 head = (xmb.top + 0.29, xmb.top + 0.8)
 
-# vcc, from the ntap up over the sources
-box("Metal3", xmb.stripes[0] - 0.3, NTAP_Y + 0.08, xmd.stripes[-1] + 0.3, LOWER[1])
+# vcc, from the ntap up over the sources of xmb to xmsus
+box("Metal3", xmb.stripes[0] - 0.3, NTAP_Y + 0.08, XMSUS + PMOS_SPANS[8] - 0.15 + 0.3, LOWER[1])
 label("Metal3", "vcc", XMOV + 20.0, sum(LOWER) / 2)
 
 # PTAT MIRROR
-box("Metal3", xmb_drain[0], UPPER[0], xmb_drain[1], head[1])
-cuts("Metal2", xmb_drain[0] + 0.05, head[0] + 0.05, xmb_drain[1] - 0.05, head[1] - 0.05)
+# xmb's drain is QB's collector (cb), which reaches its gate line only through xmsw
+box("Metal3", xmb_drain[0], UPPER[0], xmb_drain[1], UPPER[1])
+plate_riser("cb", xmb.stripes[3])
 box("Metal2", xmb.gates[0][0], head[0], xmop.gates[-1][1], head[1])
 box("Metal3", xma_drain[0], UPPER[0], xma_drain[1], UPPER[1])
 plate_riser("x", xma.stripes[3])
@@ -172,9 +182,10 @@ cuts("Metal2", xmd_drain[0] + 0.05, head[0] + 0.05, xmd_drain[1] - 0.05, head[1]
 riser("Metal2", "pgv", xme.gate_middle(3), head[1])
 
 # POWER-DOWN PMOS
-small("pmosHV", XMPGP, 2, 0.45, PMOS_TIE, "pgp", "pdb")
-small("pmosHV", XMPGV, 2, 0.45, PMOS_TIE, "pgv", "pdb")
-small("pmosHV", XMINP, 2, 0.45, PMOS_TIE, "pdb", "pd")
+# The gate pull-ups take their sources from pd.
+small("pmosHV", XMPGP, 2, 0.5, PMOS_TIE, "pgp", "pdb", "pd")
+small("pmosHV", XMPGV, 2, 0.5, PMOS_TIE, "pgv", "pdb", "pd")
+small("pmosHV", XMINP, 2, 0.5, PMOS_TIE, "pdb", "pd")
 
 # NWELL
 # One well over every pmos, tied by an ntap along its bottom. The ntap is 1 um wide, since a wider
@@ -184,21 +195,35 @@ stack("Metal1", "Metal3", NWELL[0] + 0.8, NTAP_Y + 0.08, NWELL[1] - 0.8, NTAP_Y 
 box("NWell", NWELL[0], NTAP_Y - 0.4, NWELL[1], Y + 8.62)
 
 # NMOS ROW
-# Sources go down to the ptap along the bottom on Metal1. The first four places are the start-up's.
-NMOS_WIDTHS = [span(0.45, 1)] * 7 + [span(1, 1)] * 2
-(XMK2, XMK3, XMKP, XMKV, XMINN, XMX, XME0, XMHD, XMH) = row(NWELL[1] + 2.0, NMOS_WIDTHS)
-small("nmosHV", XMINN, 1, 0.45, NMOS_TIE, "pdb", "pd")
-small("nmosHV", XMX, 2, 0.45, NMOS_TIE, "x", "pd")
-small("nmosHV", XME0, 2, 0.45, NMOS_TIE, "e", "pd")
+# Sources go down to the ptap along the bottom on Metal1. The first seven places are the
+# start-up's.
+NMOS_SPANS = [span(0.6, 1)] * 5 + [span(6, 1)] + [span(0.6, 1)] * 4 + [span(0.6, 2)] + [span(1, 1)] * 2
+(XMK2, XMK3, XMKP, XMKV, XMSR, XMSQ, XMINN, XMX, XME0, XMCB, XMSW, XMHD, XMH) = row(NWELL[1] + 2.0,
+                                                                                   NMOS_SPANS)
+small("nmosHV", XMINN, 1, 0.6, NMOS_TIE, "pdb", "pd")
+small("nmosHV", XMX, 2, 0.6, NMOS_TIE, "x", "pd")
+small("nmosHV", XME0, 2, 0.6, NMOS_TIE, "e", "pd")
+small("nmosHV", XMCB, 1, 0.6, NMOS_TIE, "cb", "pd")
 small("nmosHV", XMHD, 4, 1, NMOS_TIE, "g", "g")
 xmh = small("nmosHV", XMH, 8, 1, NMOS_TIE, "pgv", "g")
+
+# QB's collector switch, cb on both outer stripes, joined under the device
+xmsw = Mos("nmosHV", XMSW, 10, 0.6, 2)
+outer = (xmsw.stripes[0], xmsw.stripes[2])
+for centre in outer:
+    box("Metal1", centre - WIDE, Y - 1.0, centre + WIDE, Y + 0.5)
+box("Metal1", outer[0] - WIDE, Y - 1.0, outer[1] + WIDE, Y - 0.7)
+up("cb", outer[0], xmsw)
+up("pgp", xmsw.stripes[1], xmsw)
+xmsw.head()
+riser("Metal2", "pdb", xmsw.gate_middle(1), xmsw.top + 0.29)
 
 # one thick-oxide area over every nmos, whose own areas would be closer than TGO.e
 box("ThickGateOx", XMK2 - 0.27, Y - 0.52, xmh.right + 0.27, xmh.top + 0.52)
 
 # QG
 # Its base (e) leaves on a Metal2 riser at its left, its collector (g) on Metal4 and its emitter
-# goes down to the ptap on Metal2.
+# (eg) goes down on Metal2 and across to R3.
 XG, YG = xmh.right + 4.6, 8.0
 place("npn13G2", XG, YG, Nx=1)
 box("Metal1", XG - 1.8, YG - 1.26, XG - 0.6, YG - 1.02)
@@ -207,18 +232,26 @@ riser("Metal2", "e", XG - 1.5, YG - 1.26)
 box("Metal1", XG - 0.925, YG + 1.01, XG + 0.925, YG + 2.6)
 stack("Metal1", "Metal4", XG - 0.5, YG + 1.6, XG + 0.5, YG + 2.6)
 riser("Metal4", "g", XG, YG + 1.6)
-box("Metal2", XG - 0.4, 0.2, XG + 0.4, YG)
-cuts("Metal1", XG - 0.35, 0.2, XG + 0.35, 1.3)
 
-# R1 AND R2
-# Twelve equal rppd segments side by side, R1's four in the middle and R2's eight in series
-# around them. R1 is eb to r1m on a and b and r1m to gnd on c and d, with r1m along the bottom.
+# R3, R1 AND R2
+# Seventeen equal rppd segments side by side: R3's five in series next to QG, then R1's four in
+# the middle of R2's eight. R1 is eb to r1m on a and b and r1m to gnd on c and d, with r1m along the
+# bottom.
 XR = XG + 4.6
 YR = 3.0
-segments = [XR + 3.0 * index for index in range(12)]
-for x in segments:
+r3 = [XR + 3.0 * index for index in range(5)]
+segments = [XR + 15.0 + 3.0 * index for index in range(12)]
+for x in r3 + segments:
     place("rppd", x, YR, w="2u", l="4u", b=0)
 TOP, BOTTOM = (YR + 4.13, YR + 4.43), (YR - 0.43, YR - 0.13)
+
+# R3 from eg at the top of its first segment to gnd at the bottom of its last
+stack("Metal1", "Metal2", r3[0] + 0.3, TOP[0], r3[0] + 1.7, TOP[1] + 0.5)
+box("Metal2", XG - 0.4, TOP[1], r3[0] + 1.7, TOP[1] + 0.5)
+box("Metal2", XG - 0.4, TOP[1], XG + 0.4, YG)
+for first, end in ((0, BOTTOM), (1, TOP), (2, BOTTOM), (3, TOP)):
+    box("Metal1", r3[first] + 0.02, end[0], r3[first + 1] + 1.98, end[1])
+box("Metal1", r3[4] + 0.02, 0.5, r3[4] + 1.98, BOTTOM[1])
 
 
 def join(first, last, end):
@@ -259,7 +292,7 @@ stack("Metal1", "Metal3", segments[6] + 0.3, 0.2, segments[6] + 1.7, 1.3)
 
 # HBT ROW
 # QA (eight Nx=1) and QB (eight Nx=8) alternate in pairs, ABBA four times, so both centroids sit in
-# the middle of the row. Bases share one Metal1 bar along the bottom, QB's collectors (pgp) a
+# the middle of the row. Bases share one Metal1 bar along the bottom, QB's collectors (cb) a
 # Metal2 bar along the top and QB's emitters (eb) a Metal3 bar over the middle. QA's collector
 # meets its base in a Metal1 bar at its left, and its emitter goes down to the ptap on Metal2.
 ORDER = "ABBAABBAABBAABBA"
@@ -285,13 +318,13 @@ for origin in qb:
 box("Metal2", qb[0] - 0.925, YQ + 1.55, qb[-1] + 13.875, YQ + 2.55)
 box("Metal3", qb[0] - 0.925, YQ - 0.6, qb[-1] + 13.875, YQ + 0.6)
 
-# x down from the base bar, pgp down from the collector bar
+# x down from the base bar, cb down from the collector bar
 x_drop = qb[0] + 6.5
 cuts("Metal1", x_drop - 0.15, YQ - 3.15, x_drop + 0.15, YQ - 1.15)
 riser("Metal2", "x", x_drop, YQ - 1.1)
-pgp_drop = qb[0] + 1.0
-stack("Metal2", "Metal4", pgp_drop - 0.5, YQ + 1.55, pgp_drop + 0.5, YQ + 2.55)
-riser("Metal4", "pgp", pgp_drop, YQ + 2.55)
+cb_drop = qb[0] + 1.0
+stack("Metal2", "Metal4", cb_drop - 0.5, YQ + 1.55, cb_drop + 0.5, YQ + 2.55)
+riser("Metal4", "cb", cb_drop, YQ + 2.55)
 
 # eb down to R1 on Metal4, over the channel
 eb_drop = segments[4] + 1.0
@@ -299,21 +332,44 @@ box("Metal4", eb_drop - 0.3, eb_pad[0], eb_drop + 0.3, YQ + 0.5)
 cuts("Metal3", eb_drop - 0.25, YQ - 0.55, eb_drop + 0.25, YQ + 0.45)
 
 # START-UP
-# xmsus, xrsu, xmk1, xmk2, xmk3, xmkp and xmkv, drawn in this block alone with k and su
-small("pmosHV", XMSUS, 4, 1, PMOS_TIE, "su", "pgp")
-small("pmosHV", XMK1, 1.5, 0.45, PMOS_TIE, "k", "pd")
-small("nmosHV", XMK2, 1, 0.45, NMOS_TIE, "k", "pd")
-small("nmosHV", XMK3, 2, 0.45, NMOS_TIE, "k", "su")
-small("nmosHV", XMKP, 4, 0.45, NMOS_TIE, "pgp", "k")
-small("nmosHV", XMKV, 4, 0.45, NMOS_TIE, "pgv", "k")
+# xmsus, xmk1, xmk4, xmk2, xmk3, xmkp, xmkv, xmsr, xmsq and xmsk, drawn in this block alone
+# with k, kn and su
+xmsus, xmsus_drain = wide_pmos(XMSUS, 24, 3)
+box("Metal3", xmsus_drain[0], UPPER[0], xmsus_drain[1], UPPER[1])
+plate_riser("su", xmsus.stripes[1])
+riser("Metal2", "pgp", xmsus.gate_middle(1), head[1])
 
-# xrsu along the bottom under the pmos row. Its su end sits under xmsus's drain, whose riser
-# comes down to it; its other end goes to the ptap.
-su_end = XMSUS + STRIPE + 1.38 - 0.28
-place("rhigh", su_end, RHIGH_Y, 90, w="0.5u", l="100u", b=0)
-stack("Metal1", "Metal4", su_end + 0.15, RHIGH_Y + 0.02, su_end + 0.75, RHIGH_Y + 0.48)
-box("Metal4", su_end + 0.25, RHIGH_Y + 0.02, su_end + 0.65, Y + 3.6)
-box("Metal1", su_end - 100.7, NMOS_TIE, su_end - 100.15, RHIGH_Y + 0.48)
+# xmk1 and xmk4 in series from vcc to k, kn a Metal1 bridge low between them
+xmk1 = Mos("pmosHV", XMK1, 8, 0.5, 1)
+box("Metal1", xmk1.stripes[0] - WIDE, PMOS_TIE, xmk1.stripes[0] + WIDE, xmk1.top)
+xmk1.head()
+riser("Metal2", "pd", xmk1.gate_middle(), xmk1.top + 0.29)
+xmk4 = Mos("pmosHV", XMK4, 8, 0.5, 1)
+box("Metal1", xmk1.stripes[1] - WIDE, Y + 0.3, xmk4.stripes[0] + WIDE, Y + 1.0)
+up("k", xmk4.stripes[1], xmk4)
+xmk4.head()
+riser("Metal2", "su", xmk4.gate_middle(), xmk4.top + 0.29)
+
+small("nmosHV", XMK2, 1, 0.6, NMOS_TIE, "k", "pd")
+small("nmosHV", XMK3, 2, 0.6, NMOS_TIE, "k", "su")
+small("nmosHV", XMKP, 3.5, 0.6, NMOS_TIE, "pgp", "k")
+small("nmosHV", XMKV, 7, 0.6, NMOS_TIE, "pgv", "k")
+small("nmosHV", XMSR, 1, 0.6, NMOS_TIE, "su", "pd")
+small("nmosHV", XMSQ, 0.3, 6, NMOS_TIE, "su", "k")
+
+# xmsk along the bottom under the pmos row: its drain and gate meet at its left end, whose
+# riser climbs over xmov to su, and its source goes down to the ptap
+XMSK = XMOV + 3.0
+xmsk = Mos("nmosHV", XMSK, 0.3, 60, 1, SINK_Y)
+drain, source = xmsk.stripes
+tab = xmsk.gates[0][0] + 0.6
+box("GatPoly", xmsk.gates[0][0], xmsk.top + 0.18, tab, xmsk.top + 0.66)
+box("Cont", tab - 0.38, xmsk.top + 0.34, tab - 0.22, xmsk.top + 0.5)
+box("Metal1", drain - WIDE, SINK_Y, tab, xmsk.top + 0.8)
+stack("Metal1", "Metal4", drain - 0.15, xmsk.top + 0.29, tab, xmsk.top + 0.8)
+riser("Metal4", "su", drain + 0.3, xmsk.top + 0.29)
+box("Metal1", source - WIDE, NMOS_TIE, source + WIDE, xmsk.top)
+box("ThickGateOx", XMSK - 0.27, SINK_Y - 0.52, xmsk.right + 0.27, xmsk.top + 0.52)
 
 # SUBSTRATE TIES
 # A ptap along the bottom and one under the HBT row, joined by a column at the right end
