@@ -117,7 +117,7 @@ end
 foreach case sp sn
   wrdata esd_{$case}_bias.dat v(x{$case}.iref)
   + v(x{$case}.xref.pdb) v(x{$case}.xref.x) v(x{$case}.xref.pgp) v(x{$case}.xref.cb) v(x{$case}.xref.eb)
-  + v(x{$case}.xref.g) v(x{$case}.xref.e) v(x{$case}.xref.pgv) v(x{$case}.xref.su) v(x{$case}.xref.k)
+  + v(x{$case}.xref.g) v(x{$case}.xref.e) v(x{$case}.xref.eg) v(x{$case}.xref.pgv) v(x{$case}.xref.su) v(x{$case}.xref.k)
   + v(x{$case}.xref.kn)
 end
 .endc

@@ -21,7 +21,7 @@ POINTS = 63  # 25 mV apart, on each pass
 LNA = ["vcc", "iref", "pd", "pdi", "c1", "b1", "e1", "col", "vcb", "eref", "bref", "ic1", "ic2"]
 SWITCH = ["pdp", "cbf", "dv", "dvm", "dvn", "en", "dm", "dn", "gtop", "cas", "sense", "hyst", "tail",
           "eb", "ca", "cb", "mir", "out", "tripb", "tn", "tp", "trip", "pu"]
-REFERENCE = ["ref_x", "ref_pgp", "ref_eb", "ref_g", "ref_e", "ref_icqg"]
+REFERENCE = ["ref_x", "ref_cb", "ref_eb", "ref_g", "ref_e", "ref_eg", "ref_icqg"]
 
 # ACTIVE COLLECTOR CURRENTS
 # A device conducts above 1% of these. Qref's current is read across its 5.5 ohm emitter resistor
@@ -62,8 +62,8 @@ def devices(n, self_biased):
     }
     if self_biased:
         found["ref_qa"] = hbt(n, "ref_x", "ref_x", "gnd")
-        found["ref_qb"] = hbt(n, "ref_pgp", "ref_x", "ref_eb", n["ref_eb"] / R1_OHM, QB_A)
-        found["ref_qg"] = hbt(n, "ref_g", "ref_e", "gnd", n["ref_icqg"], QG_A)
+        found["ref_qb"] = hbt(n, "ref_cb", "ref_x", "ref_eb", n["ref_eb"] / R1_OHM, QB_A)
+        found["ref_qg"] = hbt(n, "ref_g", "ref_e", "ref_eg", n["ref_icqg"], QG_A)
     return found
 
 

@@ -346,6 +346,7 @@ xmk1.head()
 riser("Metal2", "pd", xmk1.gate_middle(), xmk1.top + 0.29)
 xmk4 = Mos("pmosHV", XMK4, 8, 0.5, 1)
 box("Metal1", xmk1.stripes[1] - WIDE, Y + 0.3, xmk4.stripes[0] + WIDE, Y + 1.0)
+label("Metal1", "kn", (xmk1.stripes[1] + xmk4.stripes[0]) / 2, Y + 0.65)
 up("k", xmk4.stripes[1], xmk4)
 xmk4.head()
 riser("Metal2", "su", xmk4.gate_middle(), xmk4.top + 0.29)
@@ -385,5 +386,9 @@ for net, xs in taps.items():
         bottom, top = line(net)
         box("Metal3", min(xs) - 0.3, bottom, max(xs) + 0.3, top)
         label("Metal3", net, min(xs) + 0.5, bottom + 0.25)
+
+# probed nets off the channel
+label("Metal3", "eb", qb[0], YQ)
+label("Metal2", "eg", (XG + r3[0]) / 2, TOP[1] + 0.25)
 
 write(OUTPUT)
