@@ -25,7 +25,7 @@ rloadh rfouth 0 50 noisy=0
 * Ic1 of each mode; Le carries Ic1 + Ib1 in both alike
 op
 let ic_sb = i(l.xdut.xlna.xle.l1)
-let ic_host = i(l.xhost.xle.l1)
+let ic_host = i(l.xhost.xlna.xle.l1)
 set ic_sb = $&ic_sb
 
 * Ic1 is close to linear in iref, so two scalings bring the host's within 0.01%
@@ -33,11 +33,11 @@ let ih = 1.1e-3*$ic_sb/ic_host
 set ih = $&ih
 alter ihost dc = $ih
 op
-let ih = $ih*$ic_sb/i(l.xhost.xle.l1)
+let ih = $ih*$ic_sb/i(l.xhost.xlna.xle.l1)
 set ih = $&ih
 alter ihost dc = $ih
 op
-let ic_match_pct = 100*(i(l.xhost.xle.l1) - $ic_sb)/$ic_sb
+let ic_match_pct = 100*(i(l.xhost.xlna.xle.l1) - $ic_sb)/$ic_sb
 let ic1_sb_ma = $ic_sb*1e3
 let iref_host_ma = $ih*1e3
 echo "ic1_sb_ma = $&ic1_sb_ma"

@@ -10,7 +10,10 @@ review of the plan for the drawn and matched output network added B1, B2, B5 and
 of the plan for the drawn switch, the power-down mode and linearity added B3, B4, B6 and B7. Its
 review of the plan for the input pad numbered its findings P1 to P4 afresh; they are listed as pad
 P1 to pad P4, apart from the first circuit's P1 and P2. The same review's findings on the bias
-reference, R1 to R4, are listed as ref R1 to ref R4, apart from the first review's R1 to R9. Each
+reference, R1 to R4, are listed as ref R1 to ref R4, apart from the first review's R1 to R9. A
+review of the built pad, reference and switch found D1 to D9, and a review of the plan beyond the
+specification found S1 to S10. The table holds those that the breakdown work closes (D1 to D5, S1 to
+S4 and S7); D6 to D9, S5, S6 and S8 to S10 belong to the linearity and coil work, not built yet. Each
 finding below held, except B2, whose failing case the simulations did not show, and the plan, the
 circuit or the bench was changed. No limit was eased.
 
@@ -336,6 +339,81 @@ circuit or the bench was changed. No limit was eased.
      - benches/noise_sb.sp runs fraku_sb and a host-mode fraku whose iref is set to give the same Ic1
        (within 0.01%), and prints the largest NF difference over the band.
      - Rows nf_sb_penalty and nf_sb_max at every corner (make signoff); tests/test_self_biased.py.
+   * - D1 the cascode in a discharge
+     - In the negative discharge against vcc the host holds pd low while its clamp holds vcc at 2.2
+       to 3.5 V. vcb followed vcc, and Q1 conducted 20 to 60 mA at Vce 1.57 to 1.89 V, Q2 at 3.1 to
+       3.2 V. The esd bench on the design before this change (schematic, 5 us) read Q1 at up to
+       2.03 V and Q2 at up to 3.25 V while conducting.
+     - serious
+     - The cascode split in lna_pd (vcb one Vbe above half of vcc, from a divider referred to gnd)
+       and a supply guard (a Delta-Vbe comparator near 2.31 V) that holds the mirror node low and
+       powers lna_ref down. The esd bench prints every HBT's Vce while it conducts, Vcb and reverse
+       Vbe in six cases and runs until vcc is back under 1.95 V.
+     - Rows esd_hbt_vce_on_max, esd_hbt_vcb_max and esd_hbt_reverse_vbe_max at every corner (make
+       signoff); the supply sweep's rows; the design notes, Breakdown in every state.
+   * - D2 QB held off at full supply
+     - In power-down xmpgp pulled QB's collectors to vcc with its base and emitter at gnd, 1.65 to
+       1.95 V of Vce for the whole power-down (tran_sb before this change: 1.81 V at tt, schematic).
+     - serious
+     - An hv nmos (xmsw, gate on pdb) between pgp and QB's collectors inside xmb's diode, and xmcb
+       takes the collectors to gnd in power-down.
+     - Rows tran_sb_hbt_vce_max, tran_sb_hbt_vcb_max and tran_sb_hbt_reverse_vbe_max over every HBT of
+       every cell in every state (make signoff); tests/test_breakdown.py on known records.
+   * - D3 BVEBO of Q1
+     - The reverse-Vbe row used the card's typical 1.6 V. The npn13G2 clamp gave 0.98 to 1.15 V.
+     - serious
+     - The row at the Process Specification's 1.0 V minimum. The clamp is a 20-unit Schottky
+       (schottky_nbl1), which holds 0.83 to 0.92 V.
+     - Row q1_reverse_vbe at every corner and rows nf_budget and nf_budget_tt (make signoff).
+   * - D4 start-up current
+     - xmk1 stayed on against xmk3 whenever the reference ran, 55 to 106 uA.
+     - minor
+     - The kick is pd NOR su, so it ends once su rises, and only a 60 um long diode loads su then.
+     - The steady current on the schematic at every corner (design notes, Bias reference); no row,
+       because extraction renames the MOS devices, whose currents cannot then be probed (pending).
+   * - D5 junction areas
+     - lna_ref's MOS lines carried no as, ad, ps or pd, so the wake-up timing was optimistic.
+     - minor
+     - Every MOS line of lna_ref and lna_pd carries them from its drawn fingers (make gds prints
+       lna_pd's).
+     - Rows half_iout (lna_ref.toml), main_sb, vce1_wake_on_sb and vce_ref_wake_sb rerun (make
+       signoff).
+   * - S1 the tail of a discharge
+     - The bench ended at 1 us with vcc still at 2.14 V, where Q1 conducted 77 uA at 1.43 to 1.51 V.
+     - serious
+     - The cascode split keeps both HBTs under 1.4 V while conducting up to the guard's trip, and the
+       esd bench runs for 3 us and fails unless vcc has fallen under 1.95 V by then.
+     - The supply sweep (1.95 to 3.5 V, pd low, both modes) with rows supply_out_points_host,
+       supply_out_points_sb and supply_guard_release at every corner (make signoff).
+   * - S2 the self-biased mode in a discharge
+     - esd.sp ran fraku alone. In fraku_sb lna_ref starts from the vcc edge, QB conducted at 2.17
+       to 2.37 V (esd bench before this change, schematic) and Q1 took milliamperes.
+     - serious
+     - fraku_sb joins the two cases in which the host's clamp holds vcc up. lna_pd's pdi, raised by
+       the guard, powers lna_ref down.
+     - The esd rows at every corner (make signoff), with every lna_ref device in the figures.
+   * - S3 the release of QB
+     - A series pmos lacks gate drive at slow_cold and 1.65 V, and grounding pgp turns on the
+       mirrors.
+     - serious
+     - The series hv nmos of D2; QB keeps 0.42 V of Vce at slow_hot and 0.50 V at slow_cold.
+     - tran_sb's rows; lna_ref.toml's rows (make signoff).
+   * - S4 the clamp's leakage
+     - A Schottky's reverse leakage at 85 C flows through Rfeed and takes up to 0.11 mA off Ic1 at
+       fast_hot.
+     - serious
+     - A 4-unit replica (a fifth of the clamp) on Qref's base, so that Rref drops the same leakage
+       voltage. Ic1 moves 0.001 mA from the replica's absence at 85 C against 0.06 mA without it.
+     - Rows ic_input and ic_input_sb with 30 samples at every corner (make signoff); Ic1 against
+       temperature in the design notes.
+   * - S7 gate ratings
+     - xmcb (lna_pd) and lna_ref's xminp and xmk1, 0.45 um long with their gates on pd, saw 3.47 V of
+       gate voltage in the negative discharge against vcc.
+     - minor
+     - Every MOS is at least 0.6 um (nmos) or 0.5 um (pmos) long. lna_pd's gate lines stop at
+       resistor-set fractions of vcc, so no line swings from rail to rail, and lna_ref's gate lines
+       are pulled up to pd, which pdi holds under 3.3 V.
+     - Row esd_mos_gate_max at every corner (make signoff).
 
 The reviewers also checked and found sound the base-current cancellation with Rref = N Rfeed, the Vce
 of every HBT in active mode, the NF definition at T0 with noiseless port resistors, the lossy base-coil

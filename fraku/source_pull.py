@@ -25,28 +25,31 @@ def spice_number(text):
 
 
 # TOP LEVEL WITHOUT THE INPUT NETWORK
+BODY = "fraku_lna"  # the subcircuit that holds the pad and the coils in both modes
+
+
 def fraku_body(text):
-    """Lines of text, the index of the .subckt fraku line and of its .ends."""
+    """Lines of text, the index of the .subckt fraku_lna line and of its .ends."""
     lines = text.splitlines()
-    header = [index for index, line in enumerate(lines) if re.match(r"\s*\.subckt\s+fraku\s", line, re.I)]
+    header = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{BODY}\s", line, re.I)]
     if len(header) != 1:
-        raise MeasurementError(f"expected one .subckt fraku, found {len(header)}")
+        raise MeasurementError(f"expected one .subckt {BODY}, found {len(header)}")
     ends = next((index for index in range(header[0], len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)),
                 None)
     if ends is None:
-        raise MeasurementError("the fraku subcircuit has no .ends")
+        raise MeasurementError(f"the {BODY} subcircuit has no .ends")
     return lines, header[0], ends
 
 
 def instance_line(lines, header, ends, name, what):
     found = [index for index in range(header + 1, ends) if lines[index].lower().split()[:1] == [name]]
     if len(found) != 1:
-        raise MeasurementError(f"expected one {what} {name} in fraku, found {len(found)}")
+        raise MeasurementError(f"expected one {what} {name} in {BODY}, found {len(found)}")
     return found[0]
 
 
 def without_base_coil(text, coil="xlb"):
-    """The fraku subcircuit with its base coil taken out, and the coil's inductance.
+    """The fraku_lna subcircuit with its base coil taken out, and the coil's inductance.
 
     The port that fed the coil now lands on the node behind it, so a deck that drives rfin
     presents its source at the core's input.
@@ -57,7 +60,7 @@ def without_base_coil(text, coil="xlb"):
     fields = lines[found].split()
     outer, inner = fields[1], fields[2]
     if outer not in ports:
-        raise MeasurementError(f"base coil {coil} does not start on a port of fraku ({outer})")
+        raise MeasurementError(f"base coil {coil} does not start on a port of {BODY} ({outer})")
     values = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
     if "l" not in values:
         raise MeasurementError(f"base coil {coil} gives no l=")
@@ -70,7 +73,7 @@ def without_base_coil(text, coil="xlb"):
 
 
 def without_pad(text, pad="xpad", coil="xlb"):
-    """The fraku subcircuit with its input pad taken out, and the pad's instance line.
+    """The fraku_lna subcircuit with its input pad taken out, and the pad's instance line.
 
     The pad must sit on the port that feeds the base coil, so taking both out leaves the core's
     input on that port.
@@ -80,7 +83,7 @@ def without_pad(text, pad="xpad", coil="xlb"):
     found = instance_line(lines, header, ends, pad, "input pad")
     fields = lines[found].split()
     if len(fields) < 3 or fields[1] not in ports:
-        raise MeasurementError(f"input pad {pad} does not start on a port of fraku")
+        raise MeasurementError(f"input pad {pad} does not start on a port of {BODY}")
     start = lines[instance_line(lines, header, ends, coil, "base coil")].split()[1]
     if start != fields[1]:
         raise MeasurementError(f"input pad {pad} is on {fields[1]}, the base coil starts on {start}")

@@ -451,8 +451,8 @@ def test_prose_with_an_inline_block_is_filled_again():
 
 
 def test_base_coil_is_read_from_the_top_level(tmp_path):
-    write(tmp_path / "circuits" / "fraku.spice", ".subckt fraku rfin rfout vcc iref pd gnd\n"
-          "xlb rfin in coil l=0.8n q={qcoil}\nxle e1 gnd coil l=0.15n\n.ends fraku\n")
+    write(tmp_path / "circuits" / "fraku.spice", ".subckt fraku_lna rfin rfout vcc iref pd pdi gnd\n"
+          "xlb rfin in coil l=0.8n q={qcoil}\nxle e1 gnd coil l=0.15n\n.ends fraku_lna\n")
     assert math.isclose(datasheet.base_coil(tmp_path), 0.8e-9)
 
 

@@ -343,21 +343,21 @@ def test_lossless_reactance_shifts_zopt():
 
 
 # BASE COIL AND SPICE NUMBERS
-def test_base_coil_taken_out_of_fraku():
+def test_base_coil_taken_out_of_the_body():
     text = (ROOT / "circuits" / "fraku.spice").read_text()
     stripped, inductance = without_base_coil(text)
     assert inductance == pytest.approx(0.9e-9, rel=1e-12)
 
-    header = next(line for line in text.splitlines() if line.startswith(".subckt fraku"))
+    header = next(line for line in text.splitlines() if line.startswith(".subckt fraku_lna"))
     ports = header.split()[2:]
     assert "rfin" in ports
     ports[ports.index("rfin")] = "in"
-    kept = [" ".join([".subckt", "fraku", *ports]) if line == header else line
+    kept = [" ".join([".subckt", "fraku_lna", *ports]) if line == header else line
             for line in text.splitlines() if line.split()[:1] != ["xlb"]]
     assert stripped.splitlines() == kept
 
 
-def test_pad_taken_out_of_fraku():
+def test_pad_taken_out_of_the_body():
     text = (ROOT / "circuits" / "fraku.spice").read_text()
     stripped, instance = without_pad(text)
     assert instance.split()[:2] == ["xpad", "rfin"]
@@ -366,11 +366,11 @@ def test_pad_taken_out_of_fraku():
 
 
 PADDED = """\
-.subckt fraku rfin rfout vcc gnd
+.subckt fraku_lna rfin rfout vcc gnd
 xpad rfin vcc gnd lna_pad
 xlb rfin in coil l=1.2n q=10
 xcore in rfout gnd core
-.ends fraku
+.ends fraku_lna
 """
 
 
@@ -378,13 +378,13 @@ def test_pad_and_coil_taken_out_of_a_small_text():
     padless, instance = without_pad(PADDED)
     stripped, inductance = without_base_coil(padless)
     assert instance == "xpad rfin vcc gnd lna_pad"
-    assert stripped == ".subckt fraku in rfout vcc gnd\nxcore in rfout gnd core\n.ends fraku\n"
+    assert stripped == ".subckt fraku_lna in rfout vcc gnd\nxcore in rfout gnd core\n.ends fraku_lna\n"
 
 
 @pytest.mark.parametrize("text, fragment", [
     (PADDED.replace("xpad rfin", "xpad mid"), "does not start on a port"),
     (PADDED.replace("xlb rfin", "xlb rfout"), "the base coil starts on rfout"),
-    (PADDED.replace("xpad", "xpa"), "input pad xpad in fraku, found 0"),
+    (PADDED.replace("xpad", "xpa"), "input pad xpad in fraku_lna, found 0"),
 ])
 def test_bad_pad_fails(text, fragment):
     with pytest.raises(MeasurementError, match=fragment):
@@ -392,23 +392,23 @@ def test_bad_pad_fails(text, fragment):
 
 
 SMALL = """\
-.subckt fraku rfin rfout gnd
+.subckt fraku_lna rfin rfout gnd
 xlb rfin in coil l=1.2n q=10
 xcore in rfout gnd core
-.ends fraku
+.ends fraku_lna
 """
 
 
 def test_base_coil_taken_out_of_a_small_text():
     stripped, inductance = without_base_coil(SMALL)
     assert inductance == pytest.approx(1.2e-9, rel=1e-12)
-    assert stripped == ".subckt fraku in rfout gnd\nxcore in rfout gnd core\n.ends fraku\n"
+    assert stripped == ".subckt fraku_lna in rfout gnd\nxcore in rfout gnd core\n.ends fraku_lna\n"
 
 
 BAD_TEXTS = {
-    "no fraku": (SMALL.replace("fraku", "amp"), "one .subckt fraku, found 0"),
-    "two coils": (SMALL.replace("xcore", "xlb rfin in coil l=1n q=10\nxcore"), "base coil xlb in fraku, found 2"),
-    "no coil": (SMALL.replace("xlb", "xla"), "base coil xlb in fraku, found 0"),
+    "no fraku": (SMALL.replace("fraku", "amp"), "one .subckt fraku_lna, found 0"),
+    "two coils": (SMALL.replace("xcore", "xlb rfin in coil l=1n q=10\nxcore"), "base coil xlb in fraku_lna, found 2"),
+    "no coil": (SMALL.replace("xlb", "xla"), "base coil xlb in fraku_lna, found 0"),
     "no inductance": (SMALL.replace("l=1.2n ", ""), "gives no l="),
     "not on a port": (SMALL.replace("xlb rfin", "xlb mid"), "does not start on a port"),
 }
