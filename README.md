@@ -1,6 +1,6 @@
 # fraku
 
-fraku is a Ku-band (10.7 to 12.75 GHz) low-noise amplifier IP for the first stage of a satellite LNB receiver on IHP SG13G2. It is a cascode of two npn13G2 HBTs with inductive emitter degeneration, a 1:5 mirrored bias, a double-tuned output (the collector tank coupled by a cap_cmim tap to a shunt resonator at rfout), rfin's bond pad with the kit's 2 kV ESD diodes designed into the input match, a thick-oxide power-down switch that also cuts and clamps the cascode base, and an on-chip bias reference for a second mode. It drives the 50 ohm input of an image-reject mixer.
+fraku is a Ku-band (10.7 to 12.75 GHz) low-noise amplifier IP for the first stage of a satellite LNB receiver on IHP SG13G2. It is a cascode of two npn13G2 HBTs with inductive emitter degeneration, a 1:5 mirrored bias, a double-tuned output (the collector tank coupled by a cap_cmim tap to a shunt resonator at rfout), rfin's bond pad with the kit's 2 kV ESD diodes designed into the input match, a thick-oxide power-down switch that also splits, cuts and clamps the cascode base, a supply guard that holds every HBT inside its breakdown limits up to 3.5 V of supply, and an on-chip bias reference for a second mode. It drives the 50 ohm input of an image-reject mixer.
 
 fraku runs in one of two modes. In the host-reference mode (top level `fraku`) the host feeds 1.1 mA into iref, and every row of the specification judges this mode. In the self-biased mode (top level `fraku_sb`, ports rfin, rfout, vcc, pd and gnd) the drawn reference lna_ref drives iref on the chip, so the LNA runs from vcc, gnd and pd alone. The project's own rows judge that mode at every corner.
 
@@ -30,15 +30,20 @@ drawn cell. lna_core holds the input stage (Q1 as eight npn13G2 of Nx=5, Q2 as f
 and is drawn (layout/lna_core.py). lna_load holds the tap C1 from col to rfout, C2 from rfout to gnd
 and the local decoupling, and is drawn (layout/lna_load.py). C1 couples the collector tank to the
 resonator of Lo and C2 at rfout, which gives the output a second-order match across the band. lna_pd
-holds the mirror switch and the cascode base feed, which it cuts and clamps near 2 Vbe in
-power-down so that no HBT sees more than 1.4 V, and is drawn (layout/lna_pd.py). lna_pad holds
+holds the mirror switch, the cascode base divider, which puts vcb one Vbe above half of vcc so that
+Q1 and Q2 share the supply, the cascode base clamp for power-down and a supply guard. The guard, a
+Delta-Vbe comparator on a divider of vcc with an RC trigger for fast edges, holds Q1 off and powers
+lna_ref down while vcc is above about 2.3 V, so that no HBT leaves its breakdown limits when a
+discharge or the host lifts vcc up to 3.5 V. lna_pd is drawn (layout/lna_pd.py). lna_pad holds
 rfin's 50 um TopMetal2 bond pad with diodevss_2kv to gnd and diodevdd_2kv to vcc, and is drawn
-(layout/lna_pad.py). A secondary clamp in lna_core (an npn13G2 of Nx=5 as a diode from Q1's base to
-gnd) keeps a negative discharge off Q1's base, and a 15 ohm, 8 pF leg in lna_load damps the supply
+(layout/lna_pad.py). A secondary clamp in lna_core (a 20-unit Schottky, schottky_nbl1, from gnd to
+Q1's base, with a 4-unit replica on Qref's base that cancels its leakage) keeps a negative
+discharge within 1.0 V of reverse Vbe on Q1, and a 15 ohm, 8 pF leg in lna_load damps the supply
 resonance that the pad's diode to vcc would otherwise couple into rfin. lna_ref sums a PTAT current
 (eight npn13G2 of Nx=1 against eight of Nx=8) and a Vbe/R current in thick-oxide pmos mirrors, for
-1.04 mA at tt that moves 0.6% from -40 to 85 C, has a kick start-up and cuts every branch in
-power-down; it is drawn (layout/lna_ref.py).
+1.03 mA at tt that moves 0.6% from -40 to 85 C. Its kick start-up lets go once the loops run (under
+1 uA then), and in power-down every branch is cut and QB's collectors are switched to gnd; it is
+drawn (layout/lna_ref.py).
 
 ## Ports
 
@@ -49,15 +54,34 @@ power-down; it is drawn (layout/lna_ref.py).
 | vcc | supply | 1.65 to 1.95 V; at most 0.5 nH of wiring to the host's decoupling, since the tank current returns through the local 9.7 pF |
 | gnd | supply | ground and substrate |
 | iref | input | host-reference mode (`fraku`): 1.1 mA (Ic1/5) from vcc, switched off with pd; the node sits at 0.79 to 0.95 V, at least 0.70 V below vcc. Self-biased mode (`fraku_sb`): no port, lna_ref drives the node on the chip |
-| pd | input | power-down, active high, CMOS levels 0 and vcc |
+| pd | input | power-down, active high, CMOS levels 0 and vcc. It drives only nmos gates and, through 10 kohm, the reference's power-down line, so while the supply guard holds the part off (vcc above about 2.3 V) the pin's driver must take about 0.3 mA |
 
 The drawn core lna_core has the ports in, e1, col, iref, vcb and gnd, the drawn load lna_load
-the ports col, rfout, vcc and gnd, the drawn switch lna_pd the ports pd, iref, vcb, vcc and gnd, and
+the ports col, rfout, vcc and gnd, the drawn switch lna_pd the ports pd, iref, vcb, vcc, gnd and pdi (the reference's power-down line), and
 the drawn pad lna_pad the ports rfin, vcc and gnd, and the drawn reference lna_ref the ports vcc, gnd,
 pd and iout. The external coils are Lb 0.9 nH from rfin to in,
 Le from e1 to gnd, Lc 1.03 nH from vcc to col and Lo 0.34 nH from rfout to gnd, each with Q 10 in the
 benches. The core's emitter strap adds at most 16.6 pH to e1 (printed by `make gds`), so the
 external emitter coil is 0.103 nH for the 0.12 nH that the benches simulate as Le.
+
+## Absolute maximum ratings
+
+The rows of signoff/fraku.toml hold every device to the limits of the kit's SG13G2 Process
+Specification, and the supply guard keeps them there while vcc is above its range with pd low:
+
+| Limit | Value | Source | Rows |
+|---|---|---|---|
+| npn13G2 Vce while it conducts | 1.4 V | BVCEO minimum, section 3.1 | esd_hbt_vce_on_max, supply_out_points_host, supply_out_points_sb |
+| npn13G2 Vce in operation, power-down and on both pd edges, conducting or not | 1.4 V | BVCEO minimum, section 3.1 | tran_hbt_vce_max, tran_sb_hbt_vce_max and the Vce rows of each mode |
+| npn13G2 Vcb | 3.8 V | BVCBO minimum, section 3.1 | esd_hbt_vcb_max, tran_hbt_vcb_max, tran_sb_hbt_vcb_max, the supply sweep |
+| npn13G2 reverse Vbe | 1.0 V | BVEBO minimum, section 3.1 | q1_reverse_vbe, esd_hbt_reverse_vbe_max, tran_hbt_reverse_vbe_max, tran_sb_hbt_reverse_vbe_max, the supply sweep |
+| Thick-oxide MOS gate voltage (larger of Vgs and Vgd), nmos at least 0.6 um and pmos at least 0.5 um long | 3.3 V | sections 2.4 and 2.5 | esd_mos_gate_max |
+| vcc with pd low | 3.5 V | the host's stated clamp at 1.33 A (2.2 V holding, 1 ohm) | the supply sweep, 1.95 to 3.5 V |
+| Discharge into rfin | 2 kV human-body model, both signs, against gnd and against vcc | the host's supply clamp as stated | the esd rows |
+
+Operation is specified for vcc from 1.65 to 1.95 V. Above about 2.3 V the guard holds Q1 off and
+lna_ref powered down, and it lets go again above 1.95 V at every corner (row
+supply_guard_release).
 
 ## Results
 
