@@ -92,16 +92,33 @@ xrh2a tripb h2m gnd rhigh w=0.5u l=13.5u b=0
 xrh2b h2m tn gnd rhigh w=0.5u l=13.5u b=0
 xmhn tn cb gnd gnd sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* About 50 fF from tripb to vcc. It filters supply ripple and keeps the schematic's release edge,
-* which has no wiring capacitance, from stalling the solver.
-xmct vcc tripb vcc vcc sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* About 0.25 pF from tripb to gnd. On a supply edge it keeps tripb near its tripped level before
+* any resistor can pull it there, and it keeps the schematic's release edge, which has no wiring
+* capacitance, from stalling the solver.
+xmct gnd tripb gnd gnd sg13_hv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
-* trip, an nmos gate line at 88% of vcc, holds the mirror node down while the guard is tripped
+* trip, an nmos gate line at 88% of vcc, holds the mirror node down while the guard is tripped.
+* xmgi is 16 um wide so that it also sinks lna_ref's output, which runs for a few ns after pdi
+* has risen while lna_ref's gate lines are still being pulled up.
 xmtp tp tripb vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrt1 tp trip gnd rhigh w=0.5u l=4u b=0
 xrt2a trip t2m gnd rhigh w=0.5u l=15u b=0
 xrt2b t2m gnd gnd rhigh w=0.5u l=15u b=0
-xmgi iref trip gnd gnd sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmgi iref trip gnd gnd sg13_hv_nmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+
+* EDGE TRIGGER
+* The comparator's currents take 20 to 50 ns to start from zero, far longer than a discharge takes
+* to lift vcc past 3 V. On a fast supply edge Ck lifts kick, which pulls tn down, and pulls mir
+* down so that xmpb lifts out and xmhp lets go of tripb. The trip lines are then in their tripped
+* state within the edge. Rk lets kick fall again in about 110 ns, by when the comparator holds the trip itself.
+* xmkc holds kick to about 0.77 of vcc, so no gate sees more than 3.3 V.
+xck vcc kick cap_cmim w=18u l=18u
+xmkc gnd kick gnd gnd sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; gate capacitor
+xrka kick k1 gnd rhigh w=0.5u l=25u b=0
+xrkb k1 k2 gnd rhigh w=0.5u l=25u b=0
+xrkc k2 gnd gnd rhigh w=0.5u l=25u b=0
+xmkm mir kick gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak against xmpa's diode, so mir stays 0.5 V up
+xmkn tn kick gnd gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * REFERENCE POWER-DOWN
 * pdi follows pd through 10 kohm. When the guard trips, xmip lifts it against that resistor to

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from draw import box, cuts, db, label, layout, pcells, place, start, write
+from draw import box, cuts, db, label, layout, pcells, place, stack, start, write
 
 OUTPUT = Path("build/gds/lna_pd.gds")
 
@@ -35,7 +35,7 @@ WIDE = 0.145  # half width of a stripe widened for Via1
 # power-down, so its track is wider.
 NETS = ["iref", "pd", "pdi", "vcb", "vcc", "pdp", "cbf", "dv", "dvm", "dvn", "en", "dm", "dn",
         "gtop", "cas", "sense", "hyst", "tail", "eb", "ca", "cb", "mir", "out", "tripb", "tn",
-        "tp", "trip", "pu"]
+        "tp", "trip", "pu", "kick"]
 WIDTHS = {"iref": 1.2}
 tracks = {}
 level = CHANNEL
@@ -110,7 +110,7 @@ def mos(device, kind, x, width, length, fingers, drain, gate, source, rail):
 rail_y = {"gnd": RAIL[0] + 0.5, "vcc": NTAP[0] + 0.5}
 
 # PMOS
-# Sources on the ntap rail. xmct is the gate capacitor on tripb, its diffusion on vcc.
+# Sources on the ntap rail
 PMOS_LEFT = 3.0
 x = PMOS_LEFT
 x = mos("xmcb", "pmosHV", x, 8, 0.5, 1, "cbf", "pdp", "vcc", "vcc")
@@ -118,7 +118,6 @@ x = mos("xmgd", "pmosHV", x, 2, 0.5, 1, "gtop", "pdp", "vcc", "vcc")
 x = mos("xmpa", "pmosHV", x, 2, 1, 1, "mir", "mir", "vcc", "vcc")
 x = mos("xmpb", "pmosHV", x, 2, 1, 1, "out", "mir", "vcc", "vcc")
 x = mos("xmhp", "pmosHV", x, 2, 0.5, 1, "tripb", "out", "vcc", "vcc")
-x = mos("xmct", "pmosHV", x, 4, 2, 1, "vcc", "tripb", "vcc", "vcc")
 x = mos("xmtp", "pmosHV", x, 2, 0.5, 1, "tp", "tripb", "vcc", "vcc")
 x = mos("xmip", "pmosHV", x, 16, 0.5, 2, "pu", "tripb", "vcc", "vcc")
 PMOS_RIGHT = x - GAP
@@ -137,7 +136,7 @@ riser("vcc", WELL[0] + 0.6, NTAP[1] - 0.3)
 NMOS_LEFT = WELL[1] + 3.0
 x = NMOS_LEFT
 x = mos("xmpd", "nmosHV", x, 32, 0.6, 4, "iref", "pd", "gnd", "gnd")
-x = mos("xmgi", "nmosHV", x, 4, 0.6, 1, "iref", "trip", "gnd", "gnd")
+x = mos("xmgi", "nmosHV", x, 16, 0.6, 2, "iref", "trip", "gnd", "gnd")
 x = mos("xmcl", "nmosHV", x, 4, 0.6, 1, "dn", "pd", "gnd", "gnd")
 x = mos("xmcr", "nmosHV", x, 0.5, 0.6, 1, "cb", "pd", "gnd", "gnd")
 x = mos("xmcd", "nmosHV", x, 4, 0.6, 1, "dvn", "en", "gnd", "gnd")
@@ -145,6 +144,10 @@ x = mos("xmgh", "nmosHV", x, 2, 0.6, 1, "hyst", "tripb", "gnd", "gnd")
 x = mos("xmhn", "nmosHV", x, 20, 0.6, 2, "tn", "cb", "gnd", "gnd")
 x = mos("xmna", "nmosHV", x, 4, 1, 1, "mir", "cas", "ca", "gnd")
 x = mos("xmnb", "nmosHV", x, 4, 1, 1, "out", "cas", "cb", "gnd")
+x = mos("xmct", "nmosHV", x, 16, 4, 2, "gnd", "tripb", "gnd", "gnd")
+x = mos("xmkc", "nmosHV", x, 8, 4, 1, "gnd", "kick", "gnd", "gnd")
+x = mos("xmkm", "nmosHV", x, 1, 1, 1, "mir", "kick", "gnd", "gnd")
+x = mos("xmkn", "nmosHV", x, 2, 0.6, 1, "tn", "kick", "gnd", "gnd")
 NMOS_RIGHT = x - GAP
 
 # one thick-oxide area over every nmos, whose own areas would be closer than TGO.e
@@ -236,11 +239,28 @@ x = resistor("xrg2", x, "rhigh", 13, 1, "gnd", "tail")
 x = resistor("xrh2", x, "rhigh", 13.5, 2, "tn", "tripb")
 x = resistor("xrt1", x, "rhigh", 4, 1, "trip", "tp")
 x = resistor("xrt2", x, "rhigh", 15, 2, "gnd", "trip")
+x = resistor("xrk", x, "rhigh", 25, 3, "gnd", "kick")
 x = resistor("xrcb", x, "rppd", 15, 2, "vcb", "cbf")
 x = resistor("xrcd", x, "rppd", 15, 2, "dv", "vcb")
 x = resistor("xrpu", x, "rppd", 8, 1, "pdi", "pu")
 x = resistor("xrpdi", x, "rppd", 19.25, 4, "pd", "pdi")
 WIDTH_UM = x + 1.0
+
+# EDGE CAPACITOR
+# Ck lies above the channel. Its top plate (vcc) crosses to a Metal5 island beside the bottom
+# plate (kick), and each comes down to its track on its own Metal5 strap.
+CK = 18.0  # side, um
+ck = (NMOS_LEFT, TOP + 2.0)
+place("cmim", *ck, w=f"{CK}u", l=f"{CK}u")
+island = (ck[0] + CK + 1.6, ck[1] + 1.0, ck[0] + CK + 4.0, ck[1] + 4.0)
+box("TopMetal1", ck[0] + CK - 1.0, island[1], island[2], island[3])
+box("Metal5", *island)
+cuts("Metal5", island[0] + 0.42, island[1] + 0.42, island[2] - 0.42, island[3] - 0.42)
+for net, left, upper in (("kick", ck[0] + 1.0, ck[1]), ("vcc", island[0] + 0.7, island[1] + 0.1)):
+    bottom, top_edge = tracks[net]
+    box("Metal5", left, bottom, left + 1.0, upper)
+    stack("Metal3", "Metal5", left, bottom, left + 1.0, top_edge)
+    taps[net].append(left + 0.5)
 
 # SUBSTRATE TIE
 # The ptap rail runs under the whole row and carries gnd.
