@@ -108,7 +108,7 @@ foreach case gp gn vp vn sp sn
   + v(x{$case}.xlna.xpd.en) v(x{$case}.xlna.xpd.dm) v(x{$case}.xlna.xpd.dn) v(x{$case}.xlna.xpd.gtop) v(x{$case}.xlna.xpd.cas)
   + v(x{$case}.xlna.xpd.sense) v(x{$case}.xlna.xpd.hyst) v(x{$case}.xlna.xpd.tail) v(x{$case}.xlna.xpd.eb) v(x{$case}.xlna.xpd.ca)
   + v(x{$case}.xlna.xpd.cb) v(x{$case}.xlna.xpd.mir) v(x{$case}.xlna.xpd.out) v(x{$case}.xlna.xpd.tripb) v(x{$case}.xlna.xpd.tn)
-  + v(x{$case}.xlna.xpd.tp) v(x{$case}.xlna.xpd.trip) v(x{$case}.xlna.xpd.pu)
+  + v(x{$case}.xlna.xpd.tp) v(x{$case}.xlna.xpd.trip) v(x{$case}.xlna.xpd.pu) v(x{$case}.xlna.xpd.kick)
 end
 * the mirror node is the host's iref pin in one mode and lna_ref's output in the other
 foreach case gp gn vp vn
