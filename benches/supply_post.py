@@ -6,7 +6,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fraku.errors import MeasurementError  # noqa: E402
 from fraku.post import main  # noqa: E402
 from fraku.supply import Device, gate_voltage, sweep_figures, thresholds  # noqa: E402
 from fraku.wrdata import read_wrdata  # noqa: E402
@@ -75,18 +74,14 @@ def mode_figures(path, self_biased):
     n["gnd"] = np.zeros_like(time)
     vcc = n["vcc"]
 
-    found = devices(n, self_biased)
-    for name, device in found.items():
-        if device.current is not None and not np.any(device.current > 0.01 * device.active):
-            raise MeasurementError(f"{source}: {name} never conducts, the sweep did not start")
-    figures = sweep_figures(time, vcc, found, START_S, LOW_V, HIGH_V, POINTS, source)
+    figures = sweep_figures(time, vcc, devices(n, self_biased), START_S, LOW_V, HIGH_V, POINTS, source)
 
     rise, fall = thresholds(time, vcc, n["pdi"], START_S, LOW_V, HIGH_V, source)
     figures["guard_rise_v"] = rise
     figures["guard_fall_v"] = fall
     top = np.argmax(np.where(time >= START_S, vcc, -np.inf))
     figures["pdi_top_v"] = float(n["pdi"][top])
-    figures["mirror_top_v"] = float(n["iref"][top])
+    figures["mirror_top_mv"] = 1e3 * float(n["iref"][top])
 
     # gate voltages over the sweep, pd low throughout
     swept = time >= START_S

@@ -47,7 +47,7 @@ xrkeepd keep3 vcb gnd rhigh w=0.5u l=25u b=0
 
 * GUARD DIVIDER
 * Taps at 0.88 (en, the nmos gate line), 0.80 (cas) and 0.46 of vcc (sense). Once the guard has
-* tripped, xmgh lets go of the foot and sense rises 4%, which is the hysteresis.
+* tripped, xmgh lets go of the foot and sense rises 3%, which is the hysteresis.
 xmgd gtop pdp vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrga gtop en gnd rhigh w=0.5u l=12u b=0
 xrgb en cas gnd rhigh w=0.5u l=9u b=0
@@ -55,7 +55,7 @@ xrgca cas gcm gnd rhigh w=0.5u l=16.5u b=0
 xrgcb gcm sense gnd rhigh w=0.5u l=16.5u b=0
 xrgda sense gdm gnd rhigh w=0.5u l=23u b=0
 xrgdb gdm hyst gnd rhigh w=0.5u l=23u b=0
-xrgh hyst gnd gnd rhigh w=0.5u l=4u b=0
+xrgh hyst gnd gnd rhigh w=0.5u l=3u b=0
 xmgh hyst tripb gnd gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * GUARD COMPARATOR

@@ -48,10 +48,14 @@ def grid(low, high, count):
     return np.linspace(low, high, count)
 
 
-def at_points(vcc, values, indices, points):
-    """values on one pass of the sweep interpolated at the vcc points, the pass sorted by vcc."""
-    order = np.argsort(vcc[indices], kind="stable")
-    return np.interp(points, vcc[indices][order], values[indices][order])
+def at_points(vcc, indices, points, rising):
+    """Indices of the first samples of one pass, in time, at which vcc has reached each point.
+    Samples are taken as they are, so that no point mixes states from either side of a trip."""
+    run = vcc[indices]
+    reached = run[:, None] >= points[None, :] - 1e-3 if rising else run[:, None] <= points[None, :] + 1e-3
+    if not reached.any(axis=0).all():
+        raise MeasurementError("a pass of the sweep misses some of its points")
+    return indices[np.argmax(reached, axis=0)]
 
 
 def outside(device):
@@ -61,23 +65,21 @@ def outside(device):
     return (conducting & (device.vce > BVCEO_V)) | (device.vcb > BVCBO_V) | (-device.vbe > BVEBO_V)
 
 
-def device_figures(device, indices):
+def device_figures(device, indices, name, source):
     """Largest Vce while conducting over the sweep, the current there, the largest Vcb and the
-    largest reverse Vbe."""
+    largest reverse Vbe. A device that never conducts gives no Vce figure, so it is refused."""
     record = np.asarray(indices)
     conducting = (np.ones(record.size, dtype=bool) if device.current is None
                   else device.current[record] > CONDUCTING * device.active)
-    figures = {"vcb_max_v": float(device.vcb[record].max()),
+    if not conducting.any():
+        raise MeasurementError(f"{source}: {name} never conducts over the sweep")
+    inside = record[conducting]
+    peak = inside[np.argmax(device.vce[inside])]
+    figures = {"vce_on_max_v": float(device.vce[peak]),
+               "vcb_max_v": float(device.vcb[record].max()),
                "vbe_reverse_max_v": float(max(0.0, (-device.vbe[record]).max()))}
-    if conducting.any():
-        inside = record[conducting]
-        peak = inside[np.argmax(device.vce[inside])]
-        figures["vce_on_max_v"] = float(device.vce[peak])
-        if device.current is not None:
-            figures["ic_at_vce_max_ma"] = 1e3 * float(device.current[peak])
-    else:
-        figures["vce_on_max_v"] = 0.0
-        figures["ic_at_vce_max_ma"] = 0.0
+    if device.current is not None:
+        figures["ic_at_vce_max_ma"] = 1e3 * float(device.current[peak])
     return figures
 
 
@@ -91,18 +93,17 @@ def sweep_figures(time, vcc, devices, start, low, high, count, source):
     rising, falling = ramp(time, vcc, start, low, high, source)
     swept = np.concatenate([rising, falling[1:]])
     points = grid(low, high, count)
+    sampled = (at_points(vcc, rising, points, True), at_points(vcc, falling, points, False))
     figures = {}
     bad = np.zeros(time.size, dtype=bool)
     bad_points = np.zeros(2 * count, dtype=bool)
     for name, device in devices.items():
-        for key, value in device_figures(device, swept).items():
+        for key, value in device_figures(device, swept, name, source).items():
             figures[f"{name}_{key}"] = value
-        bad |= outside(device)
-        for number, indices in enumerate((rising, falling)):
-            sampled = Device(*(None if values is None else at_points(vcc, values, indices, points)
-                               for values in (device.vce, device.vcb, device.vbe, device.current)),
-                             active=device.active)
-            bad_points[number * count:(number + 1) * count] |= outside(sampled)
+        flags = outside(device)
+        bad |= flags
+        for number, samples in enumerate(sampled):
+            bad_points[number * count:(number + 1) * count] |= flags[samples]
     above = swept[vcc[swept] >= low]
     failed = above[bad[above]]
     figures["safe_vcc_v"] = float(vcc[failed].min()) if failed.size else float(high)

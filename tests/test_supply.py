@@ -15,26 +15,29 @@ def sweep(points=4301):
 
 
 def half(vcc, current=1e-3):
-    """A cascode half: Vce is half of vcc, Vcb a fixed 0.5 V, forward Vbe 0.8 V."""
-    return Device(vce=vcc / 2, vcb=np.full_like(vcc, 0.5), vbe=np.full_like(vcc, 0.8),
+    """A cascode half: Vce is half of vcc plus 10 mV, Vcb a fixed 0.5 V, forward Vbe 0.8 V."""
+    return Device(vce=vcc / 2 + 0.01, vcb=np.full_like(vcc, 0.5), vbe=np.full_like(vcc, 0.8),
                   current=np.full_like(vcc, current), active=5.5e-3)
 
 
-def test_half_of_vcc_leaves_at_2v8():
+def test_half_of_vcc_leaves_at_2v78():
     time, vcc = sweep()
     figures = sweep_figures(time, vcc, {"q": half(vcc)}, START, LOW, HIGH, 63, "test")
-    assert figures["safe_vcc_v"] == pytest.approx(2.8, abs=0.01)
-    assert figures["q_vce_on_max_v"] == pytest.approx(1.75, abs=1e-3)
+    assert figures["safe_vcc_v"] == pytest.approx(2.78, abs=0.005)
+    assert figures["q_vce_on_max_v"] == pytest.approx(1.76, abs=1e-3)
     assert figures["q_ic_at_vce_max_ma"] == pytest.approx(1.0)
-    # 2.825 to 3.5 V in 25 mV steps on both passes
-    assert figures["out_points"] == 2 * 28
+    # 2.8 to 3.5 V in 25 mV steps on both passes
+    assert figures["out_points"] == 2 * 29
 
 
 def test_device_below_one_percent_is_not_conducting():
     time, vcc = sweep()
-    figures = sweep_figures(time, vcc, {"q": half(vcc, current=50e-6)}, START, LOW, HIGH, 63, "test")
+    device = half(vcc)
+    device.current = np.where(vcc < 2.5, 1e-3, 50e-6)  # 50 uA is under 1% of 5.5 mA
+    figures = sweep_figures(time, vcc, {"q": device}, START, LOW, HIGH, 63, "test")
     assert figures["safe_vcc_v"] == HIGH
     assert figures["out_points"] == 0
+    assert figures["q_vce_on_max_v"] == pytest.approx(1.26, abs=1e-3)
 
 
 def test_device_without_probe_counts_everywhere():
@@ -42,14 +45,13 @@ def test_device_without_probe_counts_everywhere():
     device = half(vcc)
     device.current = None
     figures = sweep_figures(time, vcc, {"q": device}, START, LOW, HIGH, 63, "test")
-    assert figures["safe_vcc_v"] == pytest.approx(2.8, abs=0.01)
+    assert figures["safe_vcc_v"] == pytest.approx(2.78, abs=0.005)
     assert "q_ic_at_vce_max_ma" not in figures
 
 
-def test_reverse_vbe_and_vcb_count_while_off():
+def test_reverse_vbe_and_vcb_count_at_any_current():
     time, vcc = sweep()
-    device = Device(vce=np.full_like(vcc, 0.3), vcb=vcc + 0.5, vbe=-(vcc - 2.2),
-                    current=np.zeros_like(vcc), active=1e-3)
+    device = Device(vce=np.full_like(vcc, 0.3), vcb=vcc + 0.5, vbe=-(vcc - 2.2))
     figures = sweep_figures(time, vcc, {"q": device}, START, LOW, HIGH, 63, "test")
     # reverse Vbe passes 1.0 V at 3.2 V of vcc, Vcb passes 3.8 V at 3.3 V
     assert figures["safe_vcc_v"] == pytest.approx(3.2, abs=0.01)
@@ -84,3 +86,9 @@ def test_gate_voltage_takes_the_larger_side():
     gate = np.array([0.4, 0.4])
     source = np.array([0.0, 0.0])
     assert gate_voltage(drain, gate, source) == pytest.approx(3.1)
+
+
+def test_device_that_never_conducts_fails():
+    time, vcc = sweep()
+    with pytest.raises(MeasurementError, match="never conducts"):
+        sweep_figures(time, vcc, {"q": half(vcc, current=0.0)}, START, LOW, HIGH, 63, "test")
