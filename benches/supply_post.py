@@ -34,9 +34,8 @@ MOS = {
     "xmcl": ("dn", "pd", "gnd"), "xmgd": ("gtop", "pdp", "vcc"), "xmgh": ("hyst", "tripb", "gnd"),
     "xmna": ("mir", "cas", "ca"), "xmnb": ("out", "cas", "cb"), "xmpa": ("mir", "mir", "vcc"),
     "xmpb": ("out", "mir", "vcc"), "xmcr": ("cb", "pd", "gnd"), "xmhp": ("tripb", "out", "vcc"),
-    "xmhn": ("tn", "cb", "gnd"),
-    "xmct": ("vcc", "tripb", "vcc"), "xmtp": ("tp", "tripb", "vcc"), "xmgi": ("iref", "trip", "gnd"),
-    "xmip": ("pu", "tripb", "vcc"),
+    "xmhn": ("tn", "cb", "gnd"), "xmct": ("vcc", "tripb", "vcc"), "xmtp": ("tp", "tripb", "vcc"),
+    "xmgi": ("iref", "trip", "gnd"), "xmip": ("pu", "tripb", "vcc"),
 }
 
 
