@@ -61,7 +61,7 @@ xmgh hyst tripb gnd gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u
 * GUARD COMPARATOR
 * A Brokaw pair on sense: its currents cross where sense is Vbe plus 6.5 times the Delta-Vbe of an
 * area ratio of 8, which is nearly flat in temperature. The guard trips at 2.32 to 2.35 V of vcc
-* and lets go at 2.15 to 2.21 V. Each side is two instances, because the kit draws every
+* and lets go at 2.17 to 2.23 V. Each side is two instances, because the kit draws every
 * instance's area on its own.
 xqga1 ca sense tail gnd npn13G2 Nx=1
 xqga2 ca sense tail gnd npn13G2 Nx=1
