@@ -47,7 +47,7 @@ xrkeepd keep3 vcb gnd rhigh w=0.5u l=25u b=0
 
 * GUARD DIVIDER
 * Taps at 0.88 (en, the nmos gate line), 0.80 (cas) and 0.46 of vcc (sense). Once the guard has
-* tripped, xmgh lets go of the foot and sense rises 4%, which is the hysteresis.
+* tripped, xmgh lets go of the foot and sense rises 3%, which is the hysteresis.
 xmgd gtop pdp vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrga gtop en gnd rhigh w=0.5u l=12u b=0
 xrgb en cas gnd rhigh w=0.5u l=9u b=0
@@ -55,13 +55,13 @@ xrgca cas gcm gnd rhigh w=0.5u l=16.5u b=0
 xrgcb gcm sense gnd rhigh w=0.5u l=16.5u b=0
 xrgda sense gdm gnd rhigh w=0.5u l=23u b=0
 xrgdb gdm hyst gnd rhigh w=0.5u l=23u b=0
-xrgh hyst gnd gnd rhigh w=0.5u l=4u b=0
+xrgh hyst gnd gnd rhigh w=0.5u l=3u b=0
 xmgh hyst tripb gnd gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * GUARD COMPARATOR
 * A Brokaw pair on sense: its currents cross where sense is Vbe plus 6.5 times the Delta-Vbe of an
 * area ratio of 8, which is nearly flat in temperature. The guard trips at 2.32 to 2.35 V of vcc
-* and lets go at 2.15 to 2.21 V. Each side is two instances, because the kit draws every
+* and lets go at 2.17 to 2.23 V. Each side is two instances, because the kit draws every
 * instance's area on its own.
 xqga1 ca sense tail gnd npn13G2 Nx=1
 xqga2 ca sense tail gnd npn13G2 Nx=1
