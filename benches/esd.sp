@@ -101,7 +101,7 @@ foreach case gp gn vp vn sp sn
   let zap = -i(vz{$case})
   let clamp = -@d.x{$case}.xlna.xcore.xdcl.dmain[id]
   wrdata esd_{$case}.dat v(rfin_{$case}) v(vcc_{$case}) v(sup_{$case}) zap i(l.x{$case}.xlna.xlb.l1) clamp
-  + i(l.x{$case}.xlna.xle.l1) v(x{$case}.xlna.in) v(x{$case}.xlna.e1) v(x{$case}.xlna.col) v(x{$case}.xlna.vcb)
+  + i(l.x{$case}.xlna.xle.l1) i(l.x{$case}.xlna.xlc.l1) v(x{$case}.xlna.in) v(x{$case}.xlna.e1) v(x{$case}.xlna.col) v(x{$case}.xlna.vcb)
   + v(pd_{$case}) v(x{$case}.xlna.xcore.b1) v(x{$case}.xlna.xcore.c1) v(x{$case}.xlna.xcore.eref)
   + v(x{$case}.xlna.xcore.bref) v(x{$case}.pdi)
   + v(x{$case}.xlna.xpd.pdp) v(x{$case}.xlna.xpd.cbf) v(x{$case}.xlna.xpd.dv) v(x{$case}.xlna.xpd.dvm) v(x{$case}.xlna.xpd.dvn)

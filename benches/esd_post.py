@@ -2,6 +2,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -73,11 +75,14 @@ def measure(folder):
         reverse.append(found["q1_reverse_vbe_v"])
         figures.update({f"{name}_{label}": value for name, value in found.items()})
 
-        # Q2's emitter current is Q1's collector current, so Le's current stands for both
+        # Q2's current is at most Q1's emitter current (Le) and at most what Lc feeds into col, and
+        # on a fast edge each of them carries displacement current of its own, so the smaller
+        # stands for Q2's
         ie1 = data.vector(f"i(l.{x}.xlna.xle.l1)")
+        ic2 = np.minimum(np.abs(ie1), np.abs(data.vector(f"i(l.{x}.xlna.xlc.l1)")))
         currents = {
             "xcore_xq1a": (ie1, IC1_A),
-            "xcore_xq2a": (ie1, IC1_A),
+            "xcore_xq2a": (ic2, IC1_A),
             "xcore_xqra": (nodes["eref"] / RER_OHM, IREF_A),
         }
         if top == "fraku_sb":

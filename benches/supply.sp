@@ -30,9 +30,9 @@ rloads rfouts 0 50
 xs rfins rfouts vccs pds 0 fraku_sb
 
 .save v(vcch) v(irefh) v(pdh) v(xh.pdi) v(xh.xlna.xcore.c1) v(xh.xlna.xcore.b1) v(xh.xlna.e1) v(xh.xlna.col) v(xh.xlna.vcb) v(xh.xlna.xcore.eref) v(xh.xlna.xcore.bref) l.xh.xlna.xle.l1#branch l.xh.xlna.xlc.l1#branch
-.save v(xh.xlna.xpd.pdp) v(xh.xlna.xpd.cbf) v(xh.xlna.xpd.dv) v(xh.xlna.xpd.dvm) v(xh.xlna.xpd.dvn) v(xh.xlna.xpd.en) v(xh.xlna.xpd.dm) v(xh.xlna.xpd.dn) v(xh.xlna.xpd.gtop) v(xh.xlna.xpd.cas) v(xh.xlna.xpd.sense) v(xh.xlna.xpd.hyst) v(xh.xlna.xpd.tail) v(xh.xlna.xpd.eb) v(xh.xlna.xpd.ca) v(xh.xlna.xpd.cb) v(xh.xlna.xpd.mir) v(xh.xlna.xpd.out) v(xh.xlna.xpd.tripb) v(xh.xlna.xpd.tn) v(xh.xlna.xpd.tp) v(xh.xlna.xpd.trip) v(xh.xlna.xpd.pu)
+.save v(xh.xlna.xpd.pdp) v(xh.xlna.xpd.cbf) v(xh.xlna.xpd.dv) v(xh.xlna.xpd.dvm) v(xh.xlna.xpd.dvn) v(xh.xlna.xpd.en) v(xh.xlna.xpd.dm) v(xh.xlna.xpd.dn) v(xh.xlna.xpd.gtop) v(xh.xlna.xpd.cas) v(xh.xlna.xpd.sense) v(xh.xlna.xpd.hyst) v(xh.xlna.xpd.tail) v(xh.xlna.xpd.eb) v(xh.xlna.xpd.ca) v(xh.xlna.xpd.cb) v(xh.xlna.xpd.mir) v(xh.xlna.xpd.out) v(xh.xlna.xpd.tripb) v(xh.xlna.xpd.tn) v(xh.xlna.xpd.tp) v(xh.xlna.xpd.trip) v(xh.xlna.xpd.pu) v(xh.xlna.xpd.kick)
 .save v(vccs) v(xs.iref) v(pds) v(xs.pdi) v(xs.xlna.xcore.c1) v(xs.xlna.xcore.b1) v(xs.xlna.e1) v(xs.xlna.col) v(xs.xlna.vcb) v(xs.xlna.xcore.eref) v(xs.xlna.xcore.bref) l.xs.xlna.xle.l1#branch l.xs.xlna.xlc.l1#branch
-.save v(xs.xlna.xpd.pdp) v(xs.xlna.xpd.cbf) v(xs.xlna.xpd.dv) v(xs.xlna.xpd.dvm) v(xs.xlna.xpd.dvn) v(xs.xlna.xpd.en) v(xs.xlna.xpd.dm) v(xs.xlna.xpd.dn) v(xs.xlna.xpd.gtop) v(xs.xlna.xpd.cas) v(xs.xlna.xpd.sense) v(xs.xlna.xpd.hyst) v(xs.xlna.xpd.tail) v(xs.xlna.xpd.eb) v(xs.xlna.xpd.ca) v(xs.xlna.xpd.cb) v(xs.xlna.xpd.mir) v(xs.xlna.xpd.out) v(xs.xlna.xpd.tripb) v(xs.xlna.xpd.tn) v(xs.xlna.xpd.tp) v(xs.xlna.xpd.trip) v(xs.xlna.xpd.pu)
+.save v(xs.xlna.xpd.pdp) v(xs.xlna.xpd.cbf) v(xs.xlna.xpd.dv) v(xs.xlna.xpd.dvm) v(xs.xlna.xpd.dvn) v(xs.xlna.xpd.en) v(xs.xlna.xpd.dm) v(xs.xlna.xpd.dn) v(xs.xlna.xpd.gtop) v(xs.xlna.xpd.cas) v(xs.xlna.xpd.sense) v(xs.xlna.xpd.hyst) v(xs.xlna.xpd.tail) v(xs.xlna.xpd.eb) v(xs.xlna.xpd.ca) v(xs.xlna.xpd.cb) v(xs.xlna.xpd.mir) v(xs.xlna.xpd.out) v(xs.xlna.xpd.tripb) v(xs.xlna.xpd.tn) v(xs.xlna.xpd.tp) v(xs.xlna.xpd.trip) v(xs.xlna.xpd.pu) v(xs.xlna.xpd.kick)
 .save v(xs.xref.x) v(xs.xref.cb) v(xs.xref.eb) v(xs.xref.g) v(xs.xref.e) v(xs.xref.eg) @q.xs.xref.xqg.qnpn13g2[ic]
 
 * Every node starts at 0 V, the unpowered state, so uic skips an operating point at zero
@@ -45,10 +45,10 @@ run
 * Le carries Ic1 + Ib1 and Lc carries Ic2; Q1's and Q2's instances lose their names once extracted
 let ic1h = i(l.xh.xlna.xle.l1)
 let ic2h = -i(l.xh.xlna.xlc.l1)
-wrdata supply_host.dat v(vcch) v(irefh) v(pdh) v(xh.pdi) v(xh.xlna.xcore.c1) v(xh.xlna.xcore.b1) v(xh.xlna.e1) v(xh.xlna.col) v(xh.xlna.vcb) v(xh.xlna.xcore.eref) v(xh.xlna.xcore.bref) ic1h ic2h v(xh.xlna.xpd.pdp) v(xh.xlna.xpd.cbf) v(xh.xlna.xpd.dv) v(xh.xlna.xpd.dvm) v(xh.xlna.xpd.dvn) v(xh.xlna.xpd.en) v(xh.xlna.xpd.dm) v(xh.xlna.xpd.dn) v(xh.xlna.xpd.gtop) v(xh.xlna.xpd.cas) v(xh.xlna.xpd.sense) v(xh.xlna.xpd.hyst) v(xh.xlna.xpd.tail) v(xh.xlna.xpd.eb) v(xh.xlna.xpd.ca) v(xh.xlna.xpd.cb) v(xh.xlna.xpd.mir) v(xh.xlna.xpd.out) v(xh.xlna.xpd.tripb) v(xh.xlna.xpd.tn) v(xh.xlna.xpd.tp) v(xh.xlna.xpd.trip) v(xh.xlna.xpd.pu)
+wrdata supply_host.dat v(vcch) v(irefh) v(pdh) v(xh.pdi) v(xh.xlna.xcore.c1) v(xh.xlna.xcore.b1) v(xh.xlna.e1) v(xh.xlna.col) v(xh.xlna.vcb) v(xh.xlna.xcore.eref) v(xh.xlna.xcore.bref) ic1h ic2h v(xh.xlna.xpd.pdp) v(xh.xlna.xpd.cbf) v(xh.xlna.xpd.dv) v(xh.xlna.xpd.dvm) v(xh.xlna.xpd.dvn) v(xh.xlna.xpd.en) v(xh.xlna.xpd.dm) v(xh.xlna.xpd.dn) v(xh.xlna.xpd.gtop) v(xh.xlna.xpd.cas) v(xh.xlna.xpd.sense) v(xh.xlna.xpd.hyst) v(xh.xlna.xpd.tail) v(xh.xlna.xpd.eb) v(xh.xlna.xpd.ca) v(xh.xlna.xpd.cb) v(xh.xlna.xpd.mir) v(xh.xlna.xpd.out) v(xh.xlna.xpd.tripb) v(xh.xlna.xpd.tn) v(xh.xlna.xpd.tp) v(xh.xlna.xpd.trip) v(xh.xlna.xpd.pu) v(xh.xlna.xpd.kick)
 let ic1s = i(l.xs.xlna.xle.l1)
 let ic2s = -i(l.xs.xlna.xlc.l1)
 let icqg = @q.xs.xref.xqg.qnpn13g2[ic]
-wrdata supply_sb.dat v(vccs) v(xs.iref) v(pds) v(xs.pdi) v(xs.xlna.xcore.c1) v(xs.xlna.xcore.b1) v(xs.xlna.e1) v(xs.xlna.col) v(xs.xlna.vcb) v(xs.xlna.xcore.eref) v(xs.xlna.xcore.bref) ic1s ic2s v(xs.xlna.xpd.pdp) v(xs.xlna.xpd.cbf) v(xs.xlna.xpd.dv) v(xs.xlna.xpd.dvm) v(xs.xlna.xpd.dvn) v(xs.xlna.xpd.en) v(xs.xlna.xpd.dm) v(xs.xlna.xpd.dn) v(xs.xlna.xpd.gtop) v(xs.xlna.xpd.cas) v(xs.xlna.xpd.sense) v(xs.xlna.xpd.hyst) v(xs.xlna.xpd.tail) v(xs.xlna.xpd.eb) v(xs.xlna.xpd.ca) v(xs.xlna.xpd.cb) v(xs.xlna.xpd.mir) v(xs.xlna.xpd.out) v(xs.xlna.xpd.tripb) v(xs.xlna.xpd.tn) v(xs.xlna.xpd.tp) v(xs.xlna.xpd.trip) v(xs.xlna.xpd.pu) v(xs.xref.x) v(xs.xref.cb) v(xs.xref.eb) v(xs.xref.g) v(xs.xref.e) v(xs.xref.eg) icqg
+wrdata supply_sb.dat v(vccs) v(xs.iref) v(pds) v(xs.pdi) v(xs.xlna.xcore.c1) v(xs.xlna.xcore.b1) v(xs.xlna.e1) v(xs.xlna.col) v(xs.xlna.vcb) v(xs.xlna.xcore.eref) v(xs.xlna.xcore.bref) ic1s ic2s v(xs.xlna.xpd.pdp) v(xs.xlna.xpd.cbf) v(xs.xlna.xpd.dv) v(xs.xlna.xpd.dvm) v(xs.xlna.xpd.dvn) v(xs.xlna.xpd.en) v(xs.xlna.xpd.dm) v(xs.xlna.xpd.dn) v(xs.xlna.xpd.gtop) v(xs.xlna.xpd.cas) v(xs.xlna.xpd.sense) v(xs.xlna.xpd.hyst) v(xs.xlna.xpd.tail) v(xs.xlna.xpd.eb) v(xs.xlna.xpd.ca) v(xs.xlna.xpd.cb) v(xs.xlna.xpd.mir) v(xs.xlna.xpd.out) v(xs.xlna.xpd.tripb) v(xs.xlna.xpd.tn) v(xs.xlna.xpd.tp) v(xs.xlna.xpd.trip) v(xs.xlna.xpd.pu) v(xs.xlna.xpd.kick) v(xs.xref.x) v(xs.xref.cb) v(xs.xref.eb) v(xs.xref.g) v(xs.xref.e) v(xs.xref.eg) icqg
 .endc
 .end

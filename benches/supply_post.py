@@ -19,7 +19,7 @@ POINTS = 63  # 25 mV apart, on each pass
 # as the deck writes them; lna_pd's nets follow the LNA's, lna_ref's close the self-biased file
 LNA = ["vcc", "iref", "pd", "pdi", "c1", "b1", "e1", "col", "vcb", "eref", "bref", "ic1", "ic2"]
 SWITCH = ["pdp", "cbf", "dv", "dvm", "dvn", "en", "dm", "dn", "gtop", "cas", "sense", "hyst", "tail",
-          "eb", "ca", "cb", "mir", "out", "tripb", "tn", "tp", "trip", "pu"]
+          "eb", "ca", "cb", "mir", "out", "tripb", "tn", "tp", "trip", "pu", "kick"]
 REFERENCE = ["ref_x", "ref_cb", "ref_eb", "ref_g", "ref_e", "ref_eg", "ref_icqg"]
 
 # ACTIVE COLLECTOR CURRENTS
@@ -34,8 +34,9 @@ MOS = {
     "xmcl": ("dn", "pd", "gnd"), "xmgd": ("gtop", "pdp", "vcc"), "xmgh": ("hyst", "tripb", "gnd"),
     "xmna": ("mir", "cas", "ca"), "xmnb": ("out", "cas", "cb"), "xmpa": ("mir", "mir", "vcc"),
     "xmpb": ("out", "mir", "vcc"), "xmcr": ("cb", "pd", "gnd"), "xmhp": ("tripb", "out", "vcc"),
-    "xmhn": ("tn", "cb", "gnd"), "xmct": ("vcc", "tripb", "vcc"), "xmtp": ("tp", "tripb", "vcc"),
-    "xmgi": ("iref", "trip", "gnd"), "xmip": ("pu", "tripb", "vcc"),
+    "xmhn": ("tn", "cb", "gnd"), "xmct": ("gnd", "tripb", "gnd"), "xmtp": ("tp", "tripb", "vcc"),
+    "xmgi": ("iref", "trip", "gnd"), "xmip": ("pu", "tripb", "vcc"), "xmkc": ("gnd", "kick", "gnd"),
+    "xmkm": ("mir", "kick", "gnd"), "xmkn": ("tn", "kick", "gnd"),
 }
 
 
