@@ -962,17 +962,20 @@ I-V:
 - A body diode from gnd to vcc at 0.7 V with 1 ohm.
 - Knees rounded over 25 mV, so the solver sees a smooth curve.
 
-The deck runs four copies of the circuit in one transient of 1 us at a 0.1 ns step limit, with
-gear integration at reltol 1e-4, from every node at 0 V (uic). A scratch run at slow_cold with a 0.02 ns limit agreed within
+The deck runs six copies of the circuit (four of fraku and two of fraku_sb, in the two cases in which
+the host's clamp holds vcc up) in one transient of 3 us at a 0.1 ns step limit, with gear
+integration at reltol 1e-4, from every node at 0 V (uic). The post refuses a record whose vcc is
+not back under 1.95 V at its end. The first cut ran four copies for 1 us. A scratch run at slow_cold with a 0.02 ns limit agreed within
 0.1 mV on Q1's reverse Vbe and 0.1% on the base clamp's peak current. The two pin pairs are rfin against gnd, with vcc held only by the host's
 clamp, and rfin against vcc, where the zapper returns to the host's vcc pin and gnd is left to
 float. rfin is printed against the pin that the zapper returns to, every other voltage against
 gnd. The diodes' current is the zapper's current less the part that goes on through Lb, and the
-base clamp's current is its emitter current, negative while it conducts. The bench takes about
-30 s a corner on one thread.
+base clamp's current is its emitter current, negative while it conducts. The bench took about
+30 s a corner on one thread in its first cut and takes about 2 minutes now.
 
-The project row q1_reverse_vbe holds Q1's peak reverse Vbe, over both pin pairs and signs, to at
-most 1.6 V at every corner. Its reason says that the corners' supply does not reach an unpowered
+The project row q1_reverse_vbe held Q1's peak reverse Vbe, over both pin pairs and signs, to at
+most 1.6 V at every corner when this section was written; it is 1.0 V now, and the tables below are
+of the design before the breakdown work (section Breakdown in every state has the present one). Its reason says that the corners' supply does not reach an unpowered
 bench. The figures below are from ``signoff sim signoff/fraku.toml esd --corner CORNER`` at each
 corner, extracted lna_core and lna_pad as its schematic. The row reads 1.177 V at worst
 (slow_cold). In make signoff, with every cell extracted, the pad included, and the input retuned for the
@@ -1087,6 +1090,152 @@ Failures met:
   operating point reported a singular matrix, sent NaN into the HBTs' self-heating and needed gmin
   stepping. Fix: the tester's 10 Mohm bleed on rfin, and uic, since every node of the unpowered
   circuit starts at 0 V. The figures moved by at most 20 uV.
+
+Breakdown in every state
+------------------------
+
+The SG13G2 Process Specification (section 3.1) gives the minimum npn13G2 BVCEO 1.4 V, BVCBO 3.8 V
+and BVEBO 1.0 V, and sections 2.4 and 2.5 allow thick-oxide MOS 3.3 V of gate voltage at lengths
+of at least 0.6 um (nmos) and 0.5 um (pmos). The rows of the esd bench, the supply sweep and both
+tran records now hold every HBT and MOS of every cell to these figures. The posts read each
+device's terminals from the circuits (fraku/netlist.py flattens the subcircuits to the deck's node
+names), so a device added to a cell is in the figures at once, and a terminal net that the deck
+does not record fails the run. Gate voltage is the larger of abs(Vgs) and abs(Vgd). A device
+counts as conducting above 1% of its current in operation, read from Le for Q1, from the smaller of
+Le and Lc for Q2, across Qref's 5.5 ohm emitter resistor and across lna_ref's 552 ohm R1 for QB.
+Every other HBT counts as conducting throughout, which is the stricter reading.
+
+Before. The esd bench with these figures on the design as it stood (``signoff sim
+signoff/fraku.toml esd --corner CORNER --schematic``, a 5 us record, lna_pd with a plain buffer on
+pdi) gave, as the worst of the six cases:
+
+============================== ======= ========= ======== ========= ========
+figure (V)                     tt      slow_cold slow_hot fast_cold fast_hot
+============================== ======= ========= ======== ========= ========
+Q1 Vce while conducting        1.72    1.56      1.80     2.03      1.87
+Q2 Vce while conducting        3.25    3.22      3.25     3.24      3.25
+QB Vce while conducting        2.26    2.27      2.17     2.37      2.25
+QG Vce                         1.58    1.60      1.68     1.49      1.52
+Q1 reverse Vbe                 1.06    1.14      1.01     1.11      0.97
+clamp (npn) reverse Vbe        1.10    1.17      1.04     1.17      1.04
+largest Vcb (Q2)               3.06    3.11      3.13     2.97      3.06
+largest MOS gate voltage       3.47    3.47      3.47     3.47      3.47
+============================== ======= ========= ======== ========= ========
+
+The npn clamp's own emitter junction is reverse biased by Q1's forward Vbe when a positive
+discharge lifts b1, so it too stood above BVEBO. The gate figure was xmcb in lna_pd and xminp and
+xmk1 in lna_ref, pmos with their gates on pd while vcc stood at 3.47 V. In the tran_sb record QB
+held 1.81 V of Vce for the whole power-down at tt (schematic).
+
+Cascode split. vcb comes from two 4 kohm rppd above two Nx=5 diodes, which puts it one Vbe above
+half of vcc, so Q1 and Q2 share the supply. Q1 idles at 0.61 to 0.88 V and Q2 at 0.93 to 1.06 V over
+the corners (dc bench, extracted, 30 samples). The diodes run near 10 uA an emitter, between Q2's
+density in operation and its density with the host's 100 kohm alone, which balances Q1 in the host
+mode against Q2 in the self-biased mode on the way up. Without a guard the split alone keeps every
+HBT inside its limits up to 2.72 to 2.79 V of vcc in the host mode and 2.46 to 2.58 V in the
+self-biased mode, where lna_ref's QB sets the point (scratch sweeps on the schematic); the design
+before it held only up to 2.02 to 2.19 V.
+
+Supply guard. A Brokaw pair (two Nx=1 against two Nx=8, a gain of 6.5 on Delta-Vbe) on a tap at
+0.46 of vcc trips at 2.31 to 2.35 V and lets go at 2.17 to 2.23 V over the five corners (supply
+bench, extracted), flat in temperature within 30 mV, and at 2.29 to 2.38 V rising and 2.15 to
+2.28 V falling at the crossings (scratch sweeps). Once tripped it pulls the mirror node under 40 mV
+through xmgi and lifts pdi to about 0.88 of vcc, which powers lna_ref down. No gate line swings
+from rail to rail: pmos gate lines stop at 12 to 15% of vcc and nmos gate lines at 88%, set by
+resistor ratios, and pd drives only nmos gates. A supply edge of a few nanoseconds trips the guard
+at once through an RC trigger (18 um cap_cmim into kick, 110 ns to gnd, kick held to about 0.77 of
+vcc by a gate capacitor), which holds the trip lines until the comparator holds them. In the
+discharge pdi passes half of vcc 0.2 to 0.6 ns after vcc crosses 1 V and the mirror node is under
+37 mV from 3 ns on (esd bench, schematic). A fast power-up of the supply in operation would fire
+the trigger too and hold the LNA off for about 100 ns; that case was not simulated. The guard's
+mismatch was run on the schematic with 20 samples a corner: sigma 52 to 77 mV, the lowest release
+2.08 V and the highest trip 2.46 V.
+
+Q1's reverse Vbe. The secondary clamp is a 20-unit Schottky (schottky_nbl1) from gnd to b1, which
+holds Q1's reverse Vbe to 0.83 to 0.92 V (esd bench, extracted), with 8.4 mA at its peak. The
+Process Specification gives the Schottky no breakdown voltage (section 2.10 measures its reverse
+current at -2.5 V), so Q1's Vbe of 0.73 to 0.87 V across it in operation is inside the measured
+range. Its leakage at 85 C (120 to 194 nA in the kit's model) flows through Rfeed, so a 4-unit
+replica sits on Qref's base, where Rref drops the same leakage voltage. Ic1 at tt against
+temperature (dc bench, extracted, mA):
+
+======================= ======== ======== ======== ======== ========
+clamp                   -40 C    0 C      27 C     55 C     85 C
+======================= ======== ======== ======== ======== ========
+npn13G2, before         5.6383   5.6024   5.5844   5.5695   5.5568
+Schottky with replica   5.6383   5.6024   5.5843   5.5692   5.5558
+Schottky without        5.6380   5.6005   5.5784   5.5508   5.4977
+======================= ======== ======== ======== ======== ========
+
+Without the replica the leakage takes 0.03 mA off Ic1 at slow_hot and 0.11 mA at fast_hot. The
+Schottky costs noise rather than capacitance: in the kit's model its substrate diode's series
+resistance and a 10 kohm substrate leg load b1, and the flicker noise of the model's parasitic
+pnp, driven by ngspice's gmin current, adds about 0.07 dB (it goes away at a gmin of 1e-15, but
+signoff runs at the default). The capacitance alone costs about 0.03 dB at tt. Attempts on the NF
+budget (2.45 dB worst, 1.65 dB at tt), noise and sparam benches, extracted:
+
+============================== ======== ======== ==================
+clamp units, Cin               NF tt    NF worst S11 worst
+============================== ======== ======== ==================
+npn Nx=5, 35 um (before)       1.597    2.33     -11.7
+25, 35 um                      1.865    2.614    -9.44 (slow_hot)
+20, 24 um                      1.750    2.450    -9.20 (fast_cold)
+20, 28 um (kept)               1.775    2.489    -10.41
+25, 28 um                      1.816    2.545    -10.28
+============================== ======== ======== ==================
+
+A smaller Cin lowers NF and helps S11 at slow_hot but costs S11 at the fast corners, so Cin alone
+cannot meet both. One 20-unit device beats five of four units by 0.36 dB at tt (schematic). 15
+units would leave only about 0.05 V to BVEBO. Both NF budget rows stay on signoff/pending.
+
+lna_ref. QB's collectors (cb) sit on xmb's drain, and xmb is a diode only through an hv nmos
+switch (xmsw, gate on pdb) that carries only gate current, so QB keeps 0.50 V of Vce at slow_cold
+and 0.42 V at slow_hot. In power-down xmsw opens and xmcb takes cb to gnd. The gate lines are
+pulled up to pd rather than to vcc, because in power-down the pmos drains sit near gnd and pd is
+at most 3.3 V (pdi reads 3.06 to 3.11 V with the guard tripped at 3.5 V). The start-up's kick is
+pd NOR su, so it ends once su rises, and a 60 um long diode on su is then its only load: 0.20 to
+0.54 uA at the corners' supply (schematic, a scratch copy of tran_sb with the devices' currents
+probed), against 55 to 106 uA before. Every nmos is at least 0.6 um long and every pmos 0.5 um, and
+every MOS line of lna_ref and lna_pd carries its drawn junction areas. The kit's model computes
+junction areas from the finger geometry when as is 0, so the old lines did have junction
+capacitance; the drawn values agree with Magic finger by finger.
+
+Failures met:
+
+- **Guard too slow for the discharge.** The comparator alone tripped 20 to 50 ns after a 3 ns
+  supply edge. Meanwhile Q1 conducted 31 mA at 1.02 V and Q2 held 2.07 V (self-biased, negative
+  discharge against vcc, tt), and lna_ref's pd-gated devices saw 3.45 V. Attempts (esd bench, tt,
+  schematic): a 4/4 um pmos capacitor from the comparator's output to vcc did nothing, since the
+  output was pulled back within 10 ns; the RC trigger with tripb's capacitor still to vcc and a
+  4 um xmgi tripped pdi by 6 ns, but lna_ref's start-up fired and held the mirror node at 1.0 V
+  until 12 ns (Q1 1.9 mA, Q2 at 3.2 V); the kept version takes tripb's capacitor to gnd and
+  widens xmgi to 16 um, so that it sinks lna_ref's output while lna_ref powers down.
+- **Q2 at fast_hot in the positive discharge.** Near 8 ns Q2 carries 58 to 79 uA at 3.17 to
+  3.24 V for about 0.5 ns, because Cin's charge holds Q1's base at 0.6 V and drains through Rfeed
+  into a mirror node that the guard already holds near 0 V. The row esd_hbt_vce_on_max stays on
+  signoff/pending with that figure. Not fixed.
+- **Vbe loop of lna_ref ringing.** With the junction areas in place the old extracted cell rang at
+  33 MHz at slow_hot (31 dB of loop gain, about -6 degrees of margin), and supply sensitivity read
+  1.67%. Fix: R3 (2.76 kohm) under QG, for 17 to 19 dB of loop gain and 56 to 62 degrees of margin
+  (extracted). A wider xmhd gave 44 degrees but 0.91% of supply sensitivity; R3 moved iout, so the
+  output fingers went from 11 + 36 to 6 + 38 (1.034 mA at tt).
+- **Kick too short.** Without the old 260 kohm pull-down on su, half of iout took 8 to 21 ns,
+  because su coupled up at the release and ended the kick after 1 ns. Fix: the diode-connected
+  sink on su and xmsq gated by k.
+- **vcb sagging at high supply.** With a 4 um feed pmos the divider let vcb fall behind, and Q2
+  became the limit at 2.50 to 2.62 V. Fix: an 8 um feed and 4 kohm legs.
+- **Slow trip line.** tripb was first pulled down only through cb, whose high level is cas less a
+  threshold: at slow_cold pdi rose slowly between 2.25 and 2.30 V and the hysteresis fell to 18 mV.
+  Fix: a 150 um pull-up, a 20 um xmhn and 4 um cascodes.
+- **Threshold drift.** A comparator gain of 8 left +0.7 mV/K at vcc (2.33 V cold, 2.41 V hot); 6.5
+  gives 2.30 to 2.33 V.
+- **False Schottky errors.** The kit's deck reads the hole of any closed ptap ring around a
+  Schottky as the Schottky's own ring, so every HBT contact inside lna_core's ring failed Sdiod.b,
+  d and e. Fix: a 1 um opening in the ring's bottom side, and one more contact on each long side of
+  the Schottky's ring for LU.d1.
+- **Record of a renamed body.** Moving the blocks into fraku_lna left the model bench and noise_sb
+  looking for the coils in fraku, and both failed at every corner until the input network was
+  looked for in fraku_lna.
 
 Bias reference
 --------------
