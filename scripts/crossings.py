@@ -8,7 +8,7 @@ from pathlib import Path
 
 CONFIG = Path("scripts/crossings.toml")
 OUT = Path("build/crossings")
-BENCHES = ["dc", "sparam", "tran", "noise", "stability"]
+BENCHES = ["dc", "sparam", "tran", "noise", "stability", "supply"]
 
 # table columns: heading, bench, figure, worst over the bench's combinations
 COLUMNS = [
@@ -25,6 +25,10 @@ COLUMNS = [
     ("Vce Q2 tran (V)", "tran", "vce2_max_v", None),
     ("pd current (uA)", "tran", "pd_current_ua", None),
     ("wake (ns)", "tran", "wake_ns", None),
+    ("guard trip (V)", "supply", "host_guard_rise_v", None),
+    ("guard release (V)", "supply", "host_guard_fall_v", None),
+    ("sweep points out, host", "supply", "host_out_points", None),
+    ("sweep points out, self-biased", "supply", "sb_out_points", None),
 ]
 
 FIGURE_LINE = re.compile(r"^(\w+) ([^\s:]+)(?: ([^:]+))?: (.*)$")
