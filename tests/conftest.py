@@ -116,3 +116,23 @@ def deck_resistor(name, resistor):
         if fields and fields[0].lower() == resistor:
             return float(fields[3])
     raise AssertionError(f"{resistor} is not in {name}")
+
+
+# HBT RECORDS
+TOP_NETS = {"fraku": ["rfin", "rfout", "vccip", "iref", "pd", "0"], "fraku_sb": ["rfin", "rfout", "vccip", "pd", "0"]}
+
+
+def hbt_record(folder, top="fraku", collector=1.2):
+    """hbt.dat as the tran decks write it, every HBT terminal of top's circuits at 0 V and Q2's
+    collector at collector volts. Returns the largest Vce that the record holds."""
+    from fraku.netlist import HBT_MODELS, circuit_files, leaf_devices, read_subckts
+
+    devices = leaf_devices(read_subckts(circuit_files(ROOT)), top, "xdut", TOP_NETS[top], HBT_MODELS)
+    names = sorted({net for _, _, nets in devices for net in nets[:3] if net != "0"})
+    if "xdut.xlna.col" not in names:
+        pytest.fail("Q2's collector xdut.xlna.col is not among the HBT terminals")
+    rows = [[step * 1e-9] + [collector if name == "xdut.xlna.col" else 0.0 for name in names] for step in range(3)]
+    text = " ".join(["time"] + [f"v({name})" for name in names]) + "\n"
+    text += "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n"
+    (Path(folder) / "hbt.dat").write_text(text)
+    return collector

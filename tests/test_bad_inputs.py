@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import assert_fails, run_deck, run_post, write_s2p
+from conftest import assert_fails, hbt_record, run_deck, run_post, write_s2p
 from fraku import MeasurementError, read_noise, read_s2p, read_wrdata
 
 SCRIPTS = {"noise_post.py": "noise.dat", "sparam_post.py": "sparam.s2p",
@@ -17,6 +17,7 @@ def outputs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("good")
     for deck in ("noise_pad_290k.sp", "sparam_pad.sp", "stability_pad.sp", "tran_pad.sp", "linearity_cubic.sp"):
         run_deck(deck, folder)
+    hbt_record(folder)
     return folder
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import assert_fails, run_post
+from conftest import assert_fails, hbt_record, run_post
 from fraku.constants import BOLTZMANN, T0_K
 
 # RECORDS BY HAND
@@ -26,6 +26,7 @@ def bias_record(folder, pd_high=1.8, tau=10e-9, vce1_bump=0.0):
     vce1 = np.where(on, 1.0, 0.9) + vce1_bump * np.exp(-((time - 30e-9) / 2e-9) ** 2)
     vce2 = np.where(on, 0.8, 1.1)
     write_columns(folder / "bias.dat", time, [ic1, ivcc, pd, vce_ref, vce1, vce2])
+    hbt_record(folder, "fraku_sb")
 
 
 def tone_record(folder, gain=5.0):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import deck_resistor, run_deck, run_post
+from conftest import deck_resistor, hbt_record, run_deck, run_post
 from fraku import MeasurementError, read_wrdata, tone_amplitude, tone_phasor, transducer_gain_db
 from fraku.constants import CENTER_HZ, TONE_CYCLES
 from fraku.tone import tone_start
@@ -81,6 +81,7 @@ def test_pad_in_ngspice(tmp_path):
     assert time[-1] == pytest.approx(46e-9)
     assert tone_amplitude(time, data[:, 1]) == pytest.approx(AMPLITUDE, rel=1e-3)
 
+    hbt_record(tmp_path)
     code, figures, stderr = run_post("tran_post.py", tmp_path)
     assert code == 0, stderr
     shunt_resistance = deck_resistor("tran_pad.sp", "rpad1")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from fraku.errors import MeasurementError
-from conftest import run_deck, run_post
+from conftest import hbt_record, run_deck, run_post
 from fraku.wake import crossings, pulse_edges, settle_time, window_max, window_mean
 
 
@@ -67,8 +67,10 @@ def test_window_outside_record_fails():
 
 def test_tran_post_reads_the_wake_of_a_known_record(tmp_path):
     run_deck("tran_pad.sp", tmp_path)
+    vce = hbt_record(tmp_path)
     code, figures, stderr = run_post("tran_post.py", tmp_path)
     assert code == 0, stderr
+    assert figures["hbt_vce_max_v"] == pytest.approx(vce)
     assert figures["wake_ns"] == pytest.approx(np.log(100), abs=0.06)
     assert figures["pd_current_ua"] == pytest.approx(2.0, rel=1e-3)
     # second half of the 4 ns pulse, clear of the release: 4.05 to 5.85 ns after a 2.05 ns edge
@@ -80,3 +82,10 @@ def test_tran_post_reads_the_wake_of_a_known_record(tmp_path):
     assert figures["vce2_max_v"] == pytest.approx(0.9, abs=1e-3)
     # first conducting point lies a time step past 1% of the final current
     assert 1.19 <= figures["vce1_on_wake_max_v"] <= 1.198
+
+
+def test_tran_post_without_the_hbt_record_fails(tmp_path):
+    run_deck("tran_pad.sp", tmp_path)
+    code, _, stderr = run_post("tran_post.py", tmp_path)
+    assert code != 0
+    assert "hbt.dat" in stderr
