@@ -193,7 +193,11 @@ A 2 kV discharge into rfin (benches/esd.sp) leaves through diodevss_2kv to gnd, 
 diodevdd_2kv into vcc and then through the host's supply clamp between vcc and gnd, which the bench
 stands in for with a 2.2 V, 1 ohm I-V. The figures on the primary diodes are indicative, because the
 kit's compact models have no snapback and no failure current. With that stand-in, vcc reaches
-3.47 V and Q2 sees up to 3.45 V from collector to emitter for the pulse, which no row judges.
+3.47 V. The supply guard trips within the edge and holds Q1 off and lna_ref powered down, the
+cascode divider shares the supply between Q1 and Q2, and the Schottky clamp holds Q1's reverse Vbe
+under 1.0 V. The esd rows judge every HBT and MOS of every cell in six cases (both pin pairs and
+signs in the host-reference mode, and the two cases in which the host's clamp holds vcc up in the
+self-biased mode), over a record that runs until vcc is back under 1.95 V.
 
 lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2), lna_load 186 x 76 um (14,161 um2,
 lna_load.area_um2), lna_pd 102 x 9 um (926 um2, lna_pd.area_um2), lna_pad 106 x 50 um
