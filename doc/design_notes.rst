@@ -1244,6 +1244,10 @@ lna_ref gives fraku a second mode that needs no reference from the host. Its out
 the mirror node iref, where the host's 1.1 mA goes in the host mode, so Ic1 in this mode is the
 mirror's own ratio times iout.
 
+This section describes the first cut of lna_ref and its runs. The breakdown work changed QB's
+release, the start-up, the gate lengths and the output fingers (6 + 38), and added R3 under QG;
+section Breakdown in every state gives those changes and their figures.
+
 Core
 ~~~~
 

@@ -96,31 +96,36 @@ figures, the Touchstone views, the bias range and the gain against temperature.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| NF, 10.7 to 12.75 GHz | at most 3.5 dB | 2.33 dB | slow_hot | extracted |
-| NF at tt (stretch) | at most 2.5 dB | 1.60 dB | tt | extracted |
+| NF, 10.7 to 12.75 GHz | at most 3.5 dB | 2.51 dB | slow_hot | extracted |
+| NF at tt (stretch) | at most 2.5 dB | 1.79 dB | tt | extracted |
+| NF budget with the Schottky clamp (own rows nf_budget, nf_budget_tt, **open**) | at most 2.45 dB, 1.65 dB at tt | 2.51 dB, 1.79 dB | slow_hot, tt | extracted |
 | NF at 11.7 GHz, lna_core alone with coils and the output network (own row of lna_core.toml) | at most 3.5 dB | 2.02 dB | slow_hot | extracted |
-| S11, 10.7 to 12.75 GHz | at most -8 dB | -11.7 dB | slow_hot | extracted |
-| S11 (stretch) | at most -10 dB | -11.7 dB | slow_hot | extracted |
-| S21 into 50 ohm | at least 12 dB | 16.2 dB | slow_hot | extracted |
+| S11, 10.7 to 12.75 GHz | at most -8 dB | -10.5 dB | fast_cold | extracted |
+| S11 (stretch) | at most -10 dB | -10.5 dB | fast_cold | extracted |
+| S21 into 50 ohm | at least 12 dB | 15.95 dB | slow_hot | extracted |
 | S22, 10.7 to 12.75 GHz (own row) | at most -8 dB | -9.3 dB | slow_cold | extracted |
 | S22 at 11.7 GHz, lna_load alone with Lc, Lo and the core's output typed in (own row of lna_load.toml) | at most -8 dB | -9.4 dB | slow_cold | extracted |
-| Rollett K, 0.1 to 40 GHz, Q 10 and 30 | above 1 | 2.04 | fast_hot, Q 30 | extracted |
-| abs(delta), 0.1 to 40 GHz, Q 10 and 30 | below 1 | 0.962 | fast_cold, Q 30 | extracted |
-| Supply power with the bias branch | at most 22 mW | 12.0 mW | tt | extracted |
+| Rollett K, 0.1 to 40 GHz, Q 10 and 30 | above 1 | 2.08 | fast_cold, Q 30 | extracted |
+| abs(delta), 0.1 to 40 GHz, Q 10 and 30 | below 1 | 0.964 | fast_cold, Q 30 | extracted |
+| Supply power with the bias branch | at most 22 mW | 12.1 mW | tt | extracted |
 | Ic1 over 30 mismatch samples at each of the five corners | 4.4 to 6.6 mA | 6.01 mA | fast_cold, sample 6 | extracted |
-| Largest HBT Vce, active | at most 1.4 V | 1.15 V | fast_hot | extracted |
-| 11.7 GHz gain in transient after power-down (main_tt) | at least 12 dB | 19.7 dB | tt | extracted |
-| 11.7 GHz gain in transient after power-down (main) | at least 12 dB | 17.6 dB | slow_hot | extracted |
-| Qref Vce on wake-up (own row) | at most 1.4 V | 1.11 V | fast_cold | extracted |
-| Q1 Vce on wake-up while conducting (own row) | at most 1.4 V | 1.15 V | fast_hot | extracted |
-| Q1 Vce over the whole tran record (own row) | at most 1.4 V | 1.15 V | fast_hot | extracted |
+| Largest HBT Vce, active | at most 1.4 V | 1.06 V | fast_hot | extracted |
+| 11.7 GHz gain in transient after power-down (main_tt) | at least 12 dB | 19.4 dB | tt | extracted |
+| 11.7 GHz gain in transient after power-down (main) | at least 12 dB | 17.3 dB | slow_hot | extracted |
+| Qref Vce on wake-up (own row) | at most 1.4 V | 1.14 V | fast_cold | extracted |
+| Q1 Vce on wake-up while conducting (own row) | at most 1.4 V | 0.94 V | fast_cold | extracted |
+| Q1 Vce over the whole tran record (own row) | at most 1.4 V | 1.00 V | fast_cold | extracted |
 | Q2 Vce over the whole tran record (own row) | at most 1.4 V | 1.21 V | fast_hot | extracted |
+| Every HBT of every cell over the tran record, Vce conducting or not, Vcb, reverse Vbe (own rows tran_hbt_*) | at most 1.4, 3.8, 1.0 V | 1.21, 0.84, 0.10 V | fast_hot, fast_cold | extracted |
 | Usable IP1dB at 11.7 GHz, the lower of the 1 dB point and the level where an HBT's Vce leaves 0.4 to 1.4 V (own row, **open**) | at least -25 dBm | -29.1 dBm | fast_hot | extracted |
 | IIP3, two tones at 11.65 and 11.75 GHz (own row) | at least -15 dBm | -9.5 dBm | fast_hot | extracted |
-| Supply current in power-down, reference off (own row) | at most 10 uA | 5.62 uA | fast_hot | extracted |
-| S21 in power-down, 10.7 to 12.75 GHz (own row) | at most -25 dB | -31.0 dB | fast_cold | extracted |
+| Supply current in power-down, reference off (own row) | at most 10 uA | 5.85 uA | fast_hot | extracted |
+| S21 in power-down, 10.7 to 12.75 GHz (own row) | at most -25 dB | -32.1 dB | fast_cold | extracted |
 | Power-down operating point against a 2 us transient: vcb, iref node, Ic1 (own rows) | at most 10 mV, 100 uV, 10 nA | 0.40 mV, 0.009 uV, 0.016 nA | slow_cold | extracted |
-| Q1 reverse Vbe under a 2 kV human-body-model discharge into rfin, unpowered, both pin pairs and signs (own row) | at most 1.6 V | 1.15 V | slow_cold | extracted |
+| Q1 reverse Vbe under a 2 kV human-body-model discharge into rfin, both pin pairs and signs, both modes (own row) | at most 1.0 V | 0.92 V | slow_cold | extracted |
+| Any HBT's Vce while it conducts in that discharge (esd_hbt_vce_on_max, **open**) | at most 1.4 V | 3.00 V (Q2, at the positive edge against gnd) | slow_hot | extracted |
+| Any HBT's Vcb, any HBT's reverse Vbe in that discharge (esd_hbt_vcb_max, esd_hbt_reverse_vbe_max) | at most 3.8 V, 1.0 V | 3.19 V, 0.92 V | slow_cold | extracted |
+| Any MOS's gate voltage in that discharge (esd_mos_gate_max) | at most 3.3 V | 3.07 V | fast_cold | extracted |
 | iref node in power-down with the full 1.1 mA flowing, lna_pd alone (own row of lna_pd.toml) | at most 0.3 V | 0.251 V | slow_hot | extracted |
 | lna_pad's capacitance at 11.7 GHz, rfin at 0 V, lna_pad alone (own row of lna_pad.toml) | at most 100 fF | 99.2 fF | slow_hot | extracted |
 | LU.b tie distance, own script (own rows) | at most 20 um | lna_core 2.1 um, lna_load 0 um (no N+), lna_pd 4.1 um, lna_pad 1.6 um, lna_ref 8.7 um, 0 violations | | drawn GDS |
@@ -172,8 +177,10 @@ doc/gain_temperature.md).
 The coils are tuned with the pad in place: with the same coils and the pad taken out (`make
 pad-compare`), S11 would read -7.1 dB at slow_hot and NF at tt 1.67 dB. Against
 the design before the pad (Lb 0.8 nH, Le 0.15 nH, no clamp), NF at tt rose from 1.49 to 1.60 dB, of
-which about 0.04 dB is the secondary clamp. doc/design_notes.rst, section Input match with the pad,
-gives the sweep and the table.
+which about 0.04 dB was the npn13G2 secondary clamp. The Schottky clamp that replaced it, so that
+Q1's reverse Vbe stays under BVEBO, costs about 0.2 dB more at tt (1.79 dB, make signoff, extracted),
+over the project's own budget (doc/design_notes.rst, section Breakdown in every state).
+doc/design_notes.rst, section Input match with the pad, gives the sweep and the table.
 
 Linearity at each corner (linearity bench, make signoff, extracted). The 1 dB point is the gain's;
 the Vce limit is the input level at which Q2's Vce first leaves 0.4 to 1.4 V, which comes first
@@ -200,8 +207,8 @@ signs in the host-reference mode, and the two cases in which the host's clamp ho
 self-biased mode), over a record that runs until vcc is back under 1.95 V.
 
 lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2), lna_load 186 x 76 um (14,161 um2,
-lna_load.area_um2), lna_pd 102 x 9 um (926 um2, lna_pd.area_um2), lna_pad 106 x 50 um
-(5,303 um2, lna_pad.area_um2) and lna_ref 221 x 34 um (7,547 um2, lna_ref.area_um2). Open items, with their reasons, are kept in signoff/pending, which
+lna_load.area_um2), lna_pd 23,012 um2 (lna_pd.area_um2, with the divider and the guard), lna_pad 106 x 50 um
+(5,303 um2, lna_pad.area_um2) and lna_ref 221 x 35 um (7,768 um2, lna_ref.area_um2). Open items, with their reasons, are kept in signoff/pending, which
 `make signoff` prints. It holds two rows. ip1db_min is missed at every corner but slow_hot, after
 three recorded attempts (doc/design_notes.rst, section Linearity), so fraku ends SIGNOFF OPEN.
 s22_max is missed at two corner crossings outside CI (`make crossings`, fast HBTs with +10%
