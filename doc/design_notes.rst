@@ -1200,6 +1200,31 @@ every MOS line of lna_ref and lna_pd carries its drawn junction areas. The kit's
 junction areas from the finger geometry when as is 0, so the old lines did have junction
 capacitance; the drawn values agree with Magic finger by finger.
 
+After. The same figures from make signoff on the final design (esd bench, extracted, 3 us):
+
+============================== ======= ========= ======== ========= ========
+figure (V)                     tt      slow_cold slow_hot fast_cold fast_hot
+============================== ======= ========= ======== ========= ========
+Q1 Vce while conducting        1.11    1.08      1.13     1.09      1.15
+Q2 Vce while conducting        2.96    2.97      3.00     2.92      2.94
+QB Vce while conducting        1.84    1.94      1.75     1.91      1.77
+QG Vce                         1.15    1.12      1.16     1.14      1.13
+Q1 reverse Vbe                 0.88    0.92      0.86     0.89      0.83
+largest Vcb (Q2)               3.14    3.19      3.19     3.06      3.06
+largest MOS gate voltage       3.05    3.05      3.04     3.07      3.05
+============================== ======= ========= ======== ========= ========
+
+Q2's figure comes from the first nanoseconds of the positive discharge against gnd, where Cin's
+charge drives Q1's base and Le and Lc both carry more than 1% of Ic1, partly as displacement
+current, so it is an upper bound. Counting only the points where Q2's own Vbe is above 0.5 V
+(scratch, schematic), Q2 stays at or below 1.20 V at four corners, but at fast_hot it carries 58 to
+79 uA at 3.17 to 3.24 V for about 0.5 ns near 8 ns, while Cin's charge still holds Q1's base at
+0.6 V and drains through Rfeed. QB's figure comes from the same edge in the self-biased mode, as
+lna_ref powers down. Row esd_hbt_vce_on_max stays on signoff/pending with these figures. The other
+esd rows, the supply sweep's rows and the tran records' rows are met at every corner (make signoff,
+extracted). make crossings, which now runs the supply sweep too, was not rerun on this design; the
+guard's thresholds at the crossings above come from scratch sweeps.
+
 Failures met:
 
 - **Guard too slow for the discharge.** The comparator alone tripped 20 to 50 ns after a 3 ns
