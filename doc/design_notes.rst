@@ -1188,6 +1188,11 @@ A smaller Cin lowers NF and helps S11 at slow_hot but costs S11 at the fast corn
 cannot meet both. One 20-unit device beats five of four units by 0.36 dB at tt (schematic). 15
 units would leave only about 0.05 V to BVEBO. Both NF budget rows stay on signoff/pending.
 
+With the Schottky, ic_input reads 5.41 to 5.91 mA and ic_input_sb 4.51 to 6.53 mA over 30 samples at
+each corner (dc and dc_sb benches, extracted, scratch runs of the cell before the guard was added).
+The 300-sample records of make mismatch and make mismatch-sb were not rerun with the Schottky
+clamp; the figures of the section Bias reference are those of the npn clamp.
+
 lna_ref. QB's collectors (cb) sit on xmb's drain, and xmb is a diode only through an hv nmos
 switch (xmsw, gate on pdb) that carries only gate current, so QB keeps 0.50 V of Vce at slow_cold
 and 0.42 V at slow_hot. In power-down xmsw opens and xmcb takes cb to gnd. The gate lines are
