@@ -143,12 +143,13 @@ extracted, lna_ref included):
 | Supply power, lna_ref included (power_sb) | at most 22 mW | 14.9 mW | fast_hot | extracted |
 | NF, 10.7 to 12.75 GHz (nf_sb_max) | at most 3.5 dB | 2.40 dB | slow_hot | extracted |
 | NF against the host mode at the same Ic1, largest difference in band (nf_sb_penalty) | at most 0.05 dB | 0.0002 dB | fast_hot | extracted |
-| Supply current in power-down (pd_current_sb) | at most 10 uA | 5.69 uA | fast_hot | extracted |
-| 11.7 GHz gain in transient after waking from a power-down at zero current (main_sb) | at least 12 dB | 16.9 dB | slow_hot | extracted |
-| Qref Vce on wake-up (vce_ref_wake_sb) | at most 1.4 V | 1.12 V | fast_cold | extracted |
-| Q1 Vce on wake-up while conducting (vce1_wake_on_sb) | at most 1.4 V | 1.15 V | fast_hot | extracted |
-| Q1 and Q2 Vce over the whole tran record (vce1_record_sb, vce2_record_sb) | at most 1.4 V | 1.15 V, 1.23 V | fast_hot | extracted |
-| Q1 and Q2 Vce while Q1 conducts, least (vce1_floor_sb, vce2_floor_sb) | at least 0.4 V | 0.72 V, 0.65 V | slow_cold, fast_hot | extracted |
+| Supply current in power-down (pd_current_sb) | at most 10 uA | 5.68 uA | fast_hot | extracted |
+| 11.7 GHz gain in transient after waking from a power-down at zero current (main_sb) | at least 12 dB | 16.6 dB | slow_hot | extracted |
+| Qref Vce on wake-up (vce_ref_wake_sb) | at most 1.4 V | 1.19 V | fast_cold | extracted |
+| Q1 Vce on wake-up while conducting (vce1_wake_on_sb) | at most 1.4 V | 0.96 V | fast_cold | extracted |
+| Q1 and Q2 Vce over the whole tran record (vce1_record_sb, vce2_record_sb) | at most 1.4 V | 1.04 V, 1.23 V | fast_cold, fast_hot | extracted |
+| Every HBT of every cell over the tran record, lna_ref's included, Vce conducting or not, Vcb, reverse Vbe (tran_sb_hbt_*) | at most 1.4, 3.8, 1.0 V | 1.25, 0.92, 0.12 V | fast_cold | extracted |
+| Q1 and Q2 Vce while Q1 conducts, least (vce1_floor_sb, vce2_floor_sb) | at least 0.4 V | 0.63 V, 0.84 V | slow_hot, slow_cold | extracted |
 | lna_ref's iout into 0.87 V, 30 samples at each corner (own row of lna_ref.toml) | 0.896 to 1.202 mA | 0.916 mA (greatest 1.180 mA) | slow_hot, sample 24 | extracted |
 | lna_ref's iout over 1.65 to 1.95 V (own row) | at most 1% | 0.38% | fast_hot | extracted |
 | lna_ref's supply current in power-down (own row) | at most 1 uA | 0.0015 uA | fast_hot | extracted |
