@@ -116,7 +116,7 @@ figures, the Touchstone views, the bias range and the gain against temperature.
 | Q1 Vce on wake-up while conducting (own row) | at most 1.4 V | 0.94 V | fast_cold | extracted |
 | Q1 Vce over the whole tran record (own row) | at most 1.4 V | 1.00 V | fast_cold | extracted |
 | Q2 Vce over the whole tran record (own row) | at most 1.4 V | 1.21 V | fast_hot | extracted |
-| Every HBT of every cell over the tran record, Vce conducting or not, Vcb, reverse Vbe (own rows tran_hbt_*) | at most 1.4, 3.8, 1.0 V | 1.21, 0.84, 0.10 V | fast_hot, fast_cold | extracted |
+| Every HBT of every cell over the tran record, Vce conducting or not, Vcb, reverse Vbe (own rows tran_hbt_*) | at most 1.4, 3.8, 1.0 V | 1.21, 0.84, 0.08 V | fast_hot, fast_cold | extracted |
 | Usable IP1dB at 11.7 GHz, the lower of the 1 dB point and the level where an HBT's Vce leaves 0.4 to 1.4 V (own row, **open**) | at least -25 dBm | -29.1 dBm | fast_hot | extracted |
 | IIP3, two tones at 11.65 and 11.75 GHz (own row) | at least -15 dBm | -9.5 dBm | fast_hot | extracted |
 | Supply current in power-down, reference off (own row) | at most 10 uA | 5.85 uA | fast_hot | extracted |
