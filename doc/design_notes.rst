@@ -1227,7 +1227,11 @@ current, so it is an upper bound. Counting only the points where Q2's own Vbe is
 0.6 V and drains through Rfeed. QB's figure comes from the same edge in the self-biased mode, as
 lna_ref powers down. Row esd_hbt_vce_on_max stays on signoff/pending with these figures. The other
 esd rows, the supply sweep's rows and the tran records' rows are met at every corner (make signoff,
-extracted). make crossings, which now runs the supply sweep too, was not rerun on this design; the
+extracted), with one exception that no row catches: in the self-biased mode the sweep's
+continuous record (sb_safe_vcc_v) finds a device outside its limits at 2.17 to 2.23 V, where the
+guard lets go and lna_ref wakes (QB near 1.47 V for about 0.3 ns at the hot corners), between the
+grid points that supply_out_points_sb counts. It stays on signoff/pending. make crossings, which
+now runs the supply sweep too, was not rerun on this design; the
 guard's thresholds at the crossings above come from scratch sweeps.
 
 Failures met:
