@@ -117,8 +117,8 @@ figures, the Touchstone views, the bias range and the gain against temperature.
 | Q1 Vce over the whole tran record (own row) | at most 1.4 V | 1.00 V | fast_cold | extracted |
 | Q2 Vce over the whole tran record (own row) | at most 1.4 V | 1.21 V | fast_hot | extracted |
 | Every HBT of every cell over the tran record, Vce conducting or not, Vcb, reverse Vbe (own rows tran_hbt_*) | at most 1.4, 3.8, 1.0 V | 1.21, 0.84, 0.08 V | fast_hot, fast_cold | extracted |
-| Usable IP1dB at 11.7 GHz, the lower of the 1 dB point and the level where an HBT's Vce leaves 0.4 to 1.4 V (own row, **open**) | at least -25 dBm | -29.1 dBm | fast_hot | extracted |
-| IIP3, two tones at 11.65 and 11.75 GHz (own row) | at least -15 dBm | -9.5 dBm | fast_hot | extracted |
+| Usable IP1dB at 11.7 GHz, the lower of the 1 dB point and the level where an HBT's Vce leaves 0.4 to 1.4 V (own row, **open**) | at least -25 dBm | -29.9 dBm | fast_cold | extracted |
+| IIP3, two tones at 11.65 and 11.75 GHz (own row) | at least -15 dBm | -4.0 dBm | fast_cold | extracted |
 | Supply current in power-down, reference off (own row) | at most 10 uA | 5.85 uA | fast_hot | extracted |
 | S21 in power-down, 10.7 to 12.75 GHz (own row) | at most -25 dB | -32.1 dB | fast_cold | extracted |
 | Power-down operating point against a 2 us transient: vcb, iref node, Ic1 (own rows) | at most 10 mV, 100 uV, 10 nA | 0.40 mV, 0.009 uV, 0.016 nA | slow_cold | extracted |
@@ -168,9 +168,9 @@ S21, its ripple and S22 at each corner, in band (make signoff, extracted):
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| S21, least (dB) | 18.9 | 18.4 | 16.2 | 19.5 | 18.0 |
-| S21 ripple, peak to peak (dB) | 0.89 | 1.51 | 1.66 | 2.12 | 2.00 |
-| S22, worst (dB) | -9.6 | -9.3 | -9.4 | -9.7 | -9.6 |
+| S21, least (dB) | 18.6 | 18.1 | 16.0 | 19.0 | 17.3 |
+| S21 ripple, peak to peak (dB) | 0.82 | 1.47 | 1.58 | 2.19 | 2.14 |
+| S22, worst (dB) | -9.5 | -9.3 | -9.4 | -9.7 | -9.6 |
 
 S21 at 11.7 GHz falls by about 0.14 dB per 10 C at tt and 1.8 V (`make gain-temperature`,
 doc/gain_temperature.md).
@@ -189,9 +189,9 @@ everywhere:
 
 | Corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 1 dB point (dBm) | -18.8 | -17.9 | -16.6 | -20.5 | -20.0 |
-| Vce limit = usable IP1dB (dBm) | -26.4 | -24.7 | -22.7 | -28.9 | -29.1 |
-| IIP3 (dBm) | -5.8 | -4.2 | -4.3 | -6.3 | -9.5 |
+| 1 dB point (dBm) | -17.4 | -17.6 | -15.9 | -18.8 | -17.1 |
+| Vce limit = usable IP1dB (dBm) | -26.6 | -25.0 | -23.9 | -29.9 | -28.9 |
+| IIP3 (dBm) | -3.6 | -3.7 | -3.0 | -4.0 | -3.7 |
 
 In power-down the output is not an open: the tank and tap stay at rfout, whose S22 is about -9 dB in
 band (sparam_off bench), and the power-down views (views/fraku_off_CORNER.s2p) hold the S-parameters
