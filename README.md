@@ -108,7 +108,7 @@ figures, the Touchstone views, the bias range and the gain against temperature.
 | Rollett K, 0.1 to 40 GHz, Q 10 and 30 | above 1 | 2.08 | fast_cold, Q 30 | extracted |
 | abs(delta), 0.1 to 40 GHz, Q 10 and 30 | below 1 | 0.964 | fast_cold, Q 30 | extracted |
 | Supply power with the bias branch | at most 22 mW | 12.1 mW | tt | extracted |
-| Ic1 over 30 mismatch samples at each of the five corners | 4.4 to 6.6 mA | 6.01 mA | fast_cold, sample 6 | extracted |
+| Ic1 over 30 mismatch samples at each of the five corners | 4.4 to 6.6 mA | 5.86 mA (least 5.41 mA) | fast_cold, sample 24 | extracted |
 | Largest HBT Vce, active | at most 1.4 V | 1.06 V | fast_hot | extracted |
 | 11.7 GHz gain in transient after power-down (main_tt) | at least 12 dB | 19.4 dB | tt | extracted |
 | 11.7 GHz gain in transient after power-down (main) | at least 12 dB | 17.3 dB | slow_hot | extracted |
@@ -139,9 +139,9 @@ extracted, lna_ref included):
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| Ic1 over 30 mismatch samples at each of the five corners (ic_input_sb) | 4.4 to 6.6 mA | 4.54 mA (greatest 6.19 mA) | slow_hot, sample 6 | extracted |
-| Supply power, lna_ref included (power_sb) | at most 22 mW | 14.9 mW | fast_hot | extracted |
-| NF, 10.7 to 12.75 GHz (nf_sb_max) | at most 3.5 dB | 2.40 dB | slow_hot | extracted |
+| Ic1 over 30 mismatch samples at each of the five corners (ic_input_sb) | 4.4 to 6.6 mA | 4.51 mA (greatest 6.13 mA) | slow_hot, sample 30 | extracted |
+| Supply power, lna_ref included (power_sb) | at most 22 mW | 14.7 mW | fast_hot | extracted |
+| NF, 10.7 to 12.75 GHz (nf_sb_max) | at most 3.5 dB | 2.59 dB | slow_hot | extracted |
 | NF against the host mode at the same Ic1, largest difference in band (nf_sb_penalty) | at most 0.05 dB | 0.0002 dB | fast_hot | extracted |
 | Supply current in power-down (pd_current_sb) | at most 10 uA | 5.68 uA | fast_hot | extracted |
 | 11.7 GHz gain in transient after waking from a power-down at zero current (main_sb) | at least 12 dB | 16.6 dB | slow_hot | extracted |
