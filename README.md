@@ -126,9 +126,9 @@ figures, the Touchstone views, the bias range and the gain against temperature.
 | Any HBT's Vce while it conducts in that discharge (esd_hbt_vce_on_max, **open**) | at most 1.4 V | 3.00 V (Q2, at the positive edge against gnd) | slow_hot | extracted |
 | Any HBT's Vcb, any HBT's reverse Vbe in that discharge (esd_hbt_vcb_max, esd_hbt_reverse_vbe_max) | at most 3.8 V, 1.0 V | 3.19 V, 0.92 V | slow_cold | extracted |
 | Any MOS's gate voltage in that discharge (esd_mos_gate_max) | at most 3.3 V | 3.07 V | fast_cold | extracted |
-| iref node in power-down with the full 1.1 mA flowing, lna_pd alone (own row of lna_pd.toml) | at most 0.3 V | 0.251 V | slow_hot | extracted |
+| iref node in power-down with the full 1.1 mA flowing, lna_pd alone (own row of lna_pd.toml) | at most 0.3 V | 0.209 V | slow_hot | extracted |
 | lna_pad's capacitance at 11.7 GHz, rfin at 0 V, lna_pad alone (own row of lna_pad.toml) | at most 100 fF | 99.2 fF | slow_hot | extracted |
-| LU.b tie distance, own script (own rows) | at most 20 um | lna_core 2.1 um, lna_load 0 um (no N+), lna_pd 4.1 um, lna_pad 1.6 um, lna_ref 8.7 um, 0 violations | | drawn GDS |
+| LU.b tie distance, own script (own rows) | at most 20 um | lna_core 2.1 um, lna_load 0 um (no N+), lna_pd 13.0 um, lna_pad 1.6 um, lna_ref 11.7 um, 0 violations | | drawn GDS |
 | Space beside wide lines, own script (own rows) | 0 violations | 0 in all five cells | | drawn GDS |
 | DRC, LVS of lna_core, lna_load, lna_pd, lna_pad and lna_ref (their configurations, SIGNOFF PASS) | 0 errors, match | 0, match | | drawn GDS |
 | NF of the model against the transistors, 50 ohm through the pad and the Q-10 base coil | at most 0.3 dB | 0.003 dB | slow_hot | model against extracted |
@@ -150,10 +150,10 @@ extracted, lna_ref included):
 | Q1 and Q2 Vce over the whole tran record (vce1_record_sb, vce2_record_sb) | at most 1.4 V | 1.04 V, 1.23 V | fast_cold, fast_hot | extracted |
 | Every HBT of every cell over the tran record, lna_ref's included, Vce conducting or not, Vcb, reverse Vbe (tran_sb_hbt_*) | at most 1.4, 3.8, 1.0 V | 1.25, 0.92, 0.12 V | fast_cold | extracted |
 | Q1 and Q2 Vce while Q1 conducts, least (vce1_floor_sb, vce2_floor_sb) | at least 0.4 V | 0.63 V, 0.84 V | slow_hot, slow_cold | extracted |
-| lna_ref's iout into 0.87 V, 30 samples at each corner (own row of lna_ref.toml) | 0.896 to 1.202 mA | 0.916 mA (greatest 1.180 mA) | slow_hot, sample 24 | extracted |
-| lna_ref's iout over 1.65 to 1.95 V (own row) | at most 1% | 0.38% | fast_hot | extracted |
-| lna_ref's supply current in power-down (own row) | at most 1 uA | 0.0015 uA | fast_hot | extracted |
-| Half of iout after pd's release (own row) | at most 3 ns | 2.61 ns | slow_hot | extracted |
+| lna_ref's iout into 0.87 V, 30 samples at each corner (own row of lna_ref.toml) | 0.896 to 1.202 mA | 0.913 mA (greatest 1.187 mA) | slow_hot | extracted |
+| lna_ref's iout over 1.65 to 1.95 V (own row) | at most 1% | 0.60% | slow_hot | extracted |
+| lna_ref's supply current in power-down (own row) | at most 1 uA | 0.0013 uA | fast_hot | extracted |
+| Half of iout after pd's release (own row) | at most 3 ns | 2.40 ns | slow_hot | extracted |
 
 Both of lna_ref's currents scale as 1/R of rppd, so iout follows the resistor corners (about -9% at
 the slow corners and +10% at the fast ones), and Ic1 in this mode is the mirror's ratio times iout.
