@@ -210,25 +210,27 @@ self-biased mode), over a record that runs until vcc is back under 1.95 V.
 lna_core is 248 x 62 um (15,377 um2, lna_core.area_um2), lna_load 186 x 76 um (14,161 um2,
 lna_load.area_um2), lna_pd 23,012 um2 (lna_pd.area_um2, with the divider and the guard), lna_pad 106 x 50 um
 (5,303 um2, lna_pad.area_um2) and lna_ref 221 x 35 um (7,768 um2, lna_ref.area_um2). Open items, with their reasons, are kept in signoff/pending, which
-`make signoff` prints. It holds two rows. ip1db_min is missed at every corner but slow_hot, after
-three recorded attempts (doc/design_notes.rst, section Linearity), so fraku ends SIGNOFF OPEN.
-s22_max is missed at two corner crossings outside CI (`make crossings`, fast HBTs with +10%
-capacitors, -7.74 dB at worst). Every planted fault is caught: the circuit faults rref_equal_rfeed
-and coil_loss, the layout fault qref_strap, the power-down fault pd_gate_low (mirror switch gate
-tied low in lna_pd's schematic and layout, caught by pd_current at 68 to 116 uA) and the start-up
-fault no_startup (lna_ref's start-up removed from its schematic and layout, caught by main_sb at
--33.3 to -31.9 dB).
+`make signoff` prints, so fraku ends SIGNOFF OPEN. ip1db_min is missed at every corner but slow_hot,
+after three recorded attempts (doc/design_notes.rst, section Linearity). The project's NF budget for
+the Schottky clamp (nf_budget, nf_budget_tt) is missed by 0.06 dB at slow_hot and 0.14 dB at tt, and
+esd_hbt_vce_on_max by Q2 at the first nanoseconds of the positive discharge against gnd (section
+Breakdown in every state). Two rows are outside CI: s22_max at two corner crossings (`make
+crossings`, -7.74 dB at worst before this change), and the self-biased supply sweep's safe supply,
+which stops where the guard lets go. The start-up's steady current is measured on the schematic only
+(a 'tool:' row). Every planted fault is caught: the circuit faults rref_equal_rfeed and coil_loss,
+the layout fault qref_strap, the power-down fault pd_gate_low (mirror switch gate tied low in
+lna_pd's schematic and layout, caught by pd_current) and the start-up fault no_startup (lna_ref's
+start-up removed from its schematic and layout, caught by main_sb).
 
 ## Release
 
 No release run was made in this state: `signoff run --release` admits no open item, and
-signoff/pending holds ip1db_min. `make signoff` ended SIGNOFF OPEN for fraku (lock passed, spec 36
-of 37 items with ip1db_min open, faults 4 of 4) and SIGNOFF PASS for lna_core, lna_load, lna_pad,
-lna_pd and lna_ref (lock, pex, lvs, spec, drc, and for lna_core the faults check). The checks that do not apply to a
-design with no Liberty view or logic (logic, liberty, arcs, reference, rebuilt, goals, lef) were
-reported N/A with their reasons, and the faults check of lna_load, lna_pad, lna_pd and lna_ref too,
-because their planted faults are judged in fraku. The committed views, plots and datasheet were made from that
-run (make views, make plots, make datasheet).
+signoff/pending holds ip1db_min, the NF budget rows and esd_hbt_vce_on_max. `make signoff` on a fresh
+clone ended SIGNOFF OPEN for fraku (lock passed, spec 48 of 52 items with those four open, faults 4
+of 4) and SIGNOFF PASS for lna_core, lna_load, lna_pad, lna_pd and lna_ref. The checks that do not
+apply to a design with no Liberty view or logic were reported N/A with their reasons. The
+committed views, plots and datasheet were made from that run (make views, make plots, make
+datasheet).
 
 ![lna_core](doc/lna_core.png)
 
