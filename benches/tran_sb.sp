@@ -24,7 +24,7 @@ xdut rfin rfout vccip pd 0 fraku_sb
 rload rfout 0 50
 
 .save v(rfout) v(emf) v(pd) v(xdut.iref) v(xdut.xlna.xcore.eref) i(vipin) v(xdut.xlna.e1) v(xdut.xlna.xcore.c1) v(xdut.xlna.col) v(xdut.xlna.vcb) l.xdut.xlna.xle.l1#branch
-.save v(vccip) v(xdut.xlna.in) v(xdut.xlna.xcore.b1) v(xdut.xlna.xcore.bref) v(xdut.pdi) v(xdut.xlna.xpd.pdp) v(xdut.xlna.xpd.cbf) v(xdut.xlna.xpd.dv) v(xdut.xlna.xpd.dvm) v(xdut.xlna.xpd.dvn) v(xdut.xlna.xpd.en) v(xdut.xlna.xpd.dm) v(xdut.xlna.xpd.dn) v(xdut.xlna.xpd.gtop) v(xdut.xlna.xpd.cas) v(xdut.xlna.xpd.sense) v(xdut.xlna.xpd.hyst) v(xdut.xlna.xpd.tail) v(xdut.xlna.xpd.eb) v(xdut.xlna.xpd.ca) v(xdut.xlna.xpd.cb) v(xdut.xlna.xpd.mir) v(xdut.xlna.xpd.out) v(xdut.xlna.xpd.tripb) v(xdut.xlna.xpd.tn) v(xdut.xlna.xpd.tp) v(xdut.xlna.xpd.trip) v(xdut.xlna.xpd.pu) v(xdut.xref.pdb) v(xdut.xref.x) v(xdut.xref.pgp) v(xdut.xref.cb) v(xdut.xref.eb) v(xdut.xref.g) v(xdut.xref.e) v(xdut.xref.eg) v(xdut.xref.pgv) v(xdut.xref.su) v(xdut.xref.k) v(xdut.xref.kn)
+.save v(vccip) v(xdut.xlna.in) v(xdut.xlna.xcore.b1) v(xdut.xlna.xcore.bref) v(xdut.pdi) v(xdut.xlna.xpd.pdp) v(xdut.xlna.xpd.cbf) v(xdut.xlna.xpd.dv) v(xdut.xlna.xpd.dvm) v(xdut.xlna.xpd.dvn) v(xdut.xlna.xpd.en) v(xdut.xlna.xpd.dm) v(xdut.xlna.xpd.dn) v(xdut.xlna.xpd.gtop) v(xdut.xlna.xpd.cas) v(xdut.xlna.xpd.sense) v(xdut.xlna.xpd.hyst) v(xdut.xlna.xpd.tail) v(xdut.xlna.xpd.eb) v(xdut.xlna.xpd.ca) v(xdut.xlna.xpd.cb) v(xdut.xlna.xpd.mir) v(xdut.xlna.xpd.out) v(xdut.xlna.xpd.tripb) v(xdut.xlna.xpd.tn) v(xdut.xlna.xpd.tp) v(xdut.xlna.xpd.trip) v(xdut.xlna.xpd.pu) v(xdut.xref.x) v(xdut.xref.cb) v(xdut.xref.eb) v(xdut.xref.g) v(xdut.xref.e) v(xdut.xref.eg)
 
 * 4 ps steps, 21 a cycle: the gain reads 0.03 dB under a 2 ps run at tt, in half the time
 .tran 4p {tend} 0 4p
@@ -43,6 +43,6 @@ wrdata bias.dat ic1 ivcc v(pd) vce_ref vce1 vce2
 set wr_vecnames
 set wr_singlescale
 wrdata hbt.dat v(pd) v(xdut.iref) v(xdut.xlna.e1) v(xdut.xlna.xcore.c1) v(xdut.xlna.col) v(xdut.xlna.vcb)
-+ v(xdut.xlna.xcore.eref) v(vccip) v(xdut.xlna.in) v(xdut.xlna.xcore.b1) v(xdut.xlna.xcore.bref) v(xdut.pdi) v(xdut.xlna.xpd.pdp) v(xdut.xlna.xpd.cbf) v(xdut.xlna.xpd.dv) v(xdut.xlna.xpd.dvm) v(xdut.xlna.xpd.dvn) v(xdut.xlna.xpd.en) v(xdut.xlna.xpd.dm) v(xdut.xlna.xpd.dn) v(xdut.xlna.xpd.gtop) v(xdut.xlna.xpd.cas) v(xdut.xlna.xpd.sense) v(xdut.xlna.xpd.hyst) v(xdut.xlna.xpd.tail) v(xdut.xlna.xpd.eb) v(xdut.xlna.xpd.ca) v(xdut.xlna.xpd.cb) v(xdut.xlna.xpd.mir) v(xdut.xlna.xpd.out) v(xdut.xlna.xpd.tripb) v(xdut.xlna.xpd.tn) v(xdut.xlna.xpd.tp) v(xdut.xlna.xpd.trip) v(xdut.xlna.xpd.pu) v(xdut.xref.pdb) v(xdut.xref.x) v(xdut.xref.pgp) v(xdut.xref.cb) v(xdut.xref.eb) v(xdut.xref.g) v(xdut.xref.e) v(xdut.xref.eg) v(xdut.xref.pgv) v(xdut.xref.su) v(xdut.xref.k) v(xdut.xref.kn)
++ v(xdut.xlna.xcore.eref) v(vccip) v(xdut.xlna.in) v(xdut.xlna.xcore.b1) v(xdut.xlna.xcore.bref) v(xdut.pdi) v(xdut.xlna.xpd.pdp) v(xdut.xlna.xpd.cbf) v(xdut.xlna.xpd.dv) v(xdut.xlna.xpd.dvm) v(xdut.xlna.xpd.dvn) v(xdut.xlna.xpd.en) v(xdut.xlna.xpd.dm) v(xdut.xlna.xpd.dn) v(xdut.xlna.xpd.gtop) v(xdut.xlna.xpd.cas) v(xdut.xlna.xpd.sense) v(xdut.xlna.xpd.hyst) v(xdut.xlna.xpd.tail) v(xdut.xlna.xpd.eb) v(xdut.xlna.xpd.ca) v(xdut.xlna.xpd.cb) v(xdut.xlna.xpd.mir) v(xdut.xlna.xpd.out) v(xdut.xlna.xpd.tripb) v(xdut.xlna.xpd.tn) v(xdut.xlna.xpd.tp) v(xdut.xlna.xpd.trip) v(xdut.xlna.xpd.pu) v(xdut.xref.x) v(xdut.xref.cb) v(xdut.xref.eb) v(xdut.xref.g) v(xdut.xref.e) v(xdut.xref.eg)
 .endc
 .end

@@ -217,20 +217,25 @@ esd_hbt_vce_on_max by Q2 at the first nanoseconds of the positive discharge agai
 Breakdown in every state). Two rows are outside CI: s22_max at two corner crossings (`make
 crossings`, -7.74 dB at worst before this change), and the self-biased supply sweep's safe supply,
 which stops where the guard lets go. The start-up's steady current is measured on the schematic only
-(a 'tool:' row). Every planted fault is caught: the circuit faults rref_equal_rfeed and coil_loss,
-the layout fault qref_strap, the power-down fault pd_gate_low (mirror switch gate tied low in
-lna_pd's schematic and layout, caught by pd_current) and the start-up fault no_startup (lna_ref's
-start-up removed from its schematic and layout, caught by main_sb).
+(a 'tool:' row). The circuit faults rref_equal_rfeed and coil_loss, the layout fault qref_strap and
+the power-down fault pd_gate_low (mirror switch gate tied low in lna_pd's schematic and layout,
+caught by pd_current) are caught. The start-up fault no_startup (lna_ref's start-up removed from
+its schematic and layout) is no longer caught by main_sb, because the new gate-line pull-ups wake
+the reference without it at tt; it stays in as a listed miss on signoff/pending.
 
 ## Release
 
 No release run was made in this state: `signoff run --release` admits no open item, and
 signoff/pending holds ip1db_min, the NF budget rows and esd_hbt_vce_on_max. `make signoff` on a fresh
-clone ended SIGNOFF OPEN for fraku (lock passed, spec 48 of 52 items with those four open, faults 4
-of 4) and SIGNOFF PASS for lna_core, lna_load, lna_pad, lna_pd and lna_ref. The checks that do not
-apply to a design with no Liberty view or logic were reported N/A with their reasons. The
-committed views, plots and datasheet were made from that run (make views, make plots, make
-datasheet).
+clone ended with spec 48 of 52 items (those four open) and faults 3 of 4 for fraku, and SIGNOFF
+PASS for lna_core, lna_load, lna_pad, lna_pd and lna_ref. no_startup, the fault not caught, was
+then listed on signoff/pending, and tran_sb stopped recording lna_ref's MOS-only nets, which the
+fault's copy does not have; the whole run was not repeated after that. The checks that do not
+apply to a design with no Liberty view or logic were reported N/A with their reasons. The committed
+views and layout plots were made from that run (make views, make layout-plot). make plots refused
+it (NF at 50 ohm from the sparam bench's noise parameters differs from the noise bench by 0.058 dB
+at tt), so doc/plots and doc/datasheet.rst are still those of the run before the breakdown work
+(pending row datasheet).
 
 ![lna_core](doc/lna_core.png)
 
