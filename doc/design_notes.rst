@@ -1146,8 +1146,8 @@ resistor ratios, and pd drives only nmos gates. A supply edge of a few nanosecon
 at once through an RC trigger (18 um cap_cmim into kick, 110 ns to gnd, kick held to about 0.77 of
 vcc by a gate capacitor), which holds the trip lines until the comparator holds them. In the
 discharge pdi passes half of vcc 0.2 to 0.6 ns after vcc crosses 1 V and the mirror node is under
-37 mV from 3 ns on (esd bench, schematic). A fast power-up of the supply in operation would fire
-the trigger too and hold the LNA off for about 100 ns; that case was not simulated. The guard's
+37 mV from 3 ns on (esd bench, schematic). A power-up of the supply faster than 1 us drives Q2
+past 1.4 V while it conducts, because vcb lags Q1's base (Failures met, below). The guard's
 mismatch was run on the schematic with 20 samples a corner: sigma 52 to 77 mV, the lowest release
 2.08 V and the highest trip 2.46 V.
 
@@ -1267,6 +1267,33 @@ Failures met:
   Schottky as the Schottky's own ring, so every HBT contact inside lna_core's ring failed Sdiod.b,
   d and e. Fix: a 1 um opening in the ring's bottom side, and one more contact on each long side of
   the Schottky's ring for LU.d1.
+- **Fast supply ramps.** vcc ramped linearly from 0 through the 0.5 nH of supply wiring, pd low,
+  rfin on 50 ohm and rfout into 50 ohm, Q-10 coils (scratch tran runs on the extracted cells,
+  outside the benches). With a 10 ns ramp Q2 conducted at up to 1.94 V (host, fast_hot). With a
+  100 ns ramp it conducted up to 3.4 mA at 1.64 V for about 15 ns (host, slow_hot), reached 1.88 V
+  (host, slow_cold with 1.95 V) and conducted 0.1 to 4.4 mA at 1.45 to 1.64 V in the self-biased
+  mode (tt, slow_hot, fast_hot, fast_hot with 1.65 V). Cause: Q1's base is ready within the ramp,
+  while vcb rises on Ccb through lna_pd's divider in about 30 ns; once vcb passes a Vbe, Q2
+  conducts with c1 near gnd and its collector at vcc. Ramps of 1 us and 10 us held Q1 and Q2
+  within 1.26 V while they conducted, in both modes at the five corners and at fast_hot with
+  1.65 V and slow_cold with 1.95 V, and 1 ms ramps held 1.06 V in the self-biased mode. No bench
+  showed it: every bench starts from an operating point or a settled power-down, and the supply
+  bench ramps in 1 us. Not fixed in the circuit; the README's vcc row asks for a rise from 0 to
+  1.65 V of 1 us or longer.
+- **Slow pd edges in the self-biased mode.** fraku_sb from its power-down operating point, pd driven
+  through 100 ohm with linear edges, released, asserted after 1.5 us and released again (scratch
+  tran runs on the extracted cells). With 30 ns edges QB conducted up to 164 uA (85 uA in operation)
+  at up to 1.71 V for about 1.5 ns on the release at fast_cold, and reached 1.64 V at slow_cold with
+  1.95 V. With edges of 100 ns to 1 us the largest Vce while conducting read 1.62 to 1.87 V, and a 1
+  us assertion at slow_hot had Q2 conduct up to 4.1 mA at 1.54 V for 155 ns. Cause: lna_ref's gate
+  lines are pulled up to its pd line (pdi) itself, so on a slow release pgp and pgv follow pdi down
+  and turn the pmos mirrors on hard before the inverter hands the lines to the loops; xmb lifts cb
+  while QB conducts, and the start-up's kick does not fire (k stays near 0.1 V). With 10 ns edges
+  every HBT stayed within 1.14 V while it conducted, at the five corners, at fast_hot with 1.65 V,
+  at slow_cold with 1.95 V and at the two corners with the other passive extreme; the host mode,
+  with the reference switched with pd, held with 1 us edges. tran_sb drives pd with 100 ps edges, so
+  no bench showed it. Not fixed in the circuit; the README's pd row and its ratings ask for edges of
+  10 ns or less in the self-biased mode.
 - **Record of a renamed body.** Moving the blocks into fraku_lna left the model bench and noise_sb
   looking for the coils in fraku, and both failed at every corner until the input network was
   looked for in fraku_lna.

@@ -13,9 +13,10 @@ P1 to pad P4, apart from the first circuit's P1 and P2. The same review's findin
 reference, R1 to R4, are listed as ref R1 to ref R4, apart from the first review's R1 to R9. A
 review of the built pad, reference and switch found D1 to D9, and a review of the plan beyond the
 specification found S1 to S10. The table holds those that the breakdown work closes (D1 to D5, S1 to
-S4 and S7); D6 to D9, S5, S6 and S8 to S10 belong to the linearity and coil work, not built yet. Each
-finding below held, except B2, whose failing case the simulations did not show, and the plan, the
-circuit or the bench was changed. No limit was eased.
+S4 and S7); D6 to D9, S5, S6 and S8 to S10 belong to the linearity and coil work, not built yet. A
+reading of the documents against the built design added U1. Each finding below held, except B2,
+whose failing case the simulations did not show, and the plan, the circuit, the bench or the
+documents were changed. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -414,6 +415,12 @@ circuit or the bench was changed. No limit was eased.
        resistor-set fractions of vcc, so no line swings from rail to rail, and lna_ref's gate lines
        are pulled up to pd, which pdi holds under 3.3 V.
      - Row esd_mos_gate_max at every corner (make signoff).
+   * - U1 supply ramp and pd edges
+     - A supply ramp under 1 us, or self-biased pd edges over 10 ns, drive Q2 or QB past 1.4 V
+       while conducting.
+     - serious
+     - The README states both conditions; circuit unchanged.
+     - Scratch tran runs, extracted; no row.
 
 The reviewers also checked and found sound the base-current cancellation with Rref = N Rfeed, the Vce
 of every HBT in active mode, the NF definition at T0 with noiseless port resistors, the lossy base-coil

@@ -51,10 +51,10 @@ drawn (layout/lna_ref.py).
 |---|---|---|
 | rfin | input | RF input from the 50 ohm feed: a bond pad with 2 kV ESD diodes to gnd and vcc, DC-blocked on chip. Its DC level is set by the diodes' leakage or by the host's feed (the benches hold it at 0 V, where the pad is largest, 93 to 99 fF). A positive discharge leaves through the host's supply clamp between vcc and gnd |
 | rfout | output | RF output into 50 ohm, at DC ground through Lo (0.34 nH, about 2.5 ohm), so the mixer input must not carry a DC bias of its own |
-| vcc | supply | 1.65 to 1.95 V; at most 0.5 nH of wiring to the host's decoupling, since the tank current returns through the local 9.7 pF |
+| vcc | supply | 1.65 to 1.95 V; at most 0.5 nH of wiring to the host's decoupling, since the tank current returns through the local 9.7 pF. It must rise from 0 to 1.65 V in 1 us or longer, because a faster ramp drives Q2 past 1.4 V while it conducts |
 | gnd | supply | ground and substrate |
 | iref | input | host-reference mode (`fraku`): 1.1 mA (Ic1/5) from vcc, switched off with pd; the node sits at 0.79 to 0.95 V, at least 0.70 V below vcc. Self-biased mode (`fraku_sb`): no port, lna_ref drives the node on the chip |
-| pd | input | power-down, active high, CMOS levels 0 and vcc. It drives only nmos gates and, through 10 kohm, the reference's power-down line, so while the supply guard holds the part off (vcc above about 2.3 V) the pin's driver must take about 0.3 mA |
+| pd | input | power-down, active high, CMOS levels 0 and vcc. It drives only nmos gates and, through 10 kohm, the reference's power-down line, so while the supply guard holds the part off (vcc above about 2.3 V) the pin's driver must take about 0.3 mA. In the self-biased mode its edges must take 10 ns or less, because slower edges drive lna_ref's QB past 1.4 V while it conducts |
 
 The drawn core lna_core has the ports in, e1, col, iref, vcb and gnd, the drawn load lna_load
 the ports col, rfout, vcc and gnd, the drawn switch lna_pd the ports pd, iref, vcb, vcc, gnd and pdi (the reference's power-down line), and
@@ -72,7 +72,7 @@ Specification, and the supply guard keeps them there while vcc is above its rang
 | Limit | Value | Source | Rows |
 |---|---|---|---|
 | npn13G2 Vce while it conducts | 1.4 V | BVCEO minimum, section 3.1 | esd_hbt_vce_on_max, supply_out_points_host, supply_out_points_sb |
-| npn13G2 Vce in operation, power-down and on both pd edges, conducting or not | 1.4 V | BVCEO minimum, section 3.1 | tran_hbt_vce_max, tran_sb_hbt_vce_max and the Vce rows of each mode |
+| npn13G2 Vce in operation, power-down and on both pd edges (pd edges of 10 ns or less in the self-biased mode), conducting or not | 1.4 V | BVCEO minimum, section 3.1 | tran_hbt_vce_max, tran_sb_hbt_vce_max and the Vce rows of each mode |
 | npn13G2 Vcb | 3.8 V | BVCBO minimum, section 3.1 | esd_hbt_vcb_max, tran_hbt_vcb_max, tran_sb_hbt_vcb_max, the supply sweep |
 | npn13G2 reverse Vbe | 1.0 V | BVEBO minimum, section 3.1 | q1_reverse_vbe, esd_hbt_reverse_vbe_max, tran_hbt_reverse_vbe_max, tran_sb_hbt_reverse_vbe_max, the supply sweep |
 | Thick-oxide MOS gate voltage (larger of Vgs and Vgd), nmos at least 0.6 um and pmos at least 0.5 um long | 3.3 V | sections 2.4 and 2.5 | esd_mos_gate_max |
@@ -161,8 +161,8 @@ Over 300 samples Ic1 spans 5.42 to 6.28 mA at fast_hot and 4.44 to 4.97 mA at sl
 mismatch-sb`). signoff's extraction merges QA's eight npn13G2 instances into one device, so the
 extracted reference loses their mismatch averaging: iout reads 1.4 to 1.9% sigma there against 0.9 to
 1.1% on the schematic (30 samples a corner), and the extracted spreads above are the wider ones. The
-wake-up time of both modes is set by Q1's base charging through the 10 kohm feed (66 ns self-biased,
-76 ns host at tt), and a 480 kohm bleed on Q1's collector holds every Vce below 1.4 V while Q1 waits.
+wake-up time of both modes is set by Q1's base charging through the 10 kohm feed, and a 480 kohm
+bleed on Q1's collector holds every Vce below 1.4 V while Q1 waits.
 
 S21, its ripple and S22 at each corner, in band (make signoff, extracted):
 
